@@ -1,0 +1,22 @@
+Channel over the input range
+
+.param t_en = 100n
+.param cal_level = 0
+.param t_col = 100n
+.param fraction = {frac}
+.param i_col = {i_fs * fraction}
+
+* Run to about six periods of the slow corner after 4 us of bitline settling
+.param t_stop = {4u + 6 * 0.45u / fraction}
+.include benches/lib/harness.inc
+.tran 0.1n {t_stop} 0 2n
+
+.control
+set num_threads=1
+save v(fire) v(vdd) v(xdut.xcore.rst_gate)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.dat v(fire) v(vdd) v(xdut.xcore.rst_gate)
+.endc
+.end
