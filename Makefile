@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ifc_ctrl_cosim.so
 CORNER ?= typ
 
-.PHONY: all setup cosim lint test pytest signoff channel bench clean
+.PHONY: all setup cosim lint test pytest signoff channel bench records startup-long ical-samples crossings clean
 
 all: setup cosim
 
@@ -49,6 +49,19 @@ channel: setup cosim
 # One bench at one corner, e.g. make bench BENCH=deadtime CORNER=slow
 bench: setup cosim
 	signoff sim signoff/ifcounter.toml $(BENCH) --corner $(CORNER)
+
+# Recorded runs outside CI, see doc/recorded_runs.md
+records: startup-long ical-samples crossings
+
+startup-long: setup cosim
+	signoff sim signoff/ifcounter.toml startup_long --corner slow,fast -j 2 --out build/records/startup_long
+
+ical-samples: setup
+	signoff sim signoff/ifcounter.toml ical --corner typ --samples 300 -j 4 --out build/records/ical_typ
+	signoff sim signoff/ifcounter.toml ical --corner slow,fast --samples 30 -j 4 --out build/records/ical_corners
+
+crossings: setup
+	signoff sim sim/crossings.toml channel deadtime loop ical_loop leak powerup -j 4 --out build/records/crossings
 
 clean:
 	rm -rf build $(VENV)

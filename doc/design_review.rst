@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification before design work began, and again later by a second reader of the plan. The figures in each failing case are hand calculations on the plan, not simulations. Each row gives a case that failed on the plan, its severity, the change that fixed it, and the bench or test that covers it. A cover marked *pending* is listed in ``signoff/pending`` until it exists.
+The architecture was reviewed against the specification before design work began, and again later by a second reader of the plan. The figures in those two tables are hand calculations on the plan, not simulations. The first channel on transistors was then reviewed as netlists, decks and waveforms. In the third table V1 and V2 were simulated on a copy of that channel, and V3 to V6 are hand estimates from the netlists and the kit's model cards. Each row gives a case that failed on the plan, its severity, the change that fixed it, and the bench or test that covers it. A cover marked *pending* is listed in ``signoff/pending`` until it exists.
 
 First review
 ------------
@@ -93,3 +93,46 @@ Second review
      - medium
      - ``ifc_ctrl`` has a column_enable output, low in WAKE and CAL and high from SETTLE on. The first window opens 200 clock cycles (2 us) after column_enable rises. busy is high while a calibration or a conversion is in progress.
      - ``startup`` bench runs the controller through WAKE into CAL. The logic bench that checks column_enable and the settling time is *pending*.
+
+Review of the first channel
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - The dead time read 7.81 ns at slow on the schematic, while the one-shot's inner nets (dly, rst, dly_x) had no wire estimate. With 4 fF more on them the reset grew from 3.41 to 4.10 ns and the dead time reached 8.32 ns, over the 8 ns row before any layout.
+     - high
+     - Wire estimates on every net of the comparator and the one-shot. Reset pulse sized to the switch's settling, and a faster comparator within its preamp and inverter topology, for at most 6.5 ns at slow on the schematic.
+     - ``deadtime`` bench at every corner on the extracted ``ifc_core`` (dead_time row), and the ``ifc_core`` configuration of kind analog.
+   * - V2
+     - The channel stopped with 'timestep too small' at some inputs, for example 90% of full scale at typ and 65% at fast. The stop came as vint crossed vref while the one-shot's latch regenerated, and the message named vbl.
+     - high
+     - Cause found and mended in the switching event, see the design failures.
+     - ``sweep`` bench at 2%, 5%, 10%, 20%, 35%, 50%, 65%, 80%, 90%, 95% and 100% of full scale at every corner (sweep_completes and sweep_pulses rows).
+   * - V3
+     - The comparator's inverter load and the one-shot's delay source shared one bias. When the delay started, its charge kicked the inverter load while the comparator was still deciding, which at 2% of full scale could give a runt reset or a second fire pulse.
+     - medium
+     - The delay source has its own branch from vbn.
+     - ``sweep`` bench at 2% and 5% of full scale, which counts fire pulses in each period and flags resets shorter than the design width.
+   * - V4
+     - The 4u/100u I_cal units have an f_T near 100 kHz, while the diode loop crossed over at 50 to 90 kHz, and the quasi-static model leaves out their transit delay. Each cal edge swung the output units' drain by about 0.9 V and kicked vbn.
+     - medium
+     - Units drawn as series stacks of segments, so their transit delay is simulated, crossover kept well below f_T, and I_cal steered into a node held near vbl while cal is low.
+     - ``ical_loop`` bench at every corner (ical_loop_phase_margin row), and the ``powerup`` bench from a supply ramp (powerup_first_firing row).
+   * - V5
+     - The I_cal units (100 um long), the keeper and bias devices (20 to 54 um long), the cascode (one 40 um finger) and the OTA's 16 um fingers lay outside the MOS model's fitted range of 10 um.
+     - medium
+     - Every finger at most 10 um wide and every device at most 10 um long, long devices as series stacks. Matching and drain-voltage budgets checked again.
+     - ``ical`` (30 samples), ``leak``, ``leak_mc`` (30 samples at fast), ``bitline`` and ``loop`` benches.
+   * - V6
+     - The start-up run ended about 15 us after enable, so only about 20 counted periods were judged, against periods of the same unsettled run. A ringing that decays in 5 to 10 us could leave 0.05% to 0.17% in T_cnt.
+     - low
+     - tcnt is brought out of d_cosim and compared with 255 settled periods of I_cal, from a run past the end of CAL.
+     - ``make startup-long`` at slow and fast, recorded in the recorded runs.
