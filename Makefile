@@ -54,14 +54,14 @@ bench: setup cosim
 records: startup-long ical-samples crossings
 
 startup-long: setup cosim
-	signoff sim signoff/ifcounter.toml startup_long --corner slow,fast -j 2 --out build/records/startup_long
+	signoff sim sim/records.toml startup_long --corner slow,fast -j 2 --out build/records/startup_long
 
 ical-samples: setup
 	signoff sim signoff/ifcounter.toml ical --corner typ --samples 300 -j 4 --out build/records/ical_typ
 	signoff sim signoff/ifcounter.toml ical --corner slow,fast --samples 30 -j 4 --out build/records/ical_corners
 
 crossings: setup
-	signoff sim sim/crossings.toml channel deadtime loop ical_loop leak powerup -j 4 --out build/records/crossings
+	signoff sim sim/records.toml channel deadtime loop ical_loop leak powerup --corner fast_low,slow_bcs,fast_wcs -j 4 --out build/records/crossings
 
 clean:
 	rm -rf build $(VENV)
