@@ -1,5 +1,21 @@
 * Calibration current mirror
 
+* mirror unit, 4u/100u as ten 4u/10u segments on one gate
+* Each segment stays inside the model's fitted length, and the stack carries the
+* channel's transit delay that a single 100 um device would leave out.
+.subckt ifc_ical_unit d g s b
+XMs1 s g n1 b sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=0.72p ps=8.68u pd=0.36u $ source end, contacted
+XMs2 n1 g n2 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u $ inner segments share 0.18 um of uncontacted diffusion
+XMs3 n2 g n3 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
+XMs4 n3 g n4 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
+XMs5 n4 g n5 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
+XMs6 n5 g n6 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
+XMs7 n6 g n7 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
+XMs8 n7 g n8 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
+XMs9 n8 g n9 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
+XMs10 d g n9 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u $ drain end, contacted
+.ends ifc_ical_unit
+
 * mirror, diode leg and output switches
 .subckt ifc_ical_mirror vdd vss ibias vbn nref bl cal
 
@@ -10,22 +26,22 @@ XMcg nref vss ibias ibias sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u
 XMrep nref vdd ndiode vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ replica of the cal switch, same drop at 1 uA
 
 * diode units, 4 x 4u/100u = 1600 um2, gm/I about 10
-XMd1 ndiode vbn vss vss sg13_lv_nmos w=4u l=100u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the mirror, area for 0.14% pair sigma
-XMd2 ndiode vbn vss vss sg13_lv_nmos w=4u l=100u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the mirror
-XMd3 ndiode vbn vss vss sg13_lv_nmos w=4u l=100u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the mirror
-XMd4 ndiode vbn vss vss sg13_lv_nmos w=4u l=100u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the mirror
+XMd1 ndiode vbn vss vss ifc_ical_unit $ unit of the mirror, area for 0.14% pair sigma
+XMd2 ndiode vbn vss vss ifc_ical_unit $ unit of the mirror
+XMd3 ndiode vbn vss vss ifc_ical_unit $ unit of the mirror
+XMd4 ndiode vbn vss vss ifc_ical_unit $ unit of the mirror
 
 * output units, placed common-centroid with the diode units (rows D O O D / O D D O)
-XMo1 nout vbn vss vss sg13_lv_nmos w=4u l=100u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the mirror
-XMo2 nout vbn vss vss sg13_lv_nmos w=4u l=100u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the mirror
-XMo3 nout vbn vss vss sg13_lv_nmos w=4u l=100u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the mirror
-XMo4 nout vbn vss vss sg13_lv_nmos w=4u l=100u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the mirror
+XMo1 nout vbn vss vss ifc_ical_unit $ unit of the mirror
+XMo2 nout vbn vss vss ifc_ical_unit $ unit of the mirror
+XMo3 nout vbn vss vss ifc_ical_unit $ unit of the mirror
+XMo4 nout vbn vss vss ifc_ical_unit $ unit of the mirror
 
 * dummy units at both ends of each row, all terminals on vss
-XMdum1 vss vss vss vss sg13_lv_nmos w=4u l=100u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ end dummy
-XMdum2 vss vss vss vss sg13_lv_nmos w=4u l=100u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ end dummy
-XMdum3 vss vss vss vss sg13_lv_nmos w=4u l=100u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ end dummy
-XMdum4 vss vss vss vss sg13_lv_nmos w=4u l=100u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ end dummy
+XMdum1 vss vss vss vss ifc_ical_unit $ end dummy
+XMdum2 vss vss vss vss ifc_ical_unit $ end dummy
+XMdum3 vss vss vss vss ifc_ical_unit $ end dummy
+XMdum4 vss vss vss vss ifc_ical_unit $ end dummy
 
 * output steering
 XMcal nout cal bl vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cal switch, drop matched by the replica
@@ -37,11 +53,6 @@ XMsteer nout cal vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68
 * so the crossover is kept near 50 to 90 kHz with the zero a few times below it.
 XRz nref nz vss rhigh w=0.5u l=130u $ about 390 kOhm, sets the crossover
 XCz nz vss cap_cmim w=113u l=113u $ about 20 pF, zero near 20 kHz, far above the 0.3 pF left on nref
-
-* wire estimates
-Cw_nref nref vss 2f
-Cw_ndiode ndiode vss 3f
-Cw_nout nout vss 3f
 .ends ifc_ical_mirror
 
 * diode amplifier
@@ -50,11 +61,10 @@ Cw_nout nout vss 3f
 .subckt ifc_ical_amp vdd vss vbl nref vbn
 XMa vbn vbl vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 0.3 uA at 0.25 V gate, 20 um2 keeps the offset near 1 mV
 XMb vpa nref vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to XMa, small gate to keep nref light
-XMpa vbn vpa vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load, long for low Early offset
-XMpb vpa vpa vdd vdd sg13_lv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load diode
-
-* wire estimates
-Cw_vpa vpa vss 2f
+XMpa pa_mid vpa vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ mirror load, 1u/20u as two segments, long for low Early offset
+XMpa2 vbn vpa pa_mid vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u $ drain-side segment of the load
+XMpb pb_mid vpa vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ mirror load diode, matched to XMpa
+XMpb2 vpa vpa pb_mid vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u $ drain-side segment of the diode
 .ends ifc_ical_amp
 
 * mirror with its diode amplifier
