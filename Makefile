@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ifc_ctrl_cosim.so
 CORNER ?= typ
 
-.PHONY: all setup cosim lint test pytest signoff channel bench clean
+.PHONY: all setup cosim lint test pytest signoff channel bench layout clean
 
 all: setup cosim
 
@@ -35,7 +35,7 @@ pytest: setup cosim
 	$(PYTHON) -m pytest -v tests
 
 # Every configuration, then the open items
-signoff: setup cosim
+signoff: setup cosim layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
@@ -49,6 +49,17 @@ channel: setup cosim
 # One bench at one corner, e.g. make bench BENCH=deadtime CORNER=slow
 bench: setup cosim
 	signoff sim signoff/ifcounter.toml $(BENCH) --corner $(CORNER)
+
+# Drawn blocks, written into build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+build/layout/ifc_ical.gds: layout/ifc_ical.tcl layout/fix_rhigh.py
+	mkdir -p build
+	$(MAGIC) layout/ifc_ical.tcl > build/layout_ifc_ical.log 2>&1 || { cat build/layout_ifc_ical.log; exit 1; }
+	grep "^ifc_ical:" build/layout_ifc_ical.log
+	$(PYTHON_EXE) layout/fix_rhigh.py $@
+
+layout: build/layout/ifc_ical.gds
 
 clean:
 	rm -rf build $(VENV)

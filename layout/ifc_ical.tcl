@@ -1,0 +1,335 @@
+# I_cal mirror layout
+
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+cd $out
+
+# Clear cells of an earlier run, which Magic would read in place of new ones
+foreach old [glob -nocomplain *.mag *.gds] {file delete $old}
+load ifc_ical -silent
+drc off
+snap internal
+
+# Drawing helpers, all in um
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc patch {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Stack vias from metal lo up to metal hi
+proc stack {x y lo hi} {
+    for {set m $lo} {$m <= $hi} {incr m} {
+        switch $m {
+            1 - 2 {patch metal$m $x $y 0.31 0.52}
+            3 - 4 {patch metal$m $x $y 0.52 0.52}
+            5 {patch metal5 $x $y 1.5 1.5}
+            6 {patch metal6 $x $y 2.0 2.0}
+        }
+    }
+    for {set m $lo} {$m < $hi} {incr m} {
+        patch via$m $x $y [expr {$m == 5 ? 0.62 : 0.29}] [expr {$m == 5 ? 0.62 : 0.29}]
+    }
+}
+
+# Place a generator cell with its lower left corner at x y
+proc place {name device x y args} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sg13g2::$device $name {*}$args
+}
+
+proc place_copy {name def x y orient} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    if {$orient == 0} {getcell $def} else {getcell $def $orient}
+    identify $name
+}
+
+proc bounds {name} {
+    select cell $name
+    set b [box values]
+    select clear
+    return $b
+}
+
+
+# Place of a generator's port label, at its lower left corner to stay on
+# the 5 nm grid. findlabel falls back to the whole
+# cell when the label is missing, so a wide answer is an error.
+proc pin {name label} {
+    findlabel $name/$label
+    lassign [box values] x1 y1 x2 y2
+    if {$x2 - $x1 > 0.05} {error "no label $label in $name"}
+    return [list $x1 $y1]
+}
+
+proc label_port {name layer x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Net tracks on metal3 between the cap and the small devices
+set tracks {vss vdd ibias nref ndiode nout vbn vbl vpa cal bl}
+set track_y0 122.0
+set track_pitch 1.2
+set track_x1 36.5
+set track_x2 188.0
+
+proc track_y {net} {
+    global tracks track_y0 track_pitch
+    set k [lsearch $tracks $net]
+    if {$k < 0} {error "no track for $net"}
+    return [expr {$track_y0 + $k * $track_pitch}]
+}
+
+# Drop a pad down to its net track on metal2. A shift of 0.05 um moves the
+# 0.2 um wire to one edge of its via, which keeps a source or drain wire
+# 0.21 um clear of the gate via beside it.
+proc drop {x y net lo {shift 0}} {
+    set ty [track_y $net]
+    set wx [expr {$x + $shift}]
+    stack $x $y $lo 2
+    rect metal2 [expr {$wx - 0.1}] $ty [expr {$wx + 0.1}] $y
+    stack $wx $ty 2 3
+}
+
+# Any Tcl error must fail the make target, which Magic's own exit status would hide
+if {[catch {
+
+# Mirror units
+# Every unit is one stack of ten 4u/10u segments on one gate. The inner
+# diffusions keep the generator's contacts and stay unconnected.
+set unit_args {w 4 l 10 nf 10 m 1 guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
+set pitch 6.0
+set unit_w 4.74
+set unit_h 104.1
+set rows {{0.0 {dummy d o o d dummy}} {110.0 {dummy o d d o dummy}}}
+set array_w [expr {5 * $pitch + $unit_w}]
+
+# Vertical metal4 risers beside the array
+set riser_x [dict create vbn 37.0 ndiode 38.5 nout 40.0 vss 41.5]
+set riser_y1 -2.3
+set riser_y2 217.6
+
+# Create the unit once, then place rotated copies so that every drain faces up
+place unit_proto sg13_lv_nmos 0 0 {*}$unit_args
+set unit_def [instance list celldef unit_proto]
+select cell unit_proto
+delete
+
+set unit_count 0
+foreach row $rows {
+    lassign $row y0 pattern
+    set column 0
+    foreach kind $pattern {
+        incr unit_count
+        set x0 [expr {$column * $pitch}]
+        set name "unit$unit_count"
+        place_copy $name $unit_def $x0 $y0 90
+        lassign [pin $name D0] dx dy
+        if {abs($dy - ($y0 + $unit_h - 0.15)) > 0.02} {error "$name drain is not at the top ($dx $dy)"}
+        set xc [expr {$x0 + $unit_w / 2.0}]
+        set bar_left [expr {$x0 + 0.15}]
+        set bar_right [expr {$x0 + $unit_w - 0.15}]
+
+        if {$kind eq "dummy"} {
+            # Tie drain, gate bars and source of a dummy to the rail
+            rect metal1 [expr {$x0 + 0.07}] [expr {$y0 + $unit_h - 0.28}] [expr {$x0 + $unit_w - 0.07}] [expr {$y0 + $unit_h + 0.4}]
+            rect metal1 [expr {$x0 + 0.07}] [expr {$y0 - 1.5}] [expr {$x0 + $unit_w - 0.07}] [expr {$y0 + 0.28}]
+        } else {
+            # Source down to the rail
+            rect metal1 [expr {$xc - 1.5}] [expr {$y0 - 1.5}] [expr {$xc + 1.5}] [expr {$y0 + 0.28}]
+
+            # Drain stub, the same for diode and output units, with its via on its own track
+            rect metal1 [expr {$xc - 0.5}] [expr {$y0 + $unit_h - 0.28}] [expr {$xc + 0.5}] [expr {$y0 + 107.35}]
+            if {$kind eq "d"} {
+                stack $xc [expr {$y0 + 105.5}] 1 2
+            } else {
+                stack $xc [expr {$y0 + 106.9}] 1 2
+            }
+
+            # Both gate bars onto the vbn strap
+            stack $bar_left [expr {$y0 + 46.86}] 1 2
+            stack $bar_right [expr {$y0 + 46.86}] 1 2
+        }
+        incr column
+    }
+
+    # Drain tracks and gate strap on metal2, up to their risers
+    rect metal2 -0.2 [expr {$y0 + 105.2}] [expr {[dict get $riser_x ndiode] + 0.3}] [expr {$y0 + 105.8}]
+    stack [dict get $riser_x ndiode] [expr {$y0 + 105.5}] 2 4
+    rect metal2 -0.2 [expr {$y0 + 106.6}] [expr {[dict get $riser_x nout] + 0.3}] [expr {$y0 + 107.2}]
+    stack [dict get $riser_x nout] [expr {$y0 + 106.9}] 2 4
+    rect metal2 -0.2 [expr {$y0 + 46.61}] [expr {[dict get $riser_x vbn] + 0.3}] [expr {$y0 + 47.11}]
+    stack [dict get $riser_x vbn] [expr {$y0 + 46.86}] 2 4
+
+    # Substrate tie and source rail under the row
+    rect metal1 -0.3 [expr {$y0 - 2.2}] [expr {[dict get $riser_x vss] + 0.3}] [expr {$y0 - 1.0}]
+    rect psd -0.3 [expr {$y0 - 2.3}] [expr {$array_w + 0.3}] [expr {$y0 - 0.9}]
+    rect psc -0.2 [expr {$y0 - 2.2}] [expr {$array_w + 0.2}] [expr {$y0 - 1.0}]
+    stack [dict get $riser_x vss] [expr {$y0 - 1.6}] 1 4
+}
+
+dict for {net x} $riser_x {
+    rect metal4 [expr {$x - 0.3}] $riser_y1 [expr {$x + 0.3}] $riser_y2
+}
+
+# Loop zero capacitor, its bottom plate on vss
+set cap_x 46.0
+place cz cap_cmim $cap_x 0 w 113 l 113 wmax 120 lmax 120
+lassign [bounds cz] cx1 cy1 cx2 cy2
+rect metal5 [expr {[dict get $riser_x vss] - 0.5}] 55.0 [expr {$cx1 + 1.0}] 57.0
+stack [dict get $riser_x vss] 56.0 4 5
+
+# Loop zero resistor, laid flat above the capacitor
+place rz_proto rhigh 0 0 w 0.5 l 130 guard 0 bar 0 vias 0
+set res_def [instance list celldef rz_proto]
+select cell rz_proto
+delete
+place_copy rz $res_def 50.0 117.0 90
+lassign [pin rz R1] r1x r1y
+lassign [pin rz R2] r2x r2y
+if {$r1x < $r2x} {
+    set nz_end [list $r1x $r1y]; set nref_end [list $r2x $r2y]
+} else {
+    set nz_end [list $r2x $r2y]; set nref_end [list $r1x $r1y]
+}
+
+# Resistor to the capacitor's top plate on TopMetal1
+lassign $nz_end zx zy
+stack $zx $zy 1 6
+rect metal6 [expr {$zx - 1.0}] [expr {$cy2 - 3.0}] [expr {$zx + 1.0}] $zy
+lassign $nref_end rx ry
+drop $rx $ry nref 1
+
+# Small devices in one row above the tracks, gates at the bottom
+set device_y 139.0
+set device_x 56.0
+set small {
+    cg    sg13_lv_pmos {w 2 l 1 nf 1}     {S ibias D nref G vss B ibias}
+    rep   sg13_lv_nmos {w 2 l 0.5 nf 1}   {S ndiode D nref G vdd B vss}
+    amp_b sg13_lv_nmos {w 2 l 10 nf 1}    {S vss D vpa G nref B vss}
+    amp_a sg13_lv_nmos {w 2 l 10 nf 1}    {S vss D vbn G vbl B vss}
+    amp_pb sg13_lv_pmos {w 1 l 10 nf 2}   {left vdd right vpa G vpa B vdd}
+    amp_pa sg13_lv_pmos {w 1 l 10 nf 2}   {left vdd right vbn G vpa B vdd}
+    steer sg13_lv_pmos {w 0.5 l 1 nf 1}   {S vdd D nout G cal B vdd}
+    cal   sg13_lv_nmos {w 2 l 0.5 nf 1}   {S bl D nout G cal B vss}
+}
+set made [dict create]
+foreach {name device size nets} $small {
+    # Reuse the cell of an equal device, since the generator names cells by their parameters
+    set key "$device $size"
+    # A PMOS gets the generator's n-well guard ring, except a narrow one whose
+    # short stripes leave no room for a via between two gate pads. That one
+    # gets its gate pad on top only and its own n-well, since the generator
+    # draws the ring too close when a pad is left out.
+    if {![string match *pmos $device]} {
+        set style bare
+        set options {guard 0 topc 1 botc 1}
+    } elseif {[dict get $size w] < 1} {
+        set style well
+        set options {guard 0 topc 1 botc 0}
+    } else {
+        set style ring
+        set options {guard 1 topc 1 botc 1}
+    }
+    if {[dict exists $made $key]} {
+        place_copy $name [dict get $made $key] $device_x $device_y 0
+    } else {
+        place $name $device $device_x $device_y {*}$size {*}$options conn_gates 1 viasrc 0 viadrn 0 viagate 0
+        dict set made $key [instance list celldef $name]
+    }
+    lassign [bounds $name] bx1 by1 bx2 by2
+    set xc [expr {($bx1 + $bx2) / 2.0}]
+    set yc [expr {($by1 + $by2) / 2.0}]
+
+    # Sources and drains, between the gate pads or below the single one
+    set lift [expr {$style eq "well" ? -0.25 : 0.05}]
+    if {[dict get $size nf] == 1} {
+        set ends [list S [pin $name S] D [pin $name D]]
+    } else {
+        lassign [pin $name D0] lx ly
+        lassign [pin $name S1] mx my
+        set ends [list left [list $lx $ly] right [list [expr {2 * $mx - $lx}] $ly]]
+    }
+    foreach {end xy} $ends {
+        lassign $xy px py
+        drop $px [expr {$py + $lift}] [dict get $nets $end] 1 [expr {$px < $xc ? -0.05 : 0.05}]
+    }
+
+    # Gate from its lower pad, the mirror of the labelled upper one. The
+    # via goes 0.18 um inside a guard ring, or outside a bare pad.
+    lassign [pin $name G] gx gy
+    switch $style {
+        ring {set gy [expr {$by1 + $by2 - $gy + 0.18}]}
+        bare {set gy [expr {$by1 + $by2 - $gy - 0.18}]}
+        well {set gy [expr {$gy + 0.18}]}
+    }
+    drop $gx $gy [dict get $nets G] 1
+
+    if {$style eq "well"} {
+        # Own n-well with a tap to the left
+        rect nwell [expr {$bx1 - 2.3}] [expr {$by1 - 0.4}] [expr {$bx2 + 0.4}] [expr {$by2 + 0.4}]
+        rect nsd [expr {$bx1 - 2.0}] [expr {$yc - 0.5}] [expr {$bx1 - 1.0}] [expr {$yc + 0.5}]
+        rect metal1 [expr {$bx1 - 1.9}] [expr {$yc - 0.5}] [expr {$bx1 - 1.1}] [expr {$yc + 0.5}]
+        rect nsc [expr {$bx1 - 1.9}] [expr {$yc - 0.4}] [expr {$bx1 - 1.1}] [expr {$yc + 0.4}]
+        drop [expr {$bx1 - 1.5}] $yc [dict get $nets B] 1
+    } elseif {$style eq "ring"} {
+        # Tap the n-well guard ring outside its left side
+        set ring_x [expr {$bx1 + 0.38}]
+        rect metal1 [expr {$bx1 - 0.6}] [expr {$yc - 0.26}] [expr {$ring_x + 0.16}] [expr {$yc + 0.26}]
+        drop [expr {$bx1 - 0.35}] $yc [dict get $nets B] 1
+    } else {
+        # Substrate tap to the left, since an NMOS guard ring leaves no room for the gate via
+        rect psd [expr {$bx1 - 2.0}] [expr {$yc - 0.45}] [expr {$bx1 - 1.1}] [expr {$yc + 0.45}]
+        rect metal1 [expr {$bx1 - 1.9}] [expr {$yc - 0.45}] [expr {$bx1 - 1.2}] [expr {$yc + 0.45}]
+        rect psc [expr {$bx1 - 1.9}] [expr {$yc - 0.35}] [expr {$bx1 - 1.2}] [expr {$yc + 0.35}]
+        drop [expr {$bx1 - 1.55}] $yc [dict get $nets B] 1
+    }
+
+    set device_x [expr {$bx2 + 4.0}]
+}
+
+# Net tracks, tied to the array risers
+foreach net $tracks {
+    set y [track_y $net]
+    rect metal3 $track_x1 [expr {$y - 0.25}] $track_x2 [expr {$y + 0.25}]
+    if {[dict exists $riser_x $net]} {
+        stack [dict get $riser_x $net] $y 3 4
+    }
+}
+
+# Ports on the metal3 tracks
+foreach net {vdd vss ibias vbn vbl bl cal} {
+    label_port $net metal3 [expr {$track_x2 - 0.5}] [track_y $net]
+}
+
+} message]} {
+    puts "ifc_ical: $message"
+    exit 2
+}
+
+# Check and write
+select top cell
+drc on
+drc check
+drc catchup
+set errors [drc list count total]
+puts "ifc_ical: Magic DRC errors $errors"
+if {$errors > 0} {
+    foreach {message places} [drc listall why] {
+        puts "  $message: [llength $places] at [lrange $places 0 3]"
+    }
+}
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "ifc_ical: %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+gds write ifc_ical.gds
+writeall force
+if {$errors > 0} {exit 1}
+quit -noprompt
