@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ifc_ctrl_cosim.so
 CORNER ?= typ
 
-.PHONY: all setup cosim lint test pytest signoff channel bench layout clean
+.PHONY: all setup cosim lint test pytest signoff channel bench layout layout-plot clean
 
 all: setup cosim
 
@@ -60,6 +60,10 @@ build/layout/ifc_ical.gds: layout/ifc_ical.tcl layout/fix_rhigh.py
 	$(PYTHON_EXE) layout/fix_rhigh.py $@
 
 layout: build/layout/ifc_ical.gds
+
+# Picture of the drawn I_cal mirror
+layout-plot: build/layout/ifc_ical.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/ifc_ical_layout.png
 
 clean:
 	rm -rf build $(VENV)
