@@ -72,3 +72,17 @@ These figures come from the named benches on the whole channel, run with `signof
 **Timestep too small.** Channel transients stopped with 'timestep too small', reported at node vbl, at several corners and benches. A run stopped just before the failure showed the one-shot's latch flipping at about 1 V/ns, with nothing unusual on vbl. Tighter gmin and abstol and 100 TOhm from every node to ground (rshunt, under 10 fA on any node) cured some cases. The failures moved with small netlist changes, so no single cause was isolated. Two circuit changes then cleared every bench at every corner: about 1 kOhm of rppd between vbl and its decoupling cap_cmim, whose model has a 55 mOhm series resistor, and wire estimates of 1 fF on the latch's inner nets (qb, done_b, fire_b), which had none. The wire estimates raised the dead time at slow from 7.63 to 7.81 ns.
 
 **Compiled models missing outside signoff.** A deck run by plain ngspice stopped on an unknown pspnqs103va model, because the PSP models come from the kit's OSDI files. The test runner writes a .spiceinit that loads them beside each deck.
+
+## Layout of ifc_ical
+
+These notes come from `make layout` (Magic's own DRC), `signoff extract signoff/ifc_ical.toml ifc_ical` and `signoff run signoff/ifc_ical.toml` (KLayout DRC and LVS). No figure here comes from a simulation.
+
+**Generator vias.** The kit's MOS generator with its default source, drain and gate vias drew Metal2 0.1 um from the gate bar on 4u/10u fingers (M2.b). Every device is now generated with `viasrc 0 viadrn 0 viagate 0`, and the script draws its own vias.
+
+**Guard ring with one gate pad.** With `topc 0` and a guard ring the generator put the ring too close to the free poly end (pSD.i, pSD.j). Every device keeps both pads, and the 0.5 um PMOS, whose stripes leave no room for a via between two pads, has its pad on top only, no ring and a drawn n-well and tap.
+
+**Cells of an earlier run.** Magic read .mag files left in build/layout by an earlier run in place of freshly generated cells with the same name, and a label went missing. The script now clears the folder first.
+
+**Labels off the grid.** findlabel gives a 5 nm box, and its centre lies off the 5 nm grid. Wires placed from it came out 0.195 um wide (M2.a). The script takes the box's corner.
+
+**MIM area per device.** KLayout's deck refuses the single 113u x 113u loop-zero cap_cmim (MIM.g, at most 5,625 um2 for each device), which Magic's DRC does not check. The cap is drawn as the schematic has it, so LVS matches and DRC fails. It stays open until the schematic splits the cap into parallel devices.
