@@ -24,7 +24,7 @@ Rcal_src cal_s cal 100
 Vbl_hold bl 0 {v_bl}
 
 * mirror and the bias mirrors on vbn
-Xmirror vdd 0 ibias vbn nref bl cal ifc_ical_mirror
+Xmirror vdd 0 ibias vbn nref bl cal vbl ifc_ical_mirror
 Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_os i_kp ifc_bias
 Cw_vbn vbn 0 20f
 

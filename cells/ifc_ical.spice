@@ -17,7 +17,7 @@ XMs10 d g n9 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u 
 .ends ifc_ical_unit
 
 * mirror, diode leg and output switches
-.subckt ifc_ical_mirror vdd vss ibias vbn nref bl cal
+.subckt ifc_ical_mirror vdd vss ibias vbn nref bl cal vbl
 
 * diode leg: ibias -> common-gate PMOS -> replica switch -> diode units
 * The amplifier closes the diode loop and drives vbn, so the gate leakage of
@@ -45,22 +45,44 @@ XMdum4 vss vss vss vss ifc_ical_unit $ end dummy
 
 * output steering
 XMcal nout cal bl vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cal switch, drop matched by the replica
-XMsteer nout cal vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ dumps I_cal to vdd while cal is low, long so its off leakage into nout stays in the fA range
+XMsteer nout cal_b nsteer vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ steers I_cal into nsteer while cal is low, same size as XMcal
+
+* cal inverse
+XMcip cal_b cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter
+XMcin cal_b cal vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum inverter
+
+* steering node held near vbl
+* A follower sources I_cal at a replica's Vgs above vbl, so the output units' drain stays near
+* its calibrating level instead of swinging to vdd on every cal edge and kicking vbn.
+XMsk1 nsk1 vbn vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ replica current from vbn, 1u/40u as four segments, about 0.15 uA
+XMsk1b nsk1b vbn nsk1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XMsk1c nsk1c vbn nsk1b vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XMsk1d vsp vbn nsk1c vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u
+XMspd vsp vsp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS diode of the replica current
+XMspm nsg vsp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirrors it into the replica diode
+XMsr nsg nsg vbl vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ replica diode on vbl, its 0.15 uA into vbl does not switch with cal
+XMsf vdd nsg nsteer vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ follower, width set so that nout sits within 1 mV of its calibrating level at typ and fast
+XMsk2 nsk2 vbn vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ bleed current that keeps the follower on while cal is high, matched to XMsk1
+XMsk2b nsk2b vbn nsk2 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XMsk2c nsk2c vbn nsk2b vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u
+XMsk2d nsteer vbn nsk2c vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u
 
 * loop zero on nref
-* vbn integrates the amplifier's current on 50 pF, so nref must look resistive near
-* crossover. The 100u diode units add a delay-like phase lag above about 100 kHz,
-* so the crossover is kept near 50 to 90 kHz with the zero a few times below it.
-XRz nref nz vss rhigh w=0.5u l=130u $ about 390 kOhm, sets the crossover
-XCz nz vss cap_cmim w=113u l=113u $ about 20 pF, zero near 20 kHz, far above the 0.3 pF left on nref
+* vbn integrates the amplifier's current on about 30 pF, so nref must look resistive near
+* crossover. The stacked units reach f_T near 100 kHz at fast, and their distributed
+* channel adds phase lag above it, so the crossover is held at 40 to 60 kHz.
+XRz nref nz vss rhigh w=0.5u l=184u $ about 550 kOhm, sets the crossover with the amplifier's gm
+XCz nz vss cap_cmim w=113u l=113u $ about 20 pF, zero near 15 kHz, far above the 0.3 pF left on nref
 .ends ifc_ical_mirror
 
 * diode amplifier
 * It drives vbn until nref sits at vbl, so the diode units see the output's Vds.
 * Pseudo-differential pair with sources on vss, because inputs at 0.25 V leave no room for a tail.
 .subckt ifc_ical_amp vdd vss vbl nref vbn
-XMa vbn vbl vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 0.3 uA at 0.25 V gate, 20 um2 keeps the offset near 1 mV
-XMb vpa nref vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to XMa, small gate to keep nref light
+XMa pa_n vbl vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.36p ps=4.68u pd=0.36u $ 2u/20u as two segments, about 0.15 uA at 0.25 V gate, 40 um2 keeps the offset near 1 mV
+XMa2 vbn vbl pa_n vss sg13_lv_nmos w=2u l=10u ng=1 as=0.36p ad=0.68p ps=0.36u pd=4.68u
+XMb pb_n nref vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.36p ps=4.68u pd=0.36u $ matched to XMa, small gate to keep nref light
+XMb2 vpa nref pb_n vss sg13_lv_nmos w=2u l=10u ng=1 as=0.36p ad=0.68p ps=0.36u pd=4.68u
 XMpa pa_mid vpa vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ mirror load, 1u/20u as two segments, long for low Early offset
 XMpa2 vbn vpa pa_mid vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u $ drain-side segment of the load
 XMpb pb_mid vpa vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ mirror load diode, matched to XMpa
@@ -69,6 +91,6 @@ XMpb2 vpa vpa pb_mid vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u
 
 * mirror with its diode amplifier
 .subckt ifc_ical vdd vss ibias vbn vbl bl cal
-Xmirror vdd vss ibias vbn nref bl cal ifc_ical_mirror
+Xmirror vdd vss ibias vbn nref bl cal vbl ifc_ical_mirror
 Xamp vdd vss vbl nref vbn ifc_ical_amp
 .ends ifc_ical

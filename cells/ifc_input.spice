@@ -5,9 +5,9 @@
 * Every device is a series pair on one gate, for the gain of a long channel.
 .subckt ifc_input_ota vdd vss inp inn out tail
 XMinp pd_mid inp tail vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ source-side half of the input pair, moderate inversion so Vsg leaves the tail its headroom at slow
-XMinpc dm inp pd_mid vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ drain-side half, 16 times the W/L of XMinp
+XMinpc dm inp pd_mid vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.84p ps=16.7u pd=8.96u $ drain-side half, 16 times the W/L of XMinp, two 8u fingers
 XMinn pn_mid inn tail vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched to XMinp
-XMinnc out inn pn_mid vdd sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ matched to XMinpc
+XMinnc out inn pn_mid vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.84p ps=16.7u pd=8.96u $ matched to XMinpc
 XMld ld_mid dm vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ source-side half of the load mirror
 XMldc dm dm ld_mid vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ drain-side half, 32 times the W/L of XMld
 XMlo lo_mid dm vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to XMld
@@ -24,7 +24,7 @@ Cw_tail tail vss 3f
 * cascode
 * Two devices in series on one gate act as one long channel. A single device tops out at a
 * gm/gds near 60 because of its halo implants, whatever its length.
-XMcas vint gate cas_mid vss sg13_lv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.7u pd=80.7u $ wide drain-side device, weak inversion up to full scale, shields XMcasb from vint
+XMcas vint gate cas_mid vss sg13_lv_nmos w=40u l=1u ng=4 as=11.6p ad=9.6p ps=42.3u pd=21.9u $ wide drain-side device, weak inversion up to full scale, shields XMcasb from vint, four 10u fingers
 XMcasb cas_mid gate bl vss sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ source-side device at a quarter of the W/L of XMcas, gm/gds of the pair above 320 at every corner
 
 * compensation
@@ -32,16 +32,28 @@ XCc gate vss cap_cmim w=65u l=65u $ 6.3 pF sets the dominant pole on the gate fo
 
 * keeper current mirror from the 100 nA i_kp sink
 XMkd i_kp i_kp vdd vdd sg13_lv_pmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ diode for i_kp, about ten times the W/L of the keeper devices
-XMkr vint i_kp vdd vdd sg13_lv_pmos w=4u l=30u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ keeper return into vint, 120 um2 for 0.1 nA mismatch
-XMkm kn_top i_kp vdd vdd sg13_lv_pmos w=4u l=30u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched to XMkr, feeds the NMOS keeper diode
-XMks kn_top kn_top kn_g vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode that biases XMkc, long so it saturates at its own Vgs
-XMnd kn_g kn_g vss vss sg13_lv_nmos w=4u l=30u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ keeper diode, 120 um2 for 0.1 nA mismatch
-XMkc bl kn_top kb_mid vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matched to XMks, holds XMkb's drain at the diode's own drain voltage
-XMkb kb_mid kn_g vss vss sg13_lv_nmos w=4u l=30u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ keeper sink on bl, matched to XMnd
+XMkr kr_s1 i_kp vdd vdd sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=0.72p ps=8.68u pd=0.36u $ keeper return into vint, 4u/30u as three 4u/10u segments, 120 um2 for 0.1 nA mismatch
+XMkr2 kr_s2 i_kp kr_s1 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
+XMkr3 vint i_kp kr_s2 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u
+XMkm km_s1 i_kp vdd vdd sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=0.72p ps=8.68u pd=0.36u $ matched to XMkr, feeds the NMOS keeper diode
+XMkm2 km_s2 i_kp km_s1 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
+XMkm3 kn_top i_kp km_s2 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u
+XMks ks_s1 kn_top kn_g vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ diode that biases XMkc, 1u/20u as two segments, long so it saturates at its own Vgs
+XMks2 kn_top kn_top ks_s1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u
+XMnd nd_s1 kn_g vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=0.72p ps=8.68u pd=0.36u $ keeper diode, 4u/30u as three segments, 120 um2 for 0.1 nA mismatch
+XMnd2 nd_s2 kn_g nd_s1 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
+XMnd3 kn_g kn_g nd_s2 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u
+XMkc kc_s1 kn_top kb_mid vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ matched to XMks, holds XMkb's drain at the diode's own drain voltage
+XMkc2 bl kn_top kc_s1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u
+XMkb kb_s1 kn_g vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=0.72p ps=8.68u pd=0.36u $ keeper sink on bl, matched to XMnd
+XMkb2 kb_s2 kn_g kb_s1 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
+XMkb3 kb_mid kn_g kb_s2 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u
 
 * gate pre-bias replica
-XMpr pre i_kp vdd vdd sg13_lv_pmos w=4u l=30u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ keeper current into the replica
-XMrep pre pre rep_mid vss sg13_lv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.7u pd=80.7u $ replica of XMcas
+XMpr pr_s1 i_kp vdd vdd sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=0.72p ps=8.68u pd=0.36u $ keeper current into the replica
+XMpr2 pr_s2 i_kp pr_s1 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
+XMpr3 pre i_kp pr_s2 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u
+XMrep pre pre rep_mid vss sg13_lv_nmos w=40u l=1u ng=4 as=11.6p ad=9.6p ps=42.3u pd=21.9u $ replica of XMcas
 XMrepb rep_mid pre vbl vss sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ replica of XMcasb
 
 * enable inverter
