@@ -54,7 +54,7 @@ First review
      - Three keeper mirror pairs of about 10 um2 leave 0.67 nA of net current at 1 sigma against the 1 nA leakage row, which runs at the nominal fast corner only.
      - medium
      - Keeper at most 0.2 nA at 1 sigma (at least 110 um2 per device) and 0.3 nA systematic at fast across the swing.
-     - ``leak`` bench at fast (leakage row). The 30-sample leak run at fast is *pending*.
+     - ``leak`` bench at fast (leakage row) and ``leak_mc``, 30 samples at fast, every one at most 1 nA (leakage_mismatch row).
    * - R9
      - Forcing vint with a ramp adds C dV/dt of several nA, and near vref the comparator fires into the forcing source.
      - medium

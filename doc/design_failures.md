@@ -72,3 +72,19 @@ These figures come from the named benches on the whole channel, run with `signof
 **Timestep too small.** Channel transients stopped with 'timestep too small', reported at node vbl, at several corners and benches. A run stopped just before the failure showed the one-shot's latch flipping at about 1 V/ns, with nothing unusual on vbl. Tighter gmin and abstol and 100 TOhm from every node to ground (rshunt, under 10 fA on any node) cured some cases. The failures moved with small netlist changes, so no single cause was isolated. Two circuit changes then cleared every bench at every corner: about 1 kOhm of rppd between vbl and its decoupling cap_cmim, whose model has a 55 mOhm series resistor, and wire estimates of 1 fF on the latch's inner nets (qb, done_b, fire_b), which had none. The wire estimates raised the dead time at slow from 7.63 to 7.81 ns.
 
 **Compiled models missing outside signoff.** A deck run by plain ngspice stopped on an unknown pspnqs103va model, because the PSP models come from the kit's OSDI files. The test runner writes a .spiceinit that loads them beside each deck.
+
+## Devices inside the model's range
+
+These figures come from the ical, ical_loop, bitline and leak benches (`signoff sim signoff/ifcounter.toml BENCH --corner CORNER`), from a scratch deck of one mirror unit driven on its gate, and from a scratch copy of the ical bench in which cal rises at 20 us and stays high for 130 us. All are schematic figures.
+
+**Mirror units as stacks.** The 4u/100u units are now ten 4u/10u segments on one gate. A stacked unit at 0.25 uA needs 35 to 47 mV more Vgs than the single 100 um device did, and reaches f_T (drain current over gate current) at 130 kHz at typ, 144 kHz at slow and 103 kHz at fast. Near f_T its phase is close to the single device's, but at 1 MHz it lags by 112 to 131 degrees against 68 to 74, because the distributed channel is now simulated.
+
+**Diode loop crossover near f_T.** With the stacked units the diode loop crossed over at 82, 60 and 66 kHz (typ, slow, fast), 0.5 to 0.65 of the units' f_T. The amplifier inputs are now 2u/20u, which halves their current and gm, and XRz is 184 um long, so the crossover falls to 57, 41 and 46 kHz with 60, 63 and 54 degrees of phase margin.
+
+**Slower amplifier attempt.** A 1u/60u amplifier input pair with a 1.37 MOhm XRz brought the crossover to 13 to 21 kHz at 62 to 64 degrees. It was dropped. At fast the amplifier's own gain fell so far that nref sat 17 mV above vbl (6 mV at typ), which made I_cal 0.6% low at fast, and the 27 us time constant of the loop zero left a tail that moved the counted calibration window by 0.047% at fast.
+
+**Cal edges kicked vbn.** While cal was low, the output units' drain was pulled to 0.86 V at typ and 1.04 V at fast. Each cal edge moved it by up to 0.9 V, and vbn jumped by 1.4 mV (typ) and 2.3 mV (fast) when cal fell. I_cal is now steered into a node held within 1 mV of the calibrating drain level by a source follower, and vbn moves by under 0.01 mV when cal falls. When cal rises, the bitline still dips by about 100 mV while the input loop takes up I_cal, and vbn dips by 4 to 7 mV with it. The mean I_cal over 26 to 128 us after the rise is now within 0.001% of its settled value at fast, against -0.016% before.
+
+**Cascode gain with fingers.** With the cascode's 40 um single finger split into four 10 um fingers, its own gain fell from 403 to 165 at typ. The single wide finger was outside the model's fitted width, so the higher figure is not trusted. The cascode_gain row (at least 100) is still met.
+
+**Swept level read from 0 V.** The leak_mc deck's first DC sweep ran the held node from 0 V, because the parameter expressions in braces inside the quoted E-source expression were not substituted. The bounds are now .param lines, and the measurement fails on a sweep that spans less than 0.4 V.
