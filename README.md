@@ -20,9 +20,9 @@ which is the self-resetting spiking pixel of Bermak, "VLSI Implementation of a N
 
 | Block | File | Contents |
 |---|---|---|
-| ifc_input | cells/ifc_input.spice | Self-cascoded NMOS cascode in weak inversion (40u/1u over 10u/4u) with a gain of 330 or more (bitline bench, schematic), composite PMOS-input five-transistor OTA on its gate, 6.3 pF compensation, keeper pair at about 11 nA (design value), gate pre-bias while ana_en is low |
+| ifc_input | cells/ifc_input.spice | Self-cascoded NMOS cascode in weak inversion (40u/1u in four fingers over 10u/4u) with a gain of 130 or more (bitline bench, schematic), composite PMOS-input five-transistor OTA on its gate, 6.3 pF compensation, keeper pair at about 11 nA (design value), gate pre-bias while ana_en is low |
 | ifc_core | cells/ifc_core.spice | ifc_integrator (0.73 pF cap_cmim, 21u/0.18u PMOS reset switch from vr, vr decoupling), ifc_comparator (PMOS-input five-transistor preamp at 25 uA and an inverter with a current-source load), ifc_oneshot (set-dominant latch, current-starved delay, reset and fire buffers) |
-| ifc_ical | cells/ifc_ical.spice | Long-channel NMOS mirror of 4 diode and 4 output units (4u/100u each) with end dummies, an amplifier that holds the diode's drain at the output's drain voltage, cal switch and steering device |
+| ifc_ical | cells/ifc_ical.spice | Long-channel NMOS mirror of 4 diode and 4 output units with end dummies, each unit 4u/100u as ten 4u/10u segments on one gate, an amplifier that holds the diode's drain at the output's drain voltage, cal switch, and a steering switch into a follower node held near vbl while cal is low |
 | ifc_bias | cells/ifc_bias.spice | Mirrors from vbn for the OTA tail (1 uA), the comparator tail (25 uA), the one-shot (1 uA) and the keeper reference (100 nA). ana_en switches the output branches and never vbn |
 | ifc_channel | cells/ifc_channel.spice | The blocks above, with 1.4 pF decoupling on vref and, behind about 1 kOhm, on vbl |
 | ifc_ctrl | rtl/ifc_ctrl.sv | Controller, and sim/cosim/ifc_ctrl_cosim.v, its wrapper for ngspice's d_cosim |
