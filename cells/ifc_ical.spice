@@ -72,7 +72,11 @@ XMsk2d nsteer vbn nsk2c vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.
 * crossover. The stacked units reach f_T near 100 kHz at fast, and their distributed
 * channel adds phase lag above it, so the crossover is held at 40 to 60 kHz.
 XRz nref nz vss rhigh w=0.5u l=184u $ about 550 kOhm, sets the crossover with the amplifier's gm
-XCz nz vss cap_cmim w=113u l=113u $ about 20 pF, zero near 15 kHz, far above the 0.3 pF left on nref
+* XCz is four equal plates in parallel, because the kit allows at most 5,625 um2 in one MIM device.
+XCz1 nz vss cap_cmim w=56.5u l=56.5u $ quarter of about 20 pF, zero near 15 kHz, far above the 0.3 pF left on nref
+XCz2 nz vss cap_cmim w=56.5u l=56.5u $ quarter of the zero cap
+XCz3 nz vss cap_cmim w=56.5u l=56.5u $ quarter of the zero cap
+XCz4 nz vss cap_cmim w=56.5u l=56.5u $ quarter of the zero cap
 .ends ifc_ical_mirror
 
 * diode amplifier
