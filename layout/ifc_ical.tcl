@@ -73,18 +73,20 @@ proc label_port {name layer x y} {
     select clear
 }
 
-# Net tracks on metal3 between the cap and the small devices
-set tracks {vss vdd ibias nref ndiode nout vbn vbl vpa cal bl}
-set track_y0 122.0
+# Net tracks on metal3, one bundle below each row of small devices
+set bands {
+    1 {y 122.0 row 133.0 nets {vss vdd ibias nref ndiode vbn vbl vpa}}
+    2 {y 142.0 row 157.5 nets {vss vdd nout vbn vbl cal cal_b nsteer nsg vsp bl}}
+}
+set band 1
 set track_pitch 1.2
 set track_x1 36.5
-set track_x2 188.0
 
 proc track_y {net} {
-    global tracks track_y0 track_pitch
-    set k [lsearch $tracks $net]
-    if {$k < 0} {error "no track for $net"}
-    return [expr {$track_y0 + $k * $track_pitch}]
+    global bands band track_pitch
+    set k [lsearch [dict get $bands $band nets] $net]
+    if {$k < 0} {error "no track for $net in band $band"}
+    return [expr {[dict get $bands $band y] + $k * $track_pitch}]
 }
 
 # Drop a pad down to its net track on metal2. A shift of 0.05 um moves the
@@ -179,134 +181,215 @@ dict for {net x} $riser_x {
     rect metal4 [expr {$x - 0.3}] $riser_y1 [expr {$x + 0.3}] $riser_y2
 }
 
-# Loop zero capacitor, its bottom plate on vss
-set cap_x 46.0
-place cz cap_cmim $cap_x 0 w 113 l 113 wmax 120 lmax 120
-lassign [bounds cz] cx1 cy1 cx2 cy2
-rect metal5 [expr {[dict get $riser_x vss] - 0.5}] 55.0 [expr {$cx1 + 1.0}] 57.0
-stack [dict get $riser_x vss] 56.0 4 5
-
-# Loop zero resistor, laid flat above the capacitor
-place rz_proto rhigh 0 0 w 0.5 l 130 guard 0 bar 0 vias 0
-set res_def [instance list celldef rz_proto]
-select cell rz_proto
+# Loop zero capacitor, four plates in a square with their bottom plates on vss
+set cap_x 47.0
+set cap_pitch 58.7
+place cz_proto cap_cmim 0 0 w 56.5 l 56.5 wmax 120 lmax 120
+set cap_def [instance list celldef cz_proto]
+select cell cz_proto
 delete
-place_copy rz $res_def 50.0 117.0 90
+set cap_names {}
+foreach {column row} {0 0 1 0 0 1 1 1} {
+    set name "cz[expr {[llength $cap_names] + 1}]"
+    place_copy $name $cap_def [expr {$cap_x + $column * $cap_pitch}] [expr {$row * $cap_pitch}] 0
+    lappend cap_names $name
+}
+lassign [bounds cz1] cx1 cy1 cx2 cy2
+lassign [bounds cz4] - - cx4 cy4
+set cap_size [expr {$cx2 - $cx1}]
+
+# Fill the gaps between bottom plates and tie them to the vss riser
+rect metal5 $cx2 $cy1 [expr {$cx1 + $cap_pitch}] $cy4
+rect metal5 $cx1 $cy2 $cx4 [expr {$cy1 + $cap_pitch}]
+rect metal5 [expr {[dict get $riser_x vss] - 0.5}] 85.0 [expr {$cx1 + 1.0}] 87.0
+stack [dict get $riser_x vss] 86.0 4 5
+
+# Strap the top plates on TopMetal1
+set plate_c1 [expr {$cx1 + $cap_size / 2.0}]
+set plate_c2 [expr {$plate_c1 + $cap_pitch}]
+set plate_r1 [expr {$cy1 + $cap_size / 2.0}]
+set plate_r2 [expr {$plate_r1 + $cap_pitch}]
+foreach y [list $plate_r1 $plate_r2] {
+    rect metal6 [expr {$plate_c1 - 1.0}] [expr {$y - 1.0}] [expr {$plate_c2 + 1.0}] [expr {$y + 1.0}]
+}
+foreach x [list $plate_c1 $plate_c2] {
+    rect metal6 [expr {$x - 1.0}] [expr {$plate_r1 - 1.0}] [expr {$x + 1.0}] [expr {$plate_r2 + 1.0}]
+}
+
+# Loop zero resistor, upright between the risers and the capacitor. It is as
+# tall as the array, so it needs no bend.
+set res_x 43.5
+place rz rhigh $res_x [expr {$plate_r1 - 0.15}] w 0.5 l 184 guard 0 bar 0 vias 0
 lassign [pin rz R1] r1x r1y
 lassign [pin rz R2] r2x r2y
-if {$r1x < $r2x} {
+if {$r1y < $r2y} {
     set nz_end [list $r1x $r1y]; set nref_end [list $r2x $r2y]
 } else {
     set nz_end [list $r2x $r2y]; set nref_end [list $r1x $r1y]
 }
 
-# Resistor to the capacitor's top plate on TopMetal1
+# Resistor to the top plates on TopMetal1
 lassign $nz_end zx zy
 stack $zx $zy 1 6
-rect metal6 [expr {$zx - 1.0}] [expr {$cy2 - 3.0}] [expr {$zx + 1.0}] $zy
+rect metal6 [expr {$zx - 1.0}] [expr {$zy - 1.0}] [expr {$plate_c1 + 1.0}] [expr {$zy + 1.0}]
 lassign $nref_end rx ry
 drop $rx $ry nref 1
 
-# Small devices in one row above the tracks, gates at the bottom
-set device_y 139.0
-set device_x 56.0
-set small {
-    cg    sg13_lv_pmos {w 2 l 1 nf 1}     {S ibias D nref G vss B ibias}
-    rep   sg13_lv_nmos {w 2 l 0.5 nf 1}   {S ndiode D nref G vdd B vss}
-    amp_b sg13_lv_nmos {w 2 l 10 nf 1}    {S vss D vpa G nref B vss}
-    amp_a sg13_lv_nmos {w 2 l 10 nf 1}    {S vss D vbn G vbl B vss}
-    amp_pb sg13_lv_pmos {w 1 l 10 nf 2}   {left vdd right vpa G vpa B vdd}
-    amp_pa sg13_lv_pmos {w 1 l 10 nf 2}   {left vdd right vbn G vpa B vdd}
-    steer sg13_lv_pmos {w 0.5 l 1 nf 1}   {S vdd D nout G cal B vdd}
-    cal   sg13_lv_nmos {w 2 l 0.5 nf 1}   {S bl D nout G cal B vss}
+# Small devices in two rows above their tracks, gates at the bottom
+set rows_small {
+    1 {
+        cg     sg13_lv_pmos {w 2 l 1 nf 1}     {S ibias D nref G vss B ibias}
+        rep    sg13_lv_nmos {w 2 l 0.5 nf 1}   {S ndiode D nref G vdd B vss}
+        amp_b  sg13_lv_nmos {w 2 l 10 nf 2}    {left vss right vpa G nref B vss}
+        amp_a  sg13_lv_nmos {w 2 l 10 nf 2}    {left vss right vbn G vbl B vss}
+        amp_pb sg13_lv_pmos {w 1 l 10 nf 2}    {left vdd right vpa G vpa B vdd}
+        amp_pa sg13_lv_pmos {w 1 l 10 nf 2}    {left vdd right vbn G vpa B vdd}
+    }
+    2 {
+        cal    sg13_lv_nmos {w 2 l 0.5 nf 1}   {S bl D nout G cal B vss}
+        steer  sg13_lv_nmos {w 2 l 0.5 nf 1}   {S nsteer D nout G cal_b B vss}
+        cal_n  sg13_lv_nmos {w 0.3 l 0.13 nf 1} {S vss D cal_b G cal B vss}
+        cal_p  sg13_lv_pmos {w 0.5 l 0.13 nf 1} {S vdd D cal_b G cal B vdd}
+        sr     sg13_lv_nmos {w 1 l 1 nf 1}     {S vbl D nsg G nsg B vss}
+        sf     sg13_lv_nmos {w 3 l 1 nf 1}     {S nsteer D vdd G nsg B vss}
+        spd    sg13_lv_pmos {w 1 l 2 nf 1}     {S vdd D vsp G vsp B vdd}
+        spm    sg13_lv_pmos {w 1 l 2 nf 1}     {S vdd D nsg G vsp B vdd}
+        sk1    sg13_lv_nmos {w 1 l 10 nf 4}    {left vss right vsp G vbn B vss}
+        sk2    sg13_lv_nmos {w 1 l 10 nf 4}    {left vss right nsteer G vbn B vss}
+    }
 }
 set made [dict create]
-foreach {name device size nets} $small {
-    # Reuse the cell of an equal device, since the generator names cells by their parameters
-    set key "$device $size"
-    # A PMOS gets the generator's n-well guard ring, except a narrow one whose
-    # short stripes leave no room for a via between two gate pads. That one
-    # gets its gate pad on top only and its own n-well, since the generator
-    # draws the ring too close when a pad is left out.
-    if {![string match *pmos $device]} {
-        set style bare
-        set options {guard 0 topc 1 botc 1}
-    } elseif {[dict get $size w] < 1} {
-        set style well
-        set options {guard 0 topc 1 botc 0}
-    } else {
-        set style ring
-        set options {guard 1 topc 1 botc 1}
-    }
-    if {[dict exists $made $key]} {
-        place_copy $name [dict get $made $key] $device_x $device_y 0
-    } else {
-        place $name $device $device_x $device_y {*}$size {*}$options conn_gates 1 viasrc 0 viadrn 0 viagate 0
-        dict set made $key [instance list celldef $name]
-    }
-    lassign [bounds $name] bx1 by1 bx2 by2
-    set xc [expr {($bx1 + $bx2) / 2.0}]
-    set yc [expr {($by1 + $by2) / 2.0}]
+set device_right 0
+foreach {band small} $rows_small {
+    set device_y [dict get $bands $band row]
+    set device_x 50.0
+    foreach {name device size nets} $small {
+        # Reuse the cell of an equal device, since the generator names cells by their parameters
+        set key "$device $size"
+        set short [expr {[dict get $size l] < 0.3}]
 
-    # Sources and drains, between the gate pads or below the single one
-    set lift [expr {$style eq "well" ? -0.25 : 0.05}]
-    if {[dict get $size nf] == 1} {
-        set ends [list S [pin $name S] D [pin $name D]]
-    } else {
-        lassign [pin $name D0] lx ly
-        lassign [pin $name S1] mx my
-        set ends [list left [list $lx $ly] right [list [expr {2 * $mx - $lx}] $ly]]
-    }
-    foreach {end xy} $ends {
-        lassign $xy px py
-        drop $px [expr {$py + $lift}] [dict get $nets $end] 1 [expr {$px < $xc ? -0.05 : 0.05}]
-    }
+        # A PMOS gets the generator's n-well guard ring, except a narrow one whose
+        # short stripes leave no room for a via between two gate pads. That one
+        # gets its gate pad on top only and its own n-well, since the generator
+        # draws the ring too close when a pad is left out. A minimum-length NMOS
+        # also keeps the top pad only, so that its drain and source can be
+        # reached from below.
+        if {![string match *pmos $device]} {
+            set style bare
+            set options [list guard 0 topc 1 botc [expr {!$short}]]
+        } elseif {[dict get $size w] < 1} {
+            set style well
+            set options {guard 0 topc 1 botc 0}
+        } else {
+            set style ring
+            set options {guard 1 topc 1 botc 1}
+        }
+        if {[dict exists $made $key]} {
+            place_copy $name [dict get $made $key] $device_x $device_y 0
+        } else {
+            place $name $device $device_x $device_y {*}$size {*}$options conn_gates 1 viasrc 0 viadrn 0 viagate 0
+            dict set made $key [instance list celldef $name]
+        }
+        lassign [bounds $name] bx1 by1 bx2 by2
+        set xc [expr {($bx1 + $bx2) / 2.0}]
+        set yc [expr {($by1 + $by2) / 2.0}]
 
-    # Gate from its lower pad, the mirror of the labelled upper one. The
-    # via goes 0.18 um inside a guard ring, or outside a bare pad.
-    lassign [pin $name G] gx gy
-    switch $style {
-        ring {set gy [expr {$by1 + $by2 - $gy + 0.18}]}
-        bare {set gy [expr {$by1 + $by2 - $gy - 0.18}]}
-        well {set gy [expr {$gy + 0.18}]}
-    }
-    drop $gx $gy [dict get $nets G] 1
+        # Sources and drains, between the gate pads or below the single one.
+        # A finger stack is reached at its two ends only.
+        set nf [dict get $size nf]
+        if {$nf == 1} {
+            set ends [list S [pin $name S] D [pin $name D]]
+        } else {
+            lassign [pin $name D0] lx ly
+            lassign [pin $name S1] mx my
+            set ends [list left [list $lx $ly] right [list [expr {$lx + $nf * ($mx - $lx)}] $ly]]
+        }
+        foreach {end xy} $ends {
+            lassign $xy px py
+            set shift [expr {$px < $xc ? -0.05 : 0.05}]
+            if {$short} {
+                # Bring the contact strip out below the diffusion, with its via
+                # moved outwards, since the pads of two vias 0.51 um apart would touch
+                set vx [expr {$px + 2.0 * $shift}]
+                set vy [expr {$py - 0.45}]
+                rect metal1 [expr {min($px, $vx) - 0.13}] [expr {$vy - 0.26}] [expr {max($px, $vx) + 0.13}] [expr {$py + 0.08}]
+                drop $vx $vy [dict get $nets $end] 1 $shift
+            } else {
+                drop $px [expr {$py + ($style eq "well" ? -0.25 : 0.05)}] [dict get $nets $end] 1 $shift
+            }
+        }
 
-    if {$style eq "well"} {
-        # Own n-well with a tap to the left
-        rect nwell [expr {$bx1 - 2.3}] [expr {$by1 - 0.4}] [expr {$bx2 + 0.4}] [expr {$by2 + 0.4}]
-        rect nsd [expr {$bx1 - 2.0}] [expr {$yc - 0.5}] [expr {$bx1 - 1.0}] [expr {$yc + 0.5}]
-        rect metal1 [expr {$bx1 - 1.9}] [expr {$yc - 0.5}] [expr {$bx1 - 1.1}] [expr {$yc + 0.5}]
-        rect nsc [expr {$bx1 - 1.9}] [expr {$yc - 0.4}] [expr {$bx1 - 1.1}] [expr {$yc + 0.4}]
-        drop [expr {$bx1 - 1.5}] $yc [dict get $nets B] 1
-    } elseif {$style eq "ring"} {
-        # Tap the n-well guard ring outside its left side
-        set ring_x [expr {$bx1 + 0.38}]
-        rect metal1 [expr {$bx1 - 0.6}] [expr {$yc - 0.26}] [expr {$ring_x + 0.16}] [expr {$yc + 0.26}]
-        drop [expr {$bx1 - 0.35}] $yc [dict get $nets B] 1
-    } else {
-        # Substrate tap to the left, since an NMOS guard ring leaves no room for the gate via
-        rect psd [expr {$bx1 - 2.0}] [expr {$yc - 0.45}] [expr {$bx1 - 1.1}] [expr {$yc + 0.45}]
-        rect metal1 [expr {$bx1 - 1.9}] [expr {$yc - 0.45}] [expr {$bx1 - 1.2}] [expr {$yc + 0.45}]
-        rect psc [expr {$bx1 - 1.9}] [expr {$yc - 0.35}] [expr {$bx1 - 1.2}] [expr {$yc + 0.35}]
-        drop [expr {$bx1 - 1.55}] $yc [dict get $nets B] 1
-    }
+        # Gate from its lower pad, the mirror of the labelled upper one. The
+        # via goes 0.18 um inside a guard ring, or outside a bare pad. A
+        # minimum-length gate leaves from its top pad and turns right on
+        # Metal2, because the source and drain wires leave no room below it.
+        lassign [pin $name G] gx gy
+        if {$short} {
+            set gy [expr {$gy + 0.18}]
+            set jog_x [expr {$bx2 + 0.8}]
+            stack $gx $gy 1 2
+            rect metal2 $gx [expr {$gy - 0.15}] $jog_x [expr {$gy + 0.15}]
+            drop $jog_x $gy [dict get $nets G] 2
+        } else {
+            switch $style {
+                ring {set gy [expr {$by1 + $by2 - $gy + 0.18}]}
+                bare {set gy [expr {$by1 + $by2 - $gy - 0.18}]}
+                well {set gy [expr {$gy + 0.18}]}
+            }
+            drop $gx $gy [dict get $nets G] 1
+        }
 
-    set device_x [expr {$bx2 + 4.0}]
+        if {$style eq "well"} {
+            # Own n-well with a tap to the left
+            rect nwell [expr {$bx1 - 2.3}] [expr {$by1 - 0.4}] [expr {$bx2 + 0.4}] [expr {$by2 + 0.4}]
+            rect nsd [expr {$bx1 - 2.0}] [expr {$yc - 0.5}] [expr {$bx1 - 1.0}] [expr {$yc + 0.5}]
+            rect metal1 [expr {$bx1 - 1.9}] [expr {$yc - 0.5}] [expr {$bx1 - 1.1}] [expr {$yc + 0.5}]
+            rect nsc [expr {$bx1 - 1.9}] [expr {$yc - 0.4}] [expr {$bx1 - 1.1}] [expr {$yc + 0.4}]
+            drop [expr {$bx1 - 1.5}] $yc [dict get $nets B] 1
+        } elseif {$style eq "ring"} {
+            # Tap the n-well guard ring outside its left side
+            set ring_x [expr {$bx1 + 0.38}]
+            rect metal1 [expr {$bx1 - 0.6}] [expr {$yc - 0.26}] [expr {$ring_x + 0.16}] [expr {$yc + 0.26}]
+            drop [expr {$bx1 - 0.35}] $yc [dict get $nets B] 1
+        } else {
+            # Substrate tap to the left, since an NMOS guard ring leaves no room for the gate via
+            rect psd [expr {$bx1 - 2.0}] [expr {$yc - 0.45}] [expr {$bx1 - 1.1}] [expr {$yc + 0.45}]
+            rect metal1 [expr {$bx1 - 1.9}] [expr {$yc - 0.45}] [expr {$bx1 - 1.2}] [expr {$yc + 0.45}]
+            rect psc [expr {$bx1 - 1.9}] [expr {$yc - 0.35}] [expr {$bx1 - 1.2}] [expr {$yc + 0.35}]
+            drop [expr {$bx1 - 1.55}] $yc [dict get $nets B] 1
+        }
+
+        set device_x [expr {$bx2 + 4.0}]
+        set device_right [expr {max($device_right, $bx2)}]
+    }
 }
 
 # Net tracks, tied to the array risers
-foreach net $tracks {
-    set y [track_y $net]
-    rect metal3 $track_x1 [expr {$y - 0.25}] $track_x2 [expr {$y + 0.25}]
-    if {[dict exists $riser_x $net]} {
-        stack [dict get $riser_x $net] $y 3 4
+set track_x2 [expr {$device_right + 3.5}]
+dict for {band spec} $bands {
+    foreach net [dict get $spec nets] {
+        set y [track_y $net]
+        rect metal3 $track_x1 [expr {$y - 0.25}] $track_x2 [expr {$y + 0.25}]
+        if {[dict exists $riser_x $net]} {
+            stack [dict get $riser_x $net] $y 3 4
+        }
     }
 }
 
+# Join the two bundles where a net has no riser
+foreach {net x} [list vdd [expr {$track_x2 - 1.0}] vbl [expr {$track_x2 - 2.5}]] {
+    set band 1
+    set y1 [track_y $net]
+    set band 2
+    set y2 [track_y $net]
+    stack $x $y1 3 4
+    stack $x $y2 3 4
+    rect metal4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+}
+
 # Ports on the metal3 tracks
-foreach net {vdd vss ibias vbn vbl bl cal} {
-    label_port $net metal3 [expr {$track_x2 - 0.5}] [track_y $net]
+foreach {band net} {1 vdd 1 vss 1 ibias 1 vbn 1 vbl 2 bl 2 cal} {
+    label_port $net metal3 [expr {$track_x2 - 0.3}] [track_y $net]
 }
 
 } message]} {
