@@ -91,7 +91,17 @@ These figures come from the ical, ical_loop, bitline and leak benches (`signoff 
 
 ## Layout of ifc_ical
 
-These notes come from `make layout` (Magic's own DRC), `signoff extract signoff/ifc_ical.toml ifc_ical` and `signoff run signoff/ifc_ical.toml` (KLayout DRC and LVS). No figure here comes from a simulation.
+The block is drawn by `make layout` from layout/ifc_ical.tcl against the finished schematic, with the steering follower, the cal inverter, the segmented amplifier inputs, the 184 um XRz and XCz as four plates. It measures 189.1 um x 219.9 um. The notes below come from `make layout` (Magic's own DRC), `signoff extract signoff/ifc_ical.toml ifc_ical` and `signoff run signoff/ifc_ical.toml` (KLayout DRC, LVS and the mirror_error row on the extracted block). Simulated figures name their own run.
+
+| Result | Value | Source |
+|---|---|---|
+| KLayout DRC | no violation | layout |
+| LVS | 151 devices and 7 ports match | layout |
+| mirror_error at typ, slow, fast | +0.018%, +0.003%, +0.016% | extracted |
+| gain_error, 3 sigma of 30 samples at typ | -0.55% (samples from -0.38% to +0.25%) | extracted ifc_ical, schematic ifc_input and ifc_bias |
+| I_cal loop phase margin at fast | 54.0 degrees | schematic (the ical_loop bench) |
+| I_cal loop phase margin at fast, loop broken in the extracted block | 53.1 degrees, crossover 45.0 kHz | extracted, scratch copy of ical_loop |
+| Planted fault ical_source_off_rail | caught by LVS | layout |
 
 **Generator vias.** The kit's MOS generator with its default source, drain and gate vias drew Metal2 0.1 um from the gate bar on 4u/10u fingers (M2.b). Every device is now generated with `viasrc 0 viadrn 0 viagate 0`, and the script draws its own vias.
 
@@ -101,4 +111,12 @@ These notes come from `make layout` (Magic's own DRC), `signoff extract signoff/
 
 **Labels off the grid.** findlabel gives a 5 nm box, and its centre lies off the 5 nm grid. Wires placed from it came out 0.195 um wide (M2.a). The script takes the box's corner.
 
-**MIM area per device.** KLayout's deck refuses the single 113u x 113u loop-zero cap_cmim (MIM.g, at most 5,625 um2 for each device), which Magic's DRC does not check. The cap is drawn as the schematic has it, so LVS matches and DRC fails. It stays open until the schematic splits the cap into parallel devices.
+**MIM area per device.** KLayout's deck refused the single 113u x 113u loop-zero cap_cmim (MIM.g, at most 5,625 um2 for each device), which Magic's DRC does not check. The schematic now has four 56.5u x 56.5u plates in parallel (3,192 um2 each, the same total area), drawn in a square with their bottom plates joined on Metal5 and their top plates strapped on TopMetal1. The extra perimeter moved the I_cal loop's phase margin at fast from 54.0 to 53.99 degrees (`signoff sim signoff/ifcounter.toml ical_loop --corner fast`, schematic).
+
+**Minimum-length inverter.** The cal inverter's 0.13 um devices have source and drain contacts 0.51 um apart. Bare Via1 cuts there failed Magic's M2.c1 and V1.c, and the usual 0.31 um pads would have come 0.20 um apart (M2.b), with no room for the gate wire between them. Their contact strips are now brought out below the diffusion to vias moved 0.1 um outwards, the NMOS keeps its top gate pad only, and the gate leaves from the top pad and turns right on Metal2 before it drops to its track.
+
+**Two rows of small devices.** The new devices, with the two 4 x 10 um stacks of XMsk1 and XMsk2, did not fit in one row across the capacitor. The small devices now sit in two rows, each above its own bundle of Metal3 tracks, and vdd and vbl, the nets that both rows need and that have no riser, are joined by Metal4 at the right end.
+
+**Longer zero resistor.** XRz grew from 130 um to 184 um. Laid flat above the capacitor it would have widened the block by about 55 um, so it stands upright between the array's risers and the capacitor, as tall as the array, with no bend. The generator draws it with its own l of 184 um, and the extracted netlist carries the same length.
+
+**Loop bench on the schematic.** The ical_loop bench includes the schematic of ifc_ical_mirror and ifc_ical_amp directly, because it breaks the loop inside the block, so its row is judged on the schematic even though ifc_ical has a layout. A scratch copy of the fast run, with the extracted block and the input pair's gates moved off nref, gave 53.1 degrees and 45.0 kHz against 54.0 degrees and 45.7 kHz on the schematic. The extracted block puts 42 fF of wire on nref, which the schematic leaves out.
