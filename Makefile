@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ifc_ctrl_cosim.so
 CORNER ?= typ
 
-.PHONY: all setup cosim lint test pytest signoff channel bench records startup-long ical-samples crossings clean
+.PHONY: all setup cosim lint test pytest signoff channel bench layout layout-plot records startup-long ical-samples crossings clean
 
 all: setup cosim
 
@@ -35,32 +35,47 @@ pytest: setup cosim
 	$(PYTHON) -m pytest -v tests
 
 # Every configuration, then the open items
-signoff: setup cosim
+signoff: setup cosim layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
 test: lint pytest signoff
 
 # Main job: channel at half of full scale
-channel: setup cosim
+channel: setup cosim layout
 	signoff sim signoff/ifcounter.toml channel --corner $(CORNER)
 	$(PYTHON) -m ifcounter.plot channel build/signoff/ifcounter.sim.channel/spec/channel/$(CORNER)/channel.dat doc/plots/channel_$(CORNER).png
 
 # One bench at one corner, e.g. make bench BENCH=deadtime CORNER=slow
-bench: setup cosim
+bench: setup cosim layout
 	signoff sim signoff/ifcounter.toml $(BENCH) --corner $(CORNER)
+
+# Drawn blocks, written into build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+build/layout/ifc_ical.gds: layout/ifc_ical.tcl layout/fix_rhigh.py
+	mkdir -p build
+	$(MAGIC) layout/ifc_ical.tcl > build/layout_ifc_ical.log 2>&1 || { cat build/layout_ifc_ical.log; exit 1; }
+	grep "^ifc_ical:" build/layout_ifc_ical.log
+	$(PYTHON_EXE) layout/fix_rhigh.py $@
+
+layout: build/layout/ifc_ical.gds
+
+# Picture of the drawn I_cal mirror
+layout-plot: build/layout/ifc_ical.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/ifc_ical_layout.png
 
 # Recorded runs outside CI, see doc/recorded_runs.md
 records: startup-long ical-samples crossings
 
-startup-long: setup cosim
+startup-long: setup cosim layout
 	signoff sim sim/records.toml startup_long --corner slow,fast -j 2 --out build/records/startup_long
 
-ical-samples: setup
+ical-samples: setup layout
 	signoff sim signoff/ifcounter.toml ical --corner typ --samples 300 -j 4 --out build/records/ical_typ
 	signoff sim signoff/ifcounter.toml ical --corner slow,fast --samples 30 -j 4 --out build/records/ical_corners
 
-crossings: setup
+crossings: setup layout
 	signoff sim sim/records.toml channel deadtime loop ical_loop leak powerup --corner fast_low,slow_bcs,fast_wcs -j 4 --out build/records/crossings
 
 clean:

@@ -72,3 +72,51 @@ These figures come from the named benches on the whole channel, run with `signof
 **Timestep too small.** Channel transients stopped with 'timestep too small', reported at node vbl, at several corners and benches. A run stopped just before the failure showed the one-shot's latch flipping at about 1 V/ns, with nothing unusual on vbl. Tighter gmin and abstol and 100 TOhm from every node to ground (rshunt, under 10 fA on any node) cured some cases. The failures moved with small netlist changes, so no single cause was isolated. Two circuit changes then cleared every bench at every corner: about 1 kOhm of rppd between vbl and its decoupling cap_cmim, whose model has a 55 mOhm series resistor, and wire estimates of 1 fF on the latch's inner nets (qb, done_b, fire_b), which had none. The wire estimates raised the dead time at slow from 7.63 to 7.81 ns.
 
 **Compiled models missing outside signoff.** A deck run by plain ngspice stopped on an unknown pspnqs103va model, because the PSP models come from the kit's OSDI files. The test runner writes a .spiceinit that loads them beside each deck.
+
+## Devices inside the model's range
+
+These figures come from the ical, ical_loop, bitline and leak benches (`signoff sim signoff/ifcounter.toml BENCH --corner CORNER`), from a scratch deck of one mirror unit driven on its gate, and from a scratch copy of the ical bench in which cal rises at 20 us and stays high for 130 us. All are schematic figures.
+
+**Mirror units as stacks.** The 4u/100u units are now ten 4u/10u segments on one gate. A stacked unit at 0.25 uA needs 35 to 47 mV more Vgs than the single 100 um device did, and reaches f_T (drain current over gate current) at 130 kHz at typ, 144 kHz at slow and 103 kHz at fast. Near f_T its phase is close to the single device's, but at 1 MHz it lags by 112 to 131 degrees against 68 to 74, because the distributed channel is now simulated.
+
+**Diode loop crossover near f_T.** With the stacked units the diode loop crossed over at 82, 60 and 66 kHz (typ, slow, fast), 0.5 to 0.65 of the units' f_T. The amplifier inputs are now 2u/20u, which halves their current and gm, and XRz is 184 um long, so the crossover falls to 57, 41 and 46 kHz with 60, 63 and 54 degrees of phase margin.
+
+**Slower amplifier attempt.** A 1u/60u amplifier input pair with a 1.37 MOhm XRz brought the crossover to 13 to 21 kHz at 62 to 64 degrees. It was dropped. At fast the amplifier's own gain fell so far that nref sat 17 mV above vbl (6 mV at typ), which made I_cal 0.6% low at fast, and the 27 us time constant of the loop zero left a tail that moved the counted calibration window by 0.047% at fast.
+
+**Cal edges kicked vbn.** While cal was low, the output units' drain was pulled to 0.86 V at typ and 1.04 V at fast. Each cal edge moved it by up to 0.9 V, and vbn jumped by 1.4 mV (typ) and 2.3 mV (fast) when cal fell. I_cal is now steered into a node held within 1 mV of the calibrating drain level by a source follower, and vbn moves by under 0.01 mV when cal falls. When cal rises, the bitline still dips by about 100 mV while the input loop takes up I_cal, and vbn dips by 4 to 7 mV with it. The mean I_cal over 26 to 128 us after the rise is now within 0.001% of its settled value at fast, against -0.016% before.
+
+**Cascode gain with fingers.** With the cascode's 40 um single finger split into four 10 um fingers, its own gain fell from 403 to 165 at typ. The single wide finger was outside the model's fitted width, so the higher figure is not trusted. The cascode_gain row (at least 100) is still met.
+
+**Swept level read from 0 V.** The leak_mc deck's first DC sweep ran the held node from 0 V, because the parameter expressions in braces inside the quoted E-source expression were not substituted. The bounds are now .param lines, and the measurement fails on a sweep that spans less than 0.4 V.
+
+## Layout of ifc_ical
+
+The block is drawn by `make layout` from layout/ifc_ical.tcl against the finished schematic, with the steering follower, the cal inverter, the segmented amplifier inputs, the 184 um XRz and XCz as four plates. It measures 189.1 um x 219.9 um. The notes below come from `make layout` (Magic's own DRC), `signoff extract signoff/ifc_ical.toml ifc_ical` and `signoff run signoff/ifc_ical.toml` (KLayout DRC, LVS and the mirror_error row on the extracted block). Simulated figures name their own run.
+
+| Result | Value | Source |
+|---|---|---|
+| KLayout DRC | no violation | layout |
+| LVS | 151 devices and 7 ports match | layout |
+| mirror_error at typ, slow, fast | +0.018%, +0.003%, +0.016% | extracted |
+| gain_error, 3 sigma of 30 samples at typ | -0.55% (samples from -0.38% to +0.25%) | extracted ifc_ical, schematic ifc_input and ifc_bias |
+| I_cal loop phase margin at fast | 54.0 degrees | schematic (the ical_loop bench) |
+| I_cal loop phase margin at fast, loop broken in the extracted block | 53.1 degrees, crossover 45.0 kHz | extracted, scratch copy of ical_loop |
+| Planted fault ical_source_off_rail | caught by LVS | layout |
+
+**Generator vias.** The kit's MOS generator with its default source, drain and gate vias drew Metal2 0.1 um from the gate bar on 4u/10u fingers (M2.b). Every device is now generated with `viasrc 0 viadrn 0 viagate 0`, and the script draws its own vias.
+
+**Guard ring with one gate pad.** With `topc 0` and a guard ring the generator put the ring too close to the free poly end (pSD.i, pSD.j). Every device keeps both pads, and the 0.5 um PMOS, whose stripes leave no room for a via between two pads, has its pad on top only, no ring and a drawn n-well and tap.
+
+**Cells of an earlier run.** Magic read .mag files left in build/layout by an earlier run in place of freshly generated cells with the same name, and a label went missing. The script now clears the folder first.
+
+**Labels off the grid.** findlabel gives a 5 nm box, and its centre lies off the 5 nm grid. Wires placed from it came out 0.195 um wide (M2.a). The script takes the box's corner.
+
+**MIM area per device.** KLayout's deck refused the single 113u x 113u loop-zero cap_cmim (MIM.g, at most 5,625 um2 for each device), which Magic's DRC does not check. The schematic now has four 56.5u x 56.5u plates in parallel (3,192 um2 each, the same total area), drawn in a square with their bottom plates joined on Metal5 and their top plates strapped on TopMetal1. The extra perimeter moved the I_cal loop's phase margin at fast from 54.0 to 53.99 degrees (`signoff sim signoff/ifcounter.toml ical_loop --corner fast`, schematic).
+
+**Minimum-length inverter.** The cal inverter's 0.13 um devices have source and drain contacts 0.51 um apart. Bare Via1 cuts there failed Magic's M2.c1 and V1.c, and the usual 0.31 um pads would have come 0.20 um apart (M2.b), with no room for the gate wire between them. Their contact strips are now brought out below the diffusion to vias moved 0.1 um outwards, the NMOS keeps its top gate pad only, and the gate leaves from the top pad and turns right on Metal2 before it drops to its track.
+
+**Two rows of small devices.** The new devices, with the two 4 x 10 um stacks of XMsk1 and XMsk2, did not fit in one row across the capacitor. The small devices now sit in two rows, each above its own bundle of Metal3 tracks, and vdd and vbl, the nets that both rows need and that have no riser, are joined by Metal4 at the right end.
+
+**Longer zero resistor.** XRz grew from 130 um to 184 um. Laid flat above the capacitor it would have widened the block by about 55 um, so it stands upright between the array's risers and the capacitor, as tall as the array, with no bend. The generator draws it with its own l of 184 um, and the extracted netlist carries the same length.
+
+**Loop bench on the schematic.** The ical_loop bench includes the schematic of ifc_ical_mirror and ifc_ical_amp directly, because it breaks the loop inside the block, so its row is judged on the schematic even though ifc_ical has a layout. A scratch copy of the fast run, with the extracted block and the input pair's gates moved off nref, gave 53.1 degrees and 45.0 kHz against 54.0 degrees and 45.7 kHz on the schematic. The extracted block puts 42 fF of wire on nref, which the schematic leaves out.
