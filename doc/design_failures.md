@@ -34,6 +34,18 @@ These figures come from scratch decks of ifc_input with ideal bias currents, exc
 
 **Slow corner ran short.** At slow the 2% full-scale channel run gave one firing in 45 us, because the capacitor is 1.1 times larger at the wcs corner. The 2% run now lasts 52 us.
 
+**Pre-bias high at fast.** While ana_en is low, pre sat 25.6 mV above the gate's settled level at fast, so the bitline started 22 mV high at enable and took 13 us to come within 0.5 mV. At fast and 85 C the cascode carries its 15.6 nA keeper current with the gate 10 mV below bl. The diode-connected replica could only hold its drain at its own gate, so both replica devices sat in triode (3 mV and 17 mV across them, against 129 mV and 70 mV across XMcas and XMcasb). The replica's current was right, and it loses only 4 mV to the OTA output's leakage through the switch. A replica whose drain is held above its gate by a 1u/30u follower (XMfr) at keeper current, with a copy of that follower at four times the current (XMfp) driving the switch, was tried. The 6.3 pF gate then stays out of the replica loop, and a 1 pF cap_cmim on rep_d gives that loop 76 degrees of phase margin at every corner. The schematic figures below come from a scratch deck of the channel at zero input, with the integrating node held at vref + 30 mV and enable at 1 us. Settled is the gate's level at 60 us.
+
+| Corner | Pre-bias, diode replica | Pre-bias, follower replica | Settled gate | Bitline within 0.5 mV, diode replica | Follower replica |
+|---|---|---|---|---|---|
+| typ | 344.8 mV | 342.3 mV | 343.2 mV | 8.4 us | 8.3 us |
+| slow | 411.9 mV | 409.4 mV | 411.2 mV | 8.1 us | 8.0 us |
+| fast | 266.4 mV | 238.5 mV | 240.8 mV | 13.0 us | 9.0 us |
+
+The bitline still moves by about 20 mV at enable at every corner, because ifc_bias turns the OTA tail on with ana_en, and the tail's step reaches bl through the input pair's gate capacitance. In the same deck, with the OTA tail kept on while ana_en is low, the bitline stays within 0.13 mV of its settled level from enable on, at typ and at fast. Settling within 2 us of enable at zero input therefore needs a change in ifc_bias or in the OTA, not in the replica.
+
+The follower replica is not used. It moved the startup bench's cal_window_error at fast from -0.0185% to -0.0250%, outside the row's 0.02%, while leak at fast went from 0.217 to 0.235 nA (0.650 to 0.666 nA at 1.08 V) and the loop at typ stayed at 62.2 degrees and 44.1 dB (`signoff sim signoff/ifcounter.toml BENCH --corner CORNER`, schematic). The start-up transient with a correct pre-bias has not been examined yet, so the diode-connected replica stays until the OTA tail's step and the calibration window are looked at together.
+
 ## Core
 
 These figures come from scratch decks of ifc_core with an ideal column current and ideal bias currents, except the reset switch note (leak bench, `signoff sim signoff/ifcounter.toml leak --corner fast --at vdd=1.08`, and a single-device deck) and the comparator attempts (scratch copies of the deadtime bench, as that note says).
