@@ -50,36 +50,11 @@ XMkb2 kb_s2 kn_g kb_s1 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.3
 XMkb3 kb_mid kn_g kb_s2 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u
 
 * gate pre-bias replica
-* The replica's drain is held a follower's Vgs above its gate, not at its gate. At fast and
-* 85 C the cascode works near zero Vgs, and a diode-connected replica then sat in triode with
-* about 20 mV across it, which put pre about 25 mV above the settled gate.
 XMpr pr_s1 i_kp vdd vdd sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=0.72p ps=8.68u pd=0.36u $ keeper current into the replica
 XMpr2 pr_s2 i_kp pr_s1 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
-XMpr3 rep_d i_kp pr_s2 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u
-XMrep rep_d rep_g rep_mid vss sg13_lv_nmos w=40u l=1u ng=4 as=11.6p ad=9.6p ps=42.3u pd=21.9u $ replica of XMcas
-XMrepb rep_mid rep_g vbl vss sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ replica of XMcasb
-
-* replica gate follower
-XMfr fr_m1 rep_d rep_g vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ 1u/30u as three segments, narrow and long for a Vgs that saturates XMrep at fast
-XMfr2 fr_m2 rep_d fr_m1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XMfr3 vdd rep_d fr_m2 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u
-XMfrs fr_s1 kn_g vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=0.72p ps=8.68u pd=0.36u $ follower sink at keeper current, matched to XMnd
-XMfrs2 fr_s2 kn_g fr_s1 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
-XMfrs3 rep_g kn_g fr_s2 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u
-
-* pre-bias output follower
-* A copy of XMfr at four times its current drives the switch, so the 6.3 pF gate stays out of
-* the replica loop, and the OTA output's leakage onto the held gate moves pre little. Its fingers
-* keep the widths of XMfr and XMfrs, because Vth in weak inversion moves with finger width.
-XMfp fp_m1 rep_d pre vss sg13_lv_nmos w=4u l=10u ng=4 as=1.02p ad=0.54p ps=6.72u pd=1.08u $ four 1u fingers of XMfr, three segments
-XMfp2 fp_m2 rep_d fp_m1 vss sg13_lv_nmos w=4u l=10u ng=4 as=0.54p ad=0.54p ps=1.08u pd=1.08u
-XMfp3 vdd rep_d fp_m2 vss sg13_lv_nmos w=4u l=10u ng=4 as=0.54p ad=1.02p ps=1.08u pd=6.72u
-XMfps fp_s1 kn_g vss vss sg13_lv_nmos w=16u l=10u ng=4 as=4.08p ad=2.16p ps=21.4u pd=1.08u $ four 4u fingers of XMfrs, three segments
-XMfps2 fp_s2 kn_g fp_s1 vss sg13_lv_nmos w=16u l=10u ng=4 as=2.16p ad=2.16p ps=1.08u pd=1.08u
-XMfps3 pre kn_g fp_s2 vss sg13_lv_nmos w=16u l=10u ng=4 as=2.16p ad=4.08p ps=1.08u pd=21.4u
-
-* replica loop compensation
-XCrep rep_d vss cap_cmim w=26u l=26u $ 1 pF dominant pole on rep_d, well below the follower pole on the replica gates
+XMpr3 pre i_kp pr_s2 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u
+XMrep pre pre rep_mid vss sg13_lv_nmos w=40u l=1u ng=4 as=11.6p ad=9.6p ps=42.3u pd=21.9u $ replica of XMcas
+XMrepb rep_mid pre vbl vss sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ replica of XMcasb
 
 * enable inverter
 XMeip en_b ana_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter, drives two switch gates
@@ -93,8 +68,6 @@ XMsp gate ana_en pre vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 Cw_gate gate vss 5f
 Cw_kp i_kp vss 3f
 Cw_pre pre vss 3f
-Cw_rep_d rep_d vss 2f
-Cw_rep_g rep_g vss 2f
 .ends ifc_input_stage
 
 .subckt ifc_input vdd vss bl vint vbl ana_en tail_ota i_kp
