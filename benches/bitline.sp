@@ -22,9 +22,10 @@ Ribias_s ibias_s 0 1g
 Cibias_s ibias_s 0 0.5p
 Xical_s vdd 0 ibias_s vbn_s vbl_s bl_cal_s 0 ifc_ical
 Vcal_sink_s bl_cal_s 0 {v_bl}
-Xbias_s vdd 0 vbn_s ana_en_s tail_ota_s tail_cmp_s i_os_s i_kp_s ifc_bias
+Xbias_s vdd 0 vbn_s ana_en_s tail_ota_s tail_cmp_s i_inv_s i_dly_s i_kp_s ifc_bias
 Vcmp_sink_s tail_cmp_s 0 0.6
-Vos_sink_s i_os_s 0 0.6
+Vinv_sink_s i_inv_s 0 0.6
+Vdly_sink_s i_dly_s 0 0.6
 Xin_s vdd 0 bl_s vint_s vbl_s ana_en_s tail_ota_s i_kp_s ifc_input
 Cbl_s bl_s 0 500f
 Icol_s bl_s 0 {i_fs/2}

@@ -17,12 +17,12 @@ Ribias_t ibias_t 0 1g
 Cibias_t ibias_t 0 0.5p
 Vbl_t vbl_t 0 {v_bl}
 Xical_t vdd_t 0 ibias_t vbn_t vbl_t vbl_t 0 ifc_ical
-Xbias_t vdd_t 0 vbn_t vdd_t tail_ota_t tail_cmp_t i_os_t i_kp_t ifc_bias
+Xbias_t vdd_t 0 vbn_t vdd_t tail_ota_t tail_cmp_t i_inv_t i_dly_t i_kp_t ifc_bias
 Vota_t tail_ota_t 0 0
 Vkp_t i_kp_t 0 {vdd}
 Vsweep vint_t 0 pwl(0 {v_ref + 15m} 6.5u {v_ref - 15m})
 Vref_t vref_t 0 {v_ref}
-Xcore_t vdd_t 0 vint_t vref_t vint_t vdd_t tail_cmp_t i_os_t fire_t ifc_core
+Xcore_t vdd_t 0 vint_t vref_t vint_t vdd_t tail_cmp_t i_inv_t i_dly_t fire_t ifc_core
 Cfire_t fire_t 0 5f
 
 .control

@@ -27,12 +27,13 @@ Vint_src vint 0 {v_int}
 
 * blocks under test
 Xical vdd 0 ibias vbn vbl bl cal ifc_ical
-Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_os i_kp ifc_bias
+Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
 Xinput vdd 0 bl vint vbl ana_en tail_ota i_kp ifc_input
 
 * comparator tail and one-shot sink held at their working levels
 Vcmp_load tail_cmp 0 0.9
-Vos_load i_os 0 {vdd - 0.4}
+Vinv_load i_inv 0 {vdd - 0.4}
+Vdly_load i_dly 0 {vdd - 0.4}
 
 * wire estimates, as in the channel
 Cw_vbn vbn 0 20f

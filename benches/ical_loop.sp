@@ -25,13 +25,14 @@ Vbl_hold bl 0 {v_bl}
 
 * mirror and the bias mirrors on vbn
 Xmirror vdd 0 ibias vbn nref bl cal ifc_ical_mirror
-Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_os i_kp ifc_bias
+Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
 Cw_vbn vbn 0 20f
 
 * bias outputs held at their working levels
 Vota_load tail_ota 0 0.6
 Vcmp_load tail_cmp 0 0.9
-Vos_load i_os 0 {vdd - 0.4}
+Vinv_load i_inv 0 {vdd - 0.4}
+Vdly_load i_dly 0 {vdd - 0.4}
 Vkp_load i_kp 0 0.6
 
 * loop under test

@@ -18,15 +18,17 @@ Ribias ibias 0 1g
 Cibias ibias 0 0.5p
 Xical vdd 0 ibias vbn vbl bl_cal 0 ifc_ical
 Vcal_sink bl_cal 0 {v_bl}
-Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_os i_kp ifc_bias
-Xbias_load vdd 0 vbn ana_en tail_spare tail_cmp_spare i_os_spare i_kp_load ifc_bias
+Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
+Xbias_load vdd 0 vbn ana_en tail_spare tail_cmp_spare i_inv_spare i_dly_spare i_kp_load ifc_bias
 
 * loads of the unused bias outputs
 Vcmp_sink tail_cmp 0 0.6
-Vos_sink i_os 0 0.6
+Vinv_sink i_inv 0 0.6
+Vdly_sink i_dly 0 0.6
 Vspare_sink tail_spare 0 0.6
 Vcmp_spare tail_cmp_spare 0 0.6
-Vos_spare i_os_spare 0 0.6
+Vinv_spare i_inv_spare 0 0.6
+Vdly_spare i_dly_spare 0 0.6
 
 * loop under test
 * The gate node is driven through Cinj. The OTA drives a copy of the stage, so that it sees the

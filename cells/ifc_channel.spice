@@ -3,11 +3,11 @@
 
 * calibration mirror and bias
 Xical vdd vss ibias vbn vbl bl cal ifc_ical
-Xbias vdd vss vbn ana_en tail_ota tail_cmp i_os i_kp ifc_bias
+Xbias vdd vss vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
 
 * input stage and core
 Xinput vdd vss bl vint vbl ana_en tail_ota i_kp ifc_input
-Xcore vdd vss vint vref vr ana_en tail_cmp i_os fire ifc_core
+Xcore vdd vss vint vref vr ana_en tail_cmp i_inv i_dly fire ifc_core
 
 * reference decoupling
 * vbl and vref come through 2 kOhm, so 1.4 pF gives a 3 ns corner against kickback
@@ -20,4 +20,7 @@ XCvref vref vss cap_cmim w=30u l=30u  $ 1.4 pF, 3 ns with the 2 kOhm source agai
 * wire estimates
 Cw_vbn vbn vss 20f
 Cw_bl bl vss 15f
+Cw_tail_cmp tail_cmp vss 3f
+Cw_i_inv i_inv vss 3f
+Cw_i_dly i_dly vss 3f
 .ends ifc_channel

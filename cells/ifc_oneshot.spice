@@ -1,10 +1,10 @@
 * Reset one-shot
-.subckt ifc_oneshot vdd vss cmp_b ana_en ana_en_b i_os rst_gate fire
+.subckt ifc_oneshot vdd vss cmp_b ana_en ana_en_b i_dly rst_gate fire
 
 * set-dominant latch
 * While cmp_b is still low at the end of the delay, q stays high rather than retriggering.
 * q = nand(cmp_b, qb)
-XMq_p1 q cmp_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum logic
+XMq_p1 q cmp_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ sets the latch, twice minimum for a faster set from the slow comparator edge
 XMq_p2 q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum logic
 XMq_n1 q cmp_b q_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ series pair, twice minimum
 XMq_n2 q_x qb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ series pair, twice minimum
@@ -23,13 +23,13 @@ XMg_n1 rst_b q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMg_n2 rst_b ana_en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives the buffer and the delay
 
 * starved delay
-* The pull-up of dly is starved from the i_os diode, so the pulse width is set by XCdly, the trip of done_b and 2 uA.
-XMos_dio i_os i_os vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ diode for the 1 uA sink, long for matching
-XMos_src dly_x i_os vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ twice the diode current
+* The pull-up of dly is starved from the one-shot's own bias branch, so the pulse width is set by XCdly, the trip of done_b and the source current.
+XMdly_dio i_dly i_dly vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ diode for the 1 uA sink, long for matching
+XMdly_src dly_x i_dly vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ three times the diode current
 XMdly_p dly rst_b dly_x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ switch only, current set by the source
 XMdly_n dly rst_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ fast discharge re-arms the delay
 XMdly_off dly ana_en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ known level while disabled
-XCdly dly vss cap_cmim w=2u l=2u  $ 6.3 fF, 2.4 ns reset at typ
+XCdly dly vss cap_cmim w=2.2u l=2.2u  $ 7.6 fF, with about 3 fF of wire and gates it sets a 2.7 ns reset at slow
 XMdone_p done_b dly vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum logic
 XMdone_n done_b dly vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum logic
 
@@ -47,10 +47,18 @@ XMf2_n fire fire_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 
 * wire estimates
 Cw_q q vss 1f
+Cw_q_x q_x vss 1f
 Cw_qb qb vss 1f
-Cw_done_b done_b vss 1f
-Cw_fire_b fire_b vss 1f
+Cw_qb_x1 qb_x1 vss 1f
+Cw_qb_x2 qb_x2 vss 1f
+Cw_g_x g_x vss 1f
 Cw_rst_b rst_b vss 1f
+Cw_rst rst vss 1f
 Cw_rst_gate rst_gate vss 3f
+Cw_dly dly vss 2f
+Cw_dly_x dly_x vss 1f
+Cw_done_b done_b vss 1f
+Cw_i_dly i_dly vss 1f
+Cw_fire_b fire_b vss 1f
 Cw_fire fire vss 3f
 .ends ifc_oneshot
