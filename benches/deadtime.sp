@@ -11,6 +11,8 @@ Dead time at full and half scale
 * Its node is ramped down 30 mV over the full-scale run, over 200 times slower than full scale, so its
 * own lag moves the trip by under 0.05 mV. A DC sweep is not used because the operating point
 * through the one-shot's flip does not converge at ff. vr is tied to the node to keep the reset inert.
+* The spare core is enabled by the channel's ana_en, because with its enable tied high the operating
+* point could leave its latch metastable and fire it once at the start of the run.
 Vdd_t vdd_t 0 {vdd}
 Ibias_t vdd_t ibias_t {i_fs}
 Ribias_t ibias_t 0 1g
@@ -22,7 +24,7 @@ Vota_t tail_ota_t 0 0
 Vkp_t i_kp_t 0 {vdd}
 Vsweep vint_t 0 pwl(0 {v_ref + 15m} 6.5u {v_ref - 15m})
 Vref_t vref_t 0 {v_ref}
-Xcore_t vdd_t 0 vint_t vref_t vint_t vdd_t tail_cmp_t i_inv_t i_dly_t fire_t ifc_core
+Xcore_t vdd_t 0 vint_t vref_t vint_t ana_en tail_cmp_t i_inv_t i_dly_t fire_t ifc_core
 Cfire_t fire_t 0 5f
 
 .control

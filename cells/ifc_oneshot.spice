@@ -29,7 +29,7 @@ XMdly_src dly_x i_dly vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6
 XMdly_p dly rst_b dly_x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ switch only, current set by the source
 XMdly_n dly rst_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ fast discharge re-arms the delay
 XMdly_off dly ana_en_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ known level while disabled
-XCdly dly vss cap_cmim w=2.2u l=2.2u  $ 7.6 fF, with about 3 fF of wire and gates it sets a 2.7 ns reset at slow
+XCdly dly vss cap_cmim w=2.1u l=2.1u  $ 6.9 fF, with about 3 fF of wire and gates it sets a 2.7 ns reset at slow, six time constants of the switch
 XMdone_p done_b dly vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum logic
 XMdone_n done_b dly vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum logic
 
