@@ -14,7 +14,7 @@ These figures come from scratch decks of ifc_ical and ifc_bias, with an ideal so
 
 **Amplifier offset from unequal drains.** The diode amplifier's first loads left 2.5 to 5 mV of offset between the two drains. Longer PMOS loads bring it to about 3.5 mV.
 
-**Enable kicked vbn.** Mirror legs switched on vbn kicked it by 5 mV when ana_en rose, and I_cal was still 1.7% low 5 us later. No device on vbn is switched now. The PMOS output gates are switched, and i_os is steered to vdd while the channel is disabled.
+**Enable kicked vbn.** Mirror legs switched on vbn kicked it by 5 mV when ana_en rose, and I_cal was still 1.7% low 5 us later. No device on vbn is switched now. The PMOS output gates are switched, and the i_inv and i_dly sinks are steered to vdd while the channel is disabled.
 
 **Diode loop phase margin.** The amplifier-driven diode loop first had 35 degrees of phase margin, from two integrators and the lag of the 100 um long units above about 100 kHz. A 20 pF cap_cmim and a 390 kOhm rhigh zero, a PMOS that hides the ibias pin's capacitance and a lower crossover give 49 to 55 degrees in scratch AC runs.
 
@@ -38,7 +38,7 @@ These figures come from scratch decks of ifc_input with ideal bias currents, exc
 
 These figures come from scratch decks of ifc_core with an ideal column current and ideal bias currents, except the reset switch note (leak bench, `signoff sim signoff/ifcounter.toml leak --corner fast --at vdd=1.08`, and a single-device deck) and the comparator attempts (scratch copies of the deadtime bench, as that note says).
 
-**CMOS inverter after the preamp.** At ss, 0 C and 1.08 V the plain inverter carried 0.53 uA at its trip (4.9 uA at typ) and lagged the preamp by about 2 ns, for a comparator delay of 4.5 ns at slow. Its PMOS is now a current source from the one-shot's i_os diode, and the preamp's mirror is 0.13 um long. That gives 4.1 ns at slow, still over the 3 ns budget (listed in signoff/pending).
+**CMOS inverter after the preamp.** At ss, 0 C and 1.08 V the plain inverter carried 0.53 uA at its trip (4.9 uA at typ) and lagged the preamp by about 2 ns, for a comparator delay of 4.5 ns at slow. Its PMOS became a current source from the one-shot's i_os diode, and the preamp's mirror is 0.13 um long. That gives 4.1 ns at slow, still over the 3 ns budget (listed in signoff/pending).
 
 **Input pair at minimum length.** With a 4u/0.13u input pair the preamp's tail reached 1.0 V at slow, leaving 80 mV for the tail source. An 8u/0.3u pair with its body on the tail keeps the tail near 0.93 to 0.95 V.
 
@@ -46,7 +46,7 @@ These figures come from scratch decks of ifc_core with an ideal column current a
 
 **Reset switch leaked at low supply.** At ff, 85 C and 1.08 V the node leaked 1.10 nA at vref + 30 mV, against the 1 nA row. The reset switch's gate is then only 0.16 V above vr, and the 16u/0.13u switch alone leaked 1.18 nA into vint in a single-device check. The switch is now 21u/0.18u, which keeps its on-resistance at slow and leaks 0.45 nA per 16 um. The node now leaks 0.50 nA in that case, and the larger drain was offset by trimming the integrating capacitor from 22.2 um to 22 um square.
 
-**Comparator delay at slow.** The comparator delay is 4.2 ns at slow against the 3 ns budget. Three sizing attempts, each run on the deadtime bench at slow, did not reach it:
+**Comparator delay at slow.** The comparator delay was 4.2 ns at slow against the 3 ns budget. Three sizing attempts, each run on the deadtime bench at slow, did not reach it:
 
 | Attempt | Change | Delay | Reset | Dead time |
 |---|---|---|---|---|
@@ -55,7 +55,26 @@ These figures come from scratch decks of ifc_core with an ideal column current a
 | 2 | latch's first PMOS 0.5u to 2u | 4.04 ns | 3.44 ns | 7.48 ns |
 | 3 | inverter halved, reset path widened | 4.29 ns | 3.26 ns | 7.55 ns |
 
-The larger inverter loads the preamp output more than its current helps. The skewed latch settled in the set state at the operating point and fired the spare core of the deadtime bench at once, which would corrupt the trip measurement. A faster reset path moves typ and slow together. The delay is the sum of the preamp's, the inverter's and the latch's time constants near their trip points, so a regenerative stage or a second gain stage is needed. The figures are from scratch copies of the deadtime bench that reproduce it within 0.05 ns.
+The larger inverter loads the preamp output more than its current helps. The skewed latch settled in the set state at the operating point and fired the spare core of the deadtime bench at once, which would corrupt the trip measurement. A faster reset path moves typ and slow together. The figures are from scratch copies of the deadtime bench that reproduce it within 0.05 ns.
+
+**Inverter load kicked through its gate.** A comparator-only ramp deck at slow (1.25 mV/ns, delay from the static trip to the latch output) showed that the lag is the sum of the preamp's (1.1 ns, 14.5 fF on 76 kOhm) and the inverter's (1.3 ns, 9.4 fF on 139 kOhm) output time constants and the latch's. The inverter load's gate (i_os) sat on a 1 uA diode of about 50 kOhm, and the output edge coupled into it through the load's Cgd against its own swing. The gate is now decoupled to vdd with 150 fF, and the load has its own diode of the same length, which saved 0.34 ns. With it, doubling the inverter no longer costs delay.
+
+| Attempt (ramp deck, slow) | Change | Lag to the latch output |
+|---|---|---|
+| 4 | the base comparator of the table above | 3.77 ns |
+| 5 | load gate decoupled, 4 uA load from its own 0.5u/0.13u diode | 3.16 ns |
+| 6 | as 5, input pair 0.2 um long, latch's first PMOS 1u | 2.86 ns |
+| 7 | as 6, inverter doubled (2u NMOS, 4u PMOS) | 3.12 ns |
+
+Attempt 6 is kept. Other single changes to attempt 6 (mirror width, input pair width, inverter NMOS width) moved the lag by under 0.1 ns.
+
+**Reset settling at slow.** The switch and the vr network settle with a time constant near 0.4 ns at slow, not 0.2 ns, because the 21u/0.18u switch starts in saturation with 0.5 V across it and is about 1.3 kOhm against the series pair of the integrating and vr capacitors. The node needs about 2.5 ns after the gate falls to come within 1 mV of vr there. At slow the reset width also differs by 20 to 50 ps between full and half scale, so the node's remaining slope at release turns into an error that depends on the input. A 1.55 ns reset left 30 mV unsettled and 3 mV between the two scales. The overshoot-dependent error is taken as the difference of the release errors at full and half scale less the same difference with a 6.7 ns reset (-0.23 mV at slow, the column current times the switch and source resistance, which acts as a constant period offset). It is 0.08 mV with a 2.6 ns reset and 0.03 mV with 3.0 ns, so the reset is 2.7 ns at slow. These figures are from a core-alone scratch deck with the charge tolerance given under Channel benches.
+
+**Charge sharing in the starved delay.** Raising the delay source to 4 uA with a 2.3 fF capacitor gave a 1.55 ns reset at slow instead of the 2.4 ns expected, because dly_x, precharged to vdd behind the switch, dumped its charge onto dly. Moving the switch to the supply side then stretched the reset to 6.2 ns, because the source's own source node then jumped by 0.5 V and kicked its gate (i_dly) through Cgs. The switch is back between the source and dly, with a 3u/1u source (3 uA) whose drain is small enough that the jump stays a fixed part of the delay.
+
+**Bias segments against the I_cal units.** The long bias devices on vbn are now stacks of 10 um segments. Against the single 100 um I_cal units they give 13% (typ) to 19% (slow) less current than the single 20 um devices did, and with the comparator and one-shot sized for full current the deadtime bench read 8.43 ns at slow. Against I_cal units built of 10 um segments they track within 3% over the corners, so the widths are set for those units.
+
+**Spare core fired at the start.** With its enable tied high, the operating point of the deadtime bench could leave the spare core's latch metastable, and it fired once 5 ns into the run, 15 mV above the trip. The measurement took that as the static trip and read a comparator delay of 18 ns. The spare core is now enabled by the channel's ana_en, so its latch starts cleared.
 
 **Static trip by DC sweep.** A DC sweep of the comparator's input did not converge at fast through the one-shot's flip. The deadtime bench takes the static trip from a 30 mV ramp on a spare core instead, over 200 times slower than full scale.
 
@@ -70,5 +89,7 @@ These figures come from the named benches on the whole channel, run with `signof
 **Start-up periods in the calibration.** With CAL starting at the 8th firing, the counted periods 8 to 12 still spread 0.6% at typ, and up to 1.9% short at fast, while the bitline recovered from the I_cal step for 8 to 10 us. The controller now discards 16 firings, so the counted window is off by at most 0.0035% over the simulated periods.
 
 **Timestep too small.** Channel transients stopped with 'timestep too small', reported at node vbl, at several corners and benches. A run stopped just before the failure showed the one-shot's latch flipping at about 1 V/ns, with nothing unusual on vbl. Tighter gmin and abstol and 100 TOhm from every node to ground (rshunt, under 10 fA on any node) cured some cases. The failures moved with small netlist changes, so no single cause was isolated. Two circuit changes then cleared every bench at every corner: about 1 kOhm of rppd between vbl and its decoupling cap_cmim, whose model has a 55 mOhm series resistor, and wire estimates of 1 fF on the latch's inner nets (qb, done_b, fire_b), which had none. The wire estimates raised the dead time at slow from 7.63 to 7.81 ns.
+
+**Timestep too small at the one-shot's flips.** The stops came back with the core of case V1 (deadtime bench at slow, 1.48 us, and core-alone scratch decks at fast). Every stop saved with all nodes fell on a flip of the one-shot's latch that a slow input had started: done_b falling from the starved delay's ramp (the end of a reset), or the spare core's comparator output crossing slowly into the NAND. The step had grown to 0.2 to 0.34 ns across done_b's 0.4 V fall, while the latch regenerates in about 30 ps, so the step landed several time constants into the regeneration and Newton diverged. ngspice then cut the step to 6e-22 s without recovering, and a 100-iteration limit (itl4) did not help. The node in the message is only the first node of the netlist in the failing part of the circuit (ibias for the core, vbl for the channel). The cause is the default charge tolerance of 10 fC, which is larger than the whole charge swing of a 1 to 3 fF latch node, so the truncation error of those nodes never limited the step. chgtol=1e-16 (0.1 fC) in the [spice] options cured every deck that had stopped. It adds about 13% of time points, moved the deadtime figures at fast by at most 0.02 ns and 0.4 ns of period, and moved the release errors by 0.5 mV, because the looser tolerance had integrated the switch's charge injection poorly.
 
 **Compiled models missing outside signoff.** A deck run by plain ngspice stopped on an unknown pspnqs103va model, because the PSP models come from the kit's OSDI files. The test runner writes a .spiceinit that loads them beside each deck.
