@@ -16,7 +16,7 @@ TYPICAL = [
     f".lib {MODELS}/cornerDIO.lib dio_tt",
     ".temp 27",
     ".param vdd=1.2 v_bl=0.25 v_ref=0.42 v_r=0.92 i_fs=1e-6 f_clk=1e8",
-    ".options reltol=1e-4 method=gear gmin=1e-14 abstol=1e-14 rshunt=1e14",
+    ".options reltol=1e-4 method=gear gmin=1e-14 abstol=1e-14 rshunt=1e14 chgtol=1e-16",
 ]
 
 
