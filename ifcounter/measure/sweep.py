@@ -9,8 +9,8 @@ from .firing import rising_edges
 
 COLUMNS = ["time", "v(fire)", "v(vdd)", "v(xdut.xcore.rst_gate)"]
 
-# Shortest reset pulse that settles the node, four time constants of the switch and the vr network
-RESET_MIN_NS = 1.0
+# Shortest reset that the one-shot is designed for, 1.8 ns at the fast corner, less a margin for wiring
+RESET_MIN_NS = 1.5
 STEADY_PERIODS = 3
 END_TOLERANCE = 1e-3
 
