@@ -21,9 +21,9 @@ which is the self-resetting spiking pixel of Bermak, "VLSI Implementation of a N
 | Block | File | Contents |
 |---|---|---|
 | ifc_input | cells/ifc_input.spice | Self-cascoded NMOS cascode in weak inversion (40u/1u over 10u/4u) with a gain of 330 or more (bitline bench, schematic), composite PMOS-input five-transistor OTA on its gate, 6.3 pF compensation, keeper pair at about 11 nA (design value), gate pre-bias while ana_en is low |
-| ifc_core | cells/ifc_core.spice | ifc_integrator (0.73 pF cap_cmim, 21u/0.18u PMOS reset switch from vr, vr decoupling), ifc_comparator (PMOS-input five-transistor preamp at 25 uA and an inverter with a current-source load), ifc_oneshot (set-dominant latch, current-starved delay, reset and fire buffers) |
+| ifc_core | cells/ifc_core.spice | ifc_integrator (0.73 pF cap_cmim, 21u/0.18u PMOS reset switch from vr, vr decoupling), ifc_comparator (PMOS-input five-transistor preamp at 25 uA and an inverter with a 4 uA current-source load on its own decoupled bias), ifc_oneshot (set-dominant latch, current-starved delay of about 2.7 ns at slow on its own bias, reset and fire buffers) |
 | ifc_ical | cells/ifc_ical.spice | Long-channel NMOS mirror of 4 diode and 4 output units (4u/100u each) with end dummies, an amplifier that holds the diode's drain at the output's drain voltage, cal switch and steering device |
-| ifc_bias | cells/ifc_bias.spice | Mirrors from vbn for the OTA tail (1 uA), the comparator tail (25 uA), the one-shot (1 uA) and the keeper reference (100 nA). ana_en switches the output branches and never vbn |
+| ifc_bias | cells/ifc_bias.spice | Mirrors from vbn for the OTA tail (1 uA), the comparator tail (25 uA), the comparator's inverter load (i_inv, 1 uA), the one-shot's delay (i_dly, 1 uA) and the keeper reference (100 nA), each long device a stack of 10 um segments like the I_cal units. ana_en switches the output branches and never vbn |
 | ifc_channel | cells/ifc_channel.spice | The blocks above, with 1.4 pF decoupling on vref and, behind about 1 kOhm, on vbl |
 | ifc_ctrl | rtl/ifc_ctrl.sv | Controller, and sim/cosim/ifc_ctrl_cosim.v, its wrapper for ngspice's d_cosim |
 
@@ -67,19 +67,19 @@ The array must keep its column current off while column_enable is low. busy is h
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice with junction areas and estimated wire loads, by `signoff run signoff/ifcounter.toml` at this revision. The linearity model, the controller's own benches and its flow are not built yet, so their rows have no figure and stand in signoff/pending.
+Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice with junction areas and estimated wire loads, by `signoff run signoff/ifcounter.toml` at this revision. The rows marked (segments) come from the same benches run by hand with I_cal units built of 10 um segments, because the bias mirrors on vbn are sized against those units. The linearity model, the controller's own benches and its flow are not built yet, so their rows have no figure and stand in signoff/pending.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Firing period at 50% full scale | 720 to 880 ns at typ, 640 to 960 ns | 841.7 ns | 909.4 ns | 777.2 ns | schematic |
-| Dead time, comparator delay plus reset, at full scale | at most 8 ns | 5.67 ns | 7.81 ns | 4.82 ns | schematic (the row asks for extracted) |
-| Dead time stretch | at most 5 ns at slow | | 7.81 ns, missed | | schematic |
-| First firing after enable, with ifc_ctrl in d_cosim | at most 20 us | 0.64 us | 0.64 us | 0.68 us | schematic and logic |
+| Firing period at 50% full scale | 720 to 880 ns at typ, 640 to 960 ns | 829.1 ns | 904.7 ns | 758.5 ns | schematic (segments) |
+| Dead time, comparator delay plus reset, at full scale | at most 8 ns | 4.98 ns | 6.20 ns | 4.64 ns | schematic (segments), the row asks for extracted |
+| Dead time stretch | at most 5 ns at slow | | 6.20 ns, missed | | schematic (segments) |
+| First firing after enable, with ifc_ctrl in d_cosim | at most 20 us | 0.68 us | 0.67 us | 0.72 us | schematic (segments) and logic |
 | Residual gain error from the I_cal mirror, 3 sigma of 30 samples | within 1% | -0.53% to +0.51% | | | schematic |
 | Bitline deviation, 2% to 100% full scale | at most 5 mV | 2.27 mV | 2.91 mV | 2.29 mV | schematic |
 | Loop phase margin, 2% to 100% full scale | at least 55 degrees | 63.4 | 66.4 | 60.5 | schematic |
-| Net integrating-node leakage at zero input | at most 1 nA at fast | | | 0.15 nA (0.50 nA at 1.08 V) | schematic |
-| Analog power at full scale | at most 90 uW at typ | 39.3 uW | | | schematic |
+| Net integrating-node leakage at zero input | at most 1 nA at fast | | | 0.15 nA (0.51 nA at 1.08 V) | schematic (segments) |
+| Analog power at full scale | at most 90 uW at typ | 39.1 uW | | | schematic (segments) |
 | Cascode own gain (project row) | at least 100 | 403 | 372 | 329 | schematic |
 | Bitline loop DC gain (project row) | at least 40 dB | 44.8 dB | 44.1 dB | 41.3 dB | schematic |
 | Calibration window error from start-up (project row) | within 0.02% | +0.0005% | -0.0015% | -0.0036% | schematic and logic |

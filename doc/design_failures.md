@@ -90,6 +90,6 @@ These figures come from the named benches on the whole channel, run with `signof
 
 **Timestep too small.** Channel transients stopped with 'timestep too small', reported at node vbl, at several corners and benches. A run stopped just before the failure showed the one-shot's latch flipping at about 1 V/ns, with nothing unusual on vbl. Tighter gmin and abstol and 100 TOhm from every node to ground (rshunt, under 10 fA on any node) cured some cases. The failures moved with small netlist changes, so no single cause was isolated. Two circuit changes then cleared every bench at every corner: about 1 kOhm of rppd between vbl and its decoupling cap_cmim, whose model has a 55 mOhm series resistor, and wire estimates of 1 fF on the latch's inner nets (qb, done_b, fire_b), which had none. The wire estimates raised the dead time at slow from 7.63 to 7.81 ns.
 
-**Timestep too small at the one-shot's flips.** The stops came back with the core of case V1 (deadtime bench at slow, 1.48 us, and core-alone scratch decks at fast). Every stop saved with all nodes fell on a flip of the one-shot's latch that a slow input had started: done_b falling from the starved delay's ramp (the end of a reset), or the spare core's comparator output crossing slowly into the NAND. The step had grown to 0.2 to 0.34 ns across done_b's 0.4 V fall, while the latch regenerates in about 30 ps, so the step landed several time constants into the regeneration and Newton diverged. ngspice then cut the step to 6e-22 s without recovering, and a 100-iteration limit (itl4) did not help. The node in the message is only the first node of the netlist in the failing part of the circuit (ibias for the core, vbl for the channel). The cause is the default charge tolerance of 10 fC, which is larger than the whole charge swing of a 1 to 3 fF latch node, so the truncation error of those nodes never limited the step. chgtol=1e-16 (0.1 fC) in the [spice] options cured every deck that had stopped. It adds about 13% of time points, moved the deadtime figures at fast by at most 0.02 ns and 0.4 ns of period, and moved the release errors by 0.5 mV, because the looser tolerance had integrated the switch's charge injection poorly.
+**Timestep too small at the one-shot's flips.** The stops came back with the core of case V1 (deadtime bench at slow, 1.48 us, and core-alone scratch decks at fast). Every stop saved with all nodes fell on a flip of the one-shot's latch that a slow input had started: done_b falling from the starved delay's ramp (the end of a reset), or the spare core's comparator output crossing slowly into the NAND. The step had grown to 0.2 to 0.34 ns across done_b's 0.4 V fall, while the latch regenerates in about 30 ps, so the step landed several time constants into the regeneration and Newton diverged. ngspice then cut the step to 6e-22 s without recovering, and a 100-iteration limit (itl4) did not help. The node in the message is only the first node of the netlist in the failing part of the circuit (ibias for the core, vbl for the channel). The cause is the default charge tolerance of 10 fC, which is larger than the whole charge swing of a 1 to 3 fF latch node, so the truncation error of those nodes never limited the step. chgtol=1e-16 (0.1 fC) in the [spice] options cured the four stopped decks that were rerun with it, and the sweep bench then ran at all eleven fractions at typ, slow and fast without a stop or a pulse fault (I_cal units of 10 um segments, decks written as signoff writes them and run by hand). It adds about 13% of time points, moved the deadtime figures at fast by at most 0.02 ns and 0.4 ns of period, and moved the release errors by 0.5 mV, because the looser tolerance had integrated the switch's charge injection poorly.
 
 **Compiled models missing outside signoff.** A deck run by plain ngspice stopped on an unknown pspnqs103va model, because the PSP models come from the kit's OSDI files. The test runner writes a .spiceinit that loads them beside each deck.
