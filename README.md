@@ -82,7 +82,7 @@ Every figure below comes from the schematic (no block is drawn yet), simulated i
 | Analog power at full scale | at most 90 uW at typ | 39.1 uW | | | schematic (segments) |
 | Cascode own gain (project row) | at least 100 | 403 | 372 | 329 | schematic |
 | Bitline loop DC gain (project row) | at least 40 dB | 44.8 dB | 44.1 dB | 41.3 dB | schematic |
-| Calibration window error from start-up (project row) | within 0.02% | +0.0005% | -0.0015% | -0.0036% | schematic and logic |
+| Calibration window error from start-up (project row) | within 0.02% | -0.0057% | -0.0043% | -0.030%, missed (-0.0059% with the single 100 um I_cal units) | schematic (segments) and logic |
 | I_cal diode amplifier phase margin (project row) | at least 45 degrees | 54.5 | 59.7 | 46.3 | schematic |
 | INL, first code, first conversion time, model agreement | see the specification | | | | not built |
 

@@ -92,4 +92,6 @@ These figures come from the named benches on the whole channel, run with `signof
 
 **Timestep too small at the one-shot's flips.** The stops came back with the core of case V1 (deadtime bench at slow, 1.48 us, and core-alone scratch decks at fast). Every stop saved with all nodes fell on a flip of the one-shot's latch that a slow input had started: done_b falling from the starved delay's ramp (the end of a reset), or the spare core's comparator output crossing slowly into the NAND. The step had grown to 0.2 to 0.34 ns across done_b's 0.4 V fall, while the latch regenerates in about 30 ps, so the step landed several time constants into the regeneration and Newton diverged. ngspice then cut the step to 6e-22 s without recovering, and a 100-iteration limit (itl4) did not help. The node in the message is only the first node of the netlist in the failing part of the circuit (ibias for the core, vbl for the channel). The cause is the default charge tolerance of 10 fC, which is larger than the whole charge swing of a 1 to 3 fF latch node, so the truncation error of those nodes never limited the step. chgtol=1e-16 (0.1 fC) in the [spice] options cured the four stopped decks that were rerun with it, and the sweep bench then ran at all eleven fractions at typ, slow and fast without a stop or a pulse fault (I_cal units of 10 um segments, decks written as signoff writes them and run by hand). It adds about 13% of time points, moved the deadtime figures at fast by at most 0.02 ns and 0.4 ns of period, and moved the release errors by 0.5 mV, because the looser tolerance had integrated the switch's charge injection poorly.
 
+**Calibration window at fast with segmented I_cal units.** With the reworked core and I_cal units of 10 um segments, the startup bench at fast reads a calibration window error of -0.030% against the 0.02% row, and the first counted periods spread 0.29%. With the single 100 um units and the same core it reads -0.0059% (`signoff sim signoff/ifcounter.toml startup --corner fast`). The bias mirrors on vbn deliver 20% more current with the segmented units at fast, so the I_cal loop and the bias levels of the input stage both changed, and the two have not been separated yet.
+
 **Compiled models missing outside signoff.** A deck run by plain ngspice stopped on an unknown pspnqs103va model, because the PSP models come from the kit's OSDI files. The test runner writes a .spiceinit that loads them beside each deck.
