@@ -1,0 +1,503 @@
+# Integrate-and-fire core layout
+
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+cd $out
+
+# Device table
+# Generator parameters, with w per finger. parts splits a device into equal
+# parallel units for common-centroid placement, by fingers where they divide
+# and by width otherwise. The schematic's own S and D
+# go to the even and odd diffusion stripes, so a two-finger device has S outside.
+set devices {
+    XMrst    sg13_lv_pmos {w 2.1 l 0.18 nf 10} 1 {S vr D vint G rst_gate B vr}
+    XMin     sg13_lv_pmos {w 4 l 0.3 nf 2}     2 {S tail_cmp D pre G vint B tail_cmp}
+    XMref    sg13_lv_pmos {w 4 l 0.3 nf 2}     2 {S tail_cmp D dio G vref B tail_cmp}
+    XMdio    sg13_lv_nmos {w 2 l 0.13 nf 1}    2 {S vss D dio G dio B vss}
+    XMmir    sg13_lv_nmos {w 2 l 0.13 nf 1}    2 {S vss D pre G dio B vss}
+    XMoff    sg13_lv_nmos {w 0.3 l 0.13 nf 1}  1 {S vss D pre G ana_en_b B vss}
+    XMhold   sg13_lv_pmos {w 0.3 l 0.13 nf 1}  1 {S vdd D cmp_b G ana_en B vdd}
+    XMinvn   sg13_lv_nmos {w 1 l 0.13 nf 1}    1 {S vss D cmp_b G pre B vss}
+    XMinvp   sg13_lv_pmos {w 2 l 0.13 nf 1}    1 {S vdd D cmp_b G i_os B vdd}
+    XMen_p   sg13_lv_pmos {w 0.5 l 0.13 nf 1}  1 {S vdd D ana_en_b G ana_en B vdd}
+    XMen_n   sg13_lv_nmos {w 0.3 l 0.13 nf 1}  1 {S vss D ana_en_b G ana_en B vss}
+    XMq_p1   sg13_lv_pmos {w 0.5 l 0.13 nf 1}  1 {S vdd D q G cmp_b B vdd}
+    XMq_p2   sg13_lv_pmos {w 0.5 l 0.13 nf 1}  1 {S vdd D q G qb B vdd}
+    XMq_n1   sg13_lv_nmos {w 0.6 l 0.13 nf 1}  1 {S q_x D q G cmp_b B vss}
+    XMq_n2   sg13_lv_nmos {w 0.6 l 0.13 nf 1}  1 {S vss D q_x G qb B vss}
+    XMqb_p1  sg13_lv_pmos {w 0.3 l 0.13 nf 1}  1 {S vdd D qb G q B vdd}
+    XMqb_p2  sg13_lv_pmos {w 0.3 l 0.13 nf 1}  1 {S vdd D qb G done_b B vdd}
+    XMqb_p3  sg13_lv_pmos {w 0.3 l 0.13 nf 1}  1 {S vdd D qb G ana_en B vdd}
+    XMqb_n1  sg13_lv_nmos {w 0.6 l 0.13 nf 1}  1 {S qb_x1 D qb G q B vss}
+    XMqb_n2  sg13_lv_nmos {w 0.6 l 0.13 nf 1}  1 {S qb_x2 D qb_x1 G done_b B vss}
+    XMqb_n3  sg13_lv_nmos {w 0.6 l 0.13 nf 1}  1 {S vss D qb_x2 G ana_en B vss}
+    XMg_p1   sg13_lv_pmos {w 1.2 l 0.13 nf 1}  1 {S vdd D g_x G q B vdd}
+    XMg_p2   sg13_lv_pmos {w 1.2 l 0.13 nf 1}  1 {S g_x D rst_b G ana_en_b B vdd}
+    XMg_n1   sg13_lv_nmos {w 1 l 0.13 nf 1}    1 {S vss D rst_b G q B vss}
+    XMg_n2   sg13_lv_nmos {w 0.5 l 0.13 nf 1}  1 {S vss D rst_b G ana_en_b B vss}
+    XMos_dio sg13_lv_pmos {w 1 l 1 nf 1}       1 {S vdd D i_os G i_os B vdd}
+    XMos_src sg13_lv_pmos {w 2 l 1 nf 1}       1 {S vdd D dly_x G i_os B vdd}
+    XMdly_p  sg13_lv_pmos {w 0.5 l 0.13 nf 1}  1 {S dly_x D dly G rst_b B vdd}
+    XMdly_n  sg13_lv_nmos {w 0.5 l 0.13 nf 1}  1 {S vss D dly G rst_b B vss}
+    XMdly_off sg13_lv_nmos {w 0.3 l 0.13 nf 1} 1 {S vss D dly G ana_en_b B vss}
+    XMdone_p sg13_lv_pmos {w 0.5 l 0.13 nf 1}  1 {S vdd D done_b G dly B vdd}
+    XMdone_n sg13_lv_nmos {w 0.3 l 0.13 nf 1}  1 {S vss D done_b G dly B vss}
+    XMb1_p   sg13_lv_pmos {w 1 l 0.13 nf 1}    1 {S vdd D rst G rst_b B vdd}
+    XMb1_n   sg13_lv_nmos {w 0.6 l 0.13 nf 1}  1 {S vss D rst G rst_b B vss}
+    XMb2_p   sg13_lv_pmos {w 2 l 0.13 nf 2}    1 {S vdd D rst_gate G rst B vdd}
+    XMb2_n   sg13_lv_nmos {w 1 l 0.13 nf 2}    1 {S vss D rst_gate G rst B vss}
+    XMf1_p   sg13_lv_pmos {w 0.5 l 0.13 nf 1}  1 {S vdd D fire_b G q B vdd}
+    XMf1_n   sg13_lv_nmos {w 0.3 l 0.13 nf 1}  1 {S vss D fire_b G q B vss}
+    XMf2_p   sg13_lv_pmos {w 1 l 0.13 nf 1}    1 {S vdd D fire G fire_b B vdd}
+    XMf2_n   sg13_lv_nmos {w 0.5 l 0.13 nf 1}  1 {S vss D fire G fire_b B vss}
+}
+
+# Capacitors, top plate first, bottom plates on vss
+set capacitors {
+    XCint cap_cmim {w 22 l 22} vint
+    XCvr  cap_cmim {w 18 l 18} vr
+    XCdly cap_cmim {w 2 l 2}   dly
+}
+
+# Row order, left to right
+# Each PMOS group sits in its own n-well, tapped to the group's net. Units of
+# a split device are NAME.1, NAME.2. A gap keeps room for a stack through the channel.
+set pmos_groups {
+    vr       {XMrst}
+    tail_cmp {XMin.1 XMref.1 XMref.2 XMin.2}
+    vdd      {XMinvp XMhold XMq_p1 XMq_p2 XMqb_p1 XMqb_p2 XMqb_p3 XMg_p1 XMg_p2 XMb1_p XMb2_p
+              XMdly_p XMos_src XMos_dio XMdone_p XMf1_p XMf2_p XMen_p}
+}
+set nmos_row {
+    gap:7.5 XMdio.1 XMmir.1 XMmir.2 XMdio.2 XMoff XMinvn XMq_n1 XMq_n2 XMqb_n1 XMqb_n2 XMqb_n3
+    XMg_n1 XMg_n2 XMb1_n XMb2_n gap:3.0 XMdly_n XMdly_off XMdone_n XMf1_n XMf2_n XMen_n
+}
+
+# Ports labelled on their own wire
+set ports {vdd vss vint vref vr ana_en tail_cmp i_os fire}
+
+# Geometry, um
+set device_space 0.25
+set well_space 1.6
+set lane_pitch 0.6
+set lane_width 0.3
+set rail_height 0.8
+
+# Clear cells of an earlier run, which Magic would read in place of new ones
+foreach old [glob -nocomplain *.mag *.gds] {file delete $old}
+load ifc_core -silent
+drc off
+snap internal
+
+# Drawing helpers
+proc um {value} {format %.3fum $value}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc patch {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Via between metal lower and the one above, with both metals enclosing it.
+# Magic wants each metal 0.005 beyond the 0.29 tile and 0.045 along one axis.
+proc via {lower x y {lower_size {0.30 0.52}} {upper_size {0.30 0.52}}} {
+    patch metal$lower $x $y {*}$lower_size
+    patch metal[expr {$lower + 1}] $x $y {*}$upper_size
+    patch via$lower $x $y 0.29 0.29
+}
+
+# Full stack from metal lo up to metal hi, as for a single contact point in free space
+proc stack {x y lo hi} {
+    for {set m $lo} {$m <= $hi} {incr m} {
+        switch $m {
+            1 - 2 {patch metal$m $x $y 0.31 0.52}
+            3 - 4 {patch metal$m $x $y 0.52 0.52}
+            5 {patch metal5 $x $y 1.5 1.5}
+            6 {patch metal6 $x $y 2.0 2.0}
+        }
+    }
+    for {set m $lo} {$m < $hi} {incr m} {
+        if {$m == 5} {patch via5 $x $y 0.62 0.62} else {via $m $x $y}
+    }
+}
+
+proc bounds {name} {
+    select cell $name
+    set b [box values]
+    select clear
+    return [lmap value $b {expr {$value}}]
+}
+
+# Place of a generator label, at the corner of its box to stay on the 5 nm
+# grid. A missing label leaves the box where it was, so the box is parked first.
+proc pin {name label} {
+    box -1000um -1000um -1000um -1000um
+    findlabel $name/$label
+    lassign [box values] x1 y1 x2 y2
+    if {$x1 < -900 || $x2 - $x1 > 0.05} {error "no label $label in $name"}
+    return [list $x1 $y1]
+}
+
+proc label_port {name layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Place a device with its box corner at x y; the generator places it off the box, so move it after
+set made [dict create]
+proc place {name device size options x y} {
+    global made
+    set key "$device $size $options"
+    box [um $x] [um $y] [um $x] [um $y]
+    if {[dict exists $made $key]} {
+        getcell [dict get $made $key]
+        identify $name
+    } else {
+        magic::gencell sg13g2::$device $name {*}$size {*}$options
+        dict set made $key [instance list celldef $name]
+    }
+    select cell $name
+    move to [um $x] [um $y]
+    select clear
+    return [bounds $name]
+}
+
+# Type, unit size and nets of one placed unit
+proc unit_size {name} {
+    global devices
+    regexp {^(.*)\.([0-9]+)$} $name -> name part
+    foreach {device type size parts nets} $devices {
+        if {$device ne $name} continue
+        set nf [dict get $size nf]
+        if {$nf % $parts == 0} {
+            dict set size nf [expr {$nf / $parts}]
+        } else {
+            dict set size w [expr {[dict get $size w] / double($parts)}]
+        }
+        return [list $type $size $nets]
+    }
+    error "no device $name in the table"
+}
+
+# Left edge of the next device, with the gate via of this one and a space to the next stripe via
+proc next_x {b size} {
+    global device_space
+    set pitch [expr {[dict get $size l] + 0.38}]
+    return [expr {[lindex $b 0] + [dict get $size nf] * $pitch + 0.85 + $device_space}]
+}
+
+# Diffusion stripes of a placed device, each as {net x y_center height}
+proc stripes {name size nets} {
+    set nf [dict get $size nf]
+    set pitch [expr {[dict get $size l] + 0.38}]
+    lassign [pin $name [expr {$nf == 1 ? "D" : "D0"}]] x0 yc
+    lassign [pin $name [expr {$nf == 1 ? "S" : "S1"}]] x1 -
+    if {abs($x1 - $x0 - $pitch) > 0.01} {error "$name stripe pitch [expr {$x1 - $x0}] is not $pitch"}
+    set result {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [dict get $nets [expr {$k % 2 == 0 ? "S" : "D"}]]
+        lappend result [list $net [expr {$x0 + $k * $pitch}] $yc [expr {[dict get $size w] - 0.14}]]
+    }
+    return $result
+}
+
+# Pins of a placed device: stripes on the strap net go to the rail, the rest and the gate to the channel
+proc device_pins {name size nets strap_net} {
+    set result {}
+    set list [stripes $name $size $nets]
+    foreach stripe $list {
+        lassign $stripe net x yc h
+        lappend result [list [expr {$net eq $strap_net ? "rail" : "drop"}] $net $x $yc $h]
+    }
+
+    # Gate via beyond the last stripe, on the gate bar facing the channel
+    lassign [pin $name G] gx gy
+    set gate_x [expr {[lindex $list end 1] + 0.55}]
+    lappend result [list gate [dict get $nets G] $gate_x $gy $gx]
+    return $result
+}
+
+# Vias from a pin up to metal top; returns the via's y. A short stripe gets its
+# metal1 patch pushed away from the gate bar, and a gate gets its bar extended to the via.
+proc pin_via {kind x y extra row top} {
+    if {$kind eq "gate"} {
+        rect metal1 $extra [expr {$y - 0.08}] [expr {$x + 0.15}] [expr {$y + 0.08}]
+        set first {0.38 0.30}
+    } else {
+        set reach [expr {max(0.0, 0.19 - $extra / 2.0)}]
+        set y [expr {$row eq "p" ? $y + $reach : $y - $reach}]
+        set first {0.30 0.38}
+    }
+    via 1 $x $y $first
+    for {set m 2} {$m < $top} {incr m} {via $m $x $y}
+    return $y
+}
+
+# Channel lanes by the left-edge rule; returns {net lane}
+proc assign_lanes {spans} {
+    set order [lsort -real -index 1 $spans]
+    set ends {}
+    set lanes {}
+    foreach span $order {
+        lassign $span net x1 x2
+        set lane 0
+        while {$lane < [llength $ends] && [lindex $ends $lane] > $x1 - 0.6} {incr lane}
+        if {$lane == [llength $ends]} {lappend ends $x2} else {lset ends $lane $x2}
+        lappend lanes $net $lane
+    }
+    return $lanes
+}
+
+# Stack from a channel lane up to TopMetal1, kept inside the lane's height on metal3
+proc lane_stack {x y} {
+    via 3 $x $y {0.52 0.30} {0.52 0.52}
+    via 4 $x $y
+    patch metal5 $x $y 1.5 1.5
+    patch via5 $x $y 0.62 0.62
+    patch metal6 $x $y 2.0 2.0
+}
+
+# Any Tcl error must fail the make target, which Magic's own exit status would hide
+if {[catch {
+
+# PMOS row, gate bars at the bottom
+set mos_options {guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
+set x 0.0
+set p_base 40.0
+set groups {}
+foreach {net names} $pmos_groups {
+    set group_x1 $x
+    set group_top $p_base
+    set placed {}
+    foreach name $names {
+        lassign [unit_size $name] type size nets
+        set b [place $name $type $size [concat $mos_options {topc 0 botc 1}] $x $p_base]
+        lappend placed [list $name $size $nets]
+        set group_top [expr {max($group_top, [lindex $b 3])}]
+        set x [next_x $b $size]
+    }
+    lappend groups [list $net $group_x1 [expr {$x - $device_space}] [expr {$group_top - $p_base}] $placed]
+    set x [expr {$x + $well_space}]
+}
+
+# NMOS row, gate bars at the top, with its top at 0
+set x 0.0
+set n_placed {}
+set n_bottom 0.0
+set gaps {}
+foreach name $nmos_row {
+    if {[regexp {^gap:(.*)$} $name -> width]} {
+        lappend gaps [list $x [expr {$x + $width}]]
+        set x [expr {$x + $width}]
+        continue
+    }
+    lassign [unit_size $name] type size nets
+    set b [place $name $type $size [concat $mos_options {topc 1 botc 0}] $x 0]
+    select cell $name
+    move to [um $x] [um [expr {[lindex $b 1] - [lindex $b 3]}]]
+    select clear
+    set b [bounds $name]
+    lappend n_placed [list $name $size $nets]
+    set n_bottom [expr {min($n_bottom, [lindex $b 1])}]
+    set x [next_x $b $size]
+}
+set n_x2 [expr {$x - $device_space}]
+
+# Collect pins, with the stacks to the capacitors as pins of their nets
+set vint_x [expr {[lindex $gaps 0 0] + 1.2}]
+set dly_x [expr {([lindex $gaps 1 0] + [lindex $gaps 1 1]) / 2.0}]
+set spans [dict create vint [list $vint_x $vint_x] dly [list $dly_x $dly_x]]
+set p_pins {}
+set n_pins {}
+foreach group $groups {
+    lassign $group strap_net - - - placed
+    foreach device $placed {
+        lassign $device name size nets
+        foreach item [device_pins $name $size $nets $strap_net] {lappend p_pins $item}
+    }
+}
+foreach device $n_placed {
+    lassign $device name size nets
+    foreach item [device_pins $name $size $nets vss] {lappend n_pins $item}
+}
+foreach item [concat $p_pins $n_pins] {
+    lassign $item kind net x
+    if {$kind eq "rail"} continue
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] x1 x2
+        dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set spans $net [list $x $x]
+    }
+}
+set span_list {}
+dict for {net span} $spans {
+    lappend span_list [list $net [expr {[lindex $span 0] - 0.3}] [expr {[lindex $span 1] + 0.3}]]
+}
+set lanes [assign_lanes $span_list]
+set lane_count [expr {[tcl::mathfunc::max {*}[dict values $lanes]] + 1}]
+proc lane_y {net} {
+    global lanes lane_pitch
+    return [expr {0.6 + [dict get $lanes $net] * $lane_pitch}]
+}
+puts "ifc_core: [dict size $lanes] nets on $lane_count lanes"
+
+# Lower the PMOS row onto the channel
+set p_y [expr {0.6 + $lane_count * $lane_pitch}]
+set shift [expr {$p_base - $p_y}]
+foreach group $groups {
+    foreach device [lindex $group 4] {
+        set name [lindex $device 0]
+        lassign [bounds $name] bx1 by1
+        select cell $name
+        move to [um $bx1] [um [expr {$by1 - $shift}]]
+        select clear
+    }
+}
+set p_pins [lmap item $p_pins {lset item 3 [expr {[lindex $item 3] - $shift}]; set item}]
+
+# Channel tracks on metal3
+set half [expr {$lane_width / 2.0}]
+dict for {net span} $spans {
+    lassign $span x1 x2
+    set y [lane_y $net]
+    rect metal3 [expr {$x1 - 0.3}] [expr {$y - $half}] [expr {$x2 + 0.3}] [expr {$y + $half}]
+}
+
+# PMOS wiring: rails up, drops down on metal2
+foreach group $groups {
+    lassign $group strap_net gx1 gx2 height
+    set rail_y [expr {$p_y + $height + 0.9}]
+    foreach item $p_pins {
+        lassign $item kind net x y extra
+        if {$x < $gx1 || $x > $gx2 + 0.8} continue
+        switch $kind {
+            rail {
+                if {$net ne $strap_net} {error "$net stripe at $x is not on the $strap_net strap"}
+                rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $rail_y
+            }
+            drop - gate {
+                set y [pin_via $kind $x $y $extra p 1]
+                set ty [lane_y $net]
+                rect metal2 [expr {$x - 0.1}] $ty [expr {$x + 0.1}] $y
+                via 2 $x $ty {0.30 0.52} {0.38 0.30}
+            }
+        }
+    }
+
+    # Strap over an n-tap strip, and the group's n-well
+    rect nwell [expr {$gx1}] [expr {$p_y + 0.06}] [expr {$gx2}] [expr {$rail_y + 0.85}]
+    rect nsd [expr {$gx1 + 0.3}] [expr {$rail_y - 0.45}] [expr {$gx2 - 0.3}] [expr {$rail_y + 0.45}]
+    rect nsc [expr {$gx1 + 0.4}] [expr {$rail_y - 0.35}] [expr {$gx2 - 0.4}] [expr {$rail_y + 0.35}]
+    rect metal1 [expr {$gx1 + 0.3}] [expr {$rail_y - 0.4}] [expr {$gx2 - 0.3}] [expr {$rail_y + 0.4}]
+    dict set straps $strap_net [list $gx1 $gx2 $rail_y]
+}
+
+# NMOS wiring: sources to the rail, drops up on metal4
+set n_rail_y [expr {$n_bottom - 0.9}]
+foreach item $n_pins {
+    lassign $item kind net x y extra
+    switch $kind {
+        rail {
+            rect metal1 [expr {$x - 0.13}] $n_rail_y [expr {$x + 0.13}] $y
+        }
+        drop - gate {
+            set y [pin_via $kind $x $y $extra n 4]
+            set ty [lane_y $net]
+            rect metal4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+            via 3 $x $ty {0.38 0.30} {0.30 0.52}
+        }
+    }
+}
+set n_x1 [lindex $gaps 0 1]
+rect psd [expr {$n_x1 - 0.5}] [expr {$n_rail_y - 0.45}] [expr {$n_x2 + 0.5}] [expr {$n_rail_y + 0.45}]
+rect psc [expr {$n_x1 - 0.4}] [expr {$n_rail_y - 0.35}] [expr {$n_x2 + 0.4}] [expr {$n_rail_y + 0.35}]
+rect metal1 [expr {[lindex $gaps 0 0]}] [expr {$n_rail_y - 0.4}] [expr {$n_x2 + 0.5}] [expr {$n_rail_y + 0.4}]
+
+puts "ifc_core: wired [llength $p_pins] PMOS and [llength $n_pins] NMOS pins"
+
+# Integrating capacitor below the NMOS row, its plate tied to the rail in the first gap
+foreach {name device size plate} $capacitors {
+    dict set cap_size $name $size
+}
+set cap_left -2.5
+set int_size [expr {[dict get $cap_size XCint w] + 1.2}]
+set int_top [expr {$n_rail_y - 1.2}]
+set b [place XCint cap_cmim [dict get $cap_size XCint] {} $cap_left [expr {$int_top - $int_size}]]
+lassign $b ix1 iy1 ix2 iy2
+set tie_x [expr {[lindex $gaps 0 1] - 1.2}]
+stack $tie_x $n_rail_y 1 5
+rect metal5 [expr {$tie_x - 0.75}] [expr {$iy2 - 1.0}] [expr {$tie_x + 0.75}] $n_rail_y
+
+# vint from its lane down to the top plate
+set y [lane_y vint]
+lane_stack $vint_x $y
+rect metal6 [expr {$vint_x - 1.0}] [expr {($iy1 + $iy2) / 2.0}] [expr {$vint_x + 1.0}] $y
+
+# Delay capacitor below the second gap
+set dly_size [expr {[dict get $cap_size XCdly w] + 1.2}]
+set b [place XCdly cap_cmim [dict get $cap_size XCdly] {} [expr {$dly_x - $dly_size / 2.0}] [expr {$int_top - $dly_size}]]
+lassign $b dx1 dy1 dx2 dy2
+set tie_x [expr {[lindex $gaps 1 0] + 0.5}]
+stack $tie_x $n_rail_y 1 5
+rect metal5 [expr {$tie_x - 0.75}] [expr {$dy2 - 0.5}] [expr {$tie_x + 0.75}] $n_rail_y
+set y [lane_y dly]
+lane_stack $dly_x $y
+rect metal6 [expr {$dly_x - 1.0}] [expr {($dy1 + $dy2) / 2.0}] [expr {$dly_x + 1.0}] $y
+
+# vr decoupling above the switch, fed from the vr strap
+lassign [dict get $straps vr] sx1 sx2 sy
+set vr_x [expr {($sx1 + $sx2) / 2.0}]
+stack $vr_x $sy 1 6
+set vr_size [expr {[dict get $cap_size XCvr w] + 1.2}]
+set b [place XCvr cap_cmim [dict get $cap_size XCvr] {} $cap_left [expr {$sy + 1.2}]]
+lassign $b vx1 vy1 vx2 vy2
+rect metal6 [expr {$vr_x - 1.0}] $sy [expr {$vr_x + 1.0}] [expr {($vy1 + $vy2) / 2.0}]
+
+# Tie the vr decoupling's plate down to the integrating capacitor's along the left edge
+rect metal5 $cap_left [expr {$iy2 - 1.0}] [expr {$cap_left + 1.5}] [expr {$vy1 + 1.0}]
+
+# Ports
+lassign [dict get $straps vdd] sx1 sx2 sy
+label_port vdd metal1 [expr {$sx2 - 0.6}] $sy
+label_port vss metal1 [expr {$n_x2}] $n_rail_y
+lassign [dict get $straps vr] sx1 sx2 sy
+label_port vr metal1 [expr {$sx1 + 0.6}] $sy
+lassign [dict get $straps tail_cmp] sx1 sx2 sy
+label_port tail_cmp metal1 [expr {$sx1 + 0.6}] $sy
+foreach net $ports {
+    if {$net in {vdd vss vr tail_cmp}} continue
+    if {![dict exists $spans $net]} {error "port $net has no wire"}
+    label_port $net metal3 [expr {[lindex [dict get $spans $net] 1] + 0.2}] [lane_y $net]
+}
+
+} message]} {
+    puts "ifc_core: $message"
+    exit 2
+}
+
+# Check and write
+select top cell
+drc on
+drc check
+drc catchup
+set errors [drc list count total]
+puts "ifc_core: Magic DRC errors $errors"
+if {$errors > 0} {
+    foreach {message places} [drc listall why] {
+        puts "  $message: [llength $places] at [lrange $places 0 3]"
+    }
+}
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "ifc_core: %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+gds write ifc_core.gds
+writeall force
+if {$errors > 0} {exit 1}
+quit -noprompt
