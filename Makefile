@@ -59,11 +59,17 @@ build/layout/ifc_ical.gds: layout/ifc_ical.tcl layout/fix_rhigh.py
 	grep "^ifc_ical:" build/layout_ifc_ical.log
 	$(PYTHON_EXE) layout/fix_rhigh.py $@
 
-layout: build/layout/ifc_ical.gds
+build/layout/ifc_core.gds: layout/ifc_core.tcl
+	mkdir -p build
+	$(MAGIC) layout/ifc_core.tcl > build/layout_ifc_core.log 2>&1 || { cat build/layout_ifc_core.log; exit 1; }
+	grep "^ifc_core:" build/layout_ifc_core.log
 
-# Picture of the drawn I_cal mirror
-layout-plot: build/layout/ifc_ical.gds
-	$(PYTHON_EXE) layout/plot_layout.py $< doc/plots/ifc_ical_layout.png
+layout: build/layout/ifc_ical.gds build/layout/ifc_core.gds
+
+# Pictures of the drawn blocks
+layout-plot: build/layout/ifc_ical.gds build/layout/ifc_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_ical.gds doc/plots/ifc_ical_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_core.gds doc/plots/ifc_core_layout.png
 
 clean:
 	rm -rf build $(VENV)

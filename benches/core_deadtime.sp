@@ -18,13 +18,14 @@ XCvref vref 0 cap_cmim w=30u l=30u
 
 * bias currents as ifc_bias delivers them
 Itail vdd tail_cmp 25u
-Ios i_os 0 1u
+Iinv i_inv 0 1u
+Idly i_dly 0 1u
 
 * enable, 100 Ohm and 0.2 ns edge
 Ven_src en_s 0 pwl(0 0 {t_en} 0 {t_en + 0.2n} {vdd})
 Ren_src en_s ana_en 100
 
-Xdut vdd 0 vint vref vr ana_en tail_cmp i_os fire ifc_core
+Xdut vdd 0 vint vref vr ana_en tail_cmp i_inv i_dly fire ifc_core
 Cfire fire 0 5f
 
 * spare core for the static trip, on its own supply and bias
@@ -34,8 +35,9 @@ Vdd_t vdd_t 0 {vdd}
 Vsweep vint_t 0 pwl(0 {v_ref + 15m} {t_stop} {v_ref - 15m})
 Vref_t vref_t 0 {v_ref}
 Itail_t vdd_t tail_cmp_t 25u
-Ios_t i_os_t 0 1u
-Xcore_t vdd_t 0 vint_t vref_t vint_t vdd_t tail_cmp_t i_os_t fire_t ifc_core
+Iinv_t i_inv_t 0 1u
+Idly_t i_dly_t 0 1u
+Xcore_t vdd_t 0 vint_t vref_t vint_t vdd_t tail_cmp_t i_inv_t i_dly_t fire_t ifc_core
 Cfire_t fire_t 0 5f
 
 .control

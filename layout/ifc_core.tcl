@@ -11,17 +11,18 @@ cd $out
 # go to the even and odd diffusion stripes, so a two-finger device has S outside.
 set devices {
     XMrst    sg13_lv_pmos {w 2.1 l 0.18 nf 10} 1 {S vr D vint G rst_gate B vr}
-    XMin     sg13_lv_pmos {w 4 l 0.3 nf 2}     2 {S tail_cmp D pre G vint B tail_cmp}
-    XMref    sg13_lv_pmos {w 4 l 0.3 nf 2}     2 {S tail_cmp D dio G vref B tail_cmp}
+    XMin     sg13_lv_pmos {w 4 l 0.2 nf 2}     2 {S tail_cmp D pre G vint B tail_cmp}
+    XMref    sg13_lv_pmos {w 4 l 0.2 nf 2}     2 {S tail_cmp D dio G vref B tail_cmp}
     XMdio    sg13_lv_nmos {w 2 l 0.13 nf 1}    2 {S vss D dio G dio B vss}
     XMmir    sg13_lv_nmos {w 2 l 0.13 nf 1}    2 {S vss D pre G dio B vss}
     XMoff    sg13_lv_nmos {w 0.3 l 0.13 nf 1}  1 {S vss D pre G ana_en_b B vss}
     XMhold   sg13_lv_pmos {w 0.3 l 0.13 nf 1}  1 {S vdd D cmp_b G ana_en B vdd}
     XMinvn   sg13_lv_nmos {w 1 l 0.13 nf 1}    1 {S vss D cmp_b G pre B vss}
-    XMinvp   sg13_lv_pmos {w 2 l 0.13 nf 1}    1 {S vdd D cmp_b G i_os B vdd}
+    XMinv_dio sg13_lv_pmos {w 0.5 l 0.13 nf 1} 1 {S vdd D i_inv G i_inv B vdd}
+    XMinvp   sg13_lv_pmos {w 2 l 0.13 nf 1}    1 {S vdd D cmp_b G i_inv B vdd}
     XMen_p   sg13_lv_pmos {w 0.5 l 0.13 nf 1}  1 {S vdd D ana_en_b G ana_en B vdd}
     XMen_n   sg13_lv_nmos {w 0.3 l 0.13 nf 1}  1 {S vss D ana_en_b G ana_en B vss}
-    XMq_p1   sg13_lv_pmos {w 0.5 l 0.13 nf 1}  1 {S vdd D q G cmp_b B vdd}
+    XMq_p1   sg13_lv_pmos {w 1 l 0.13 nf 1}    1 {S vdd D q G cmp_b B vdd}
     XMq_p2   sg13_lv_pmos {w 0.5 l 0.13 nf 1}  1 {S vdd D q G qb B vdd}
     XMq_n1   sg13_lv_nmos {w 0.6 l 0.13 nf 1}  1 {S q_x D q G cmp_b B vss}
     XMq_n2   sg13_lv_nmos {w 0.6 l 0.13 nf 1}  1 {S vss D q_x G qb B vss}
@@ -35,8 +36,8 @@ set devices {
     XMg_p2   sg13_lv_pmos {w 1.2 l 0.13 nf 1}  1 {S g_x D rst_b G ana_en_b B vdd}
     XMg_n1   sg13_lv_nmos {w 1 l 0.13 nf 1}    1 {S vss D rst_b G q B vss}
     XMg_n2   sg13_lv_nmos {w 0.5 l 0.13 nf 1}  1 {S vss D rst_b G ana_en_b B vss}
-    XMos_dio sg13_lv_pmos {w 1 l 1 nf 1}       1 {S vdd D i_os G i_os B vdd}
-    XMos_src sg13_lv_pmos {w 2 l 1 nf 1}       1 {S vdd D dly_x G i_os B vdd}
+    XMdly_dio sg13_lv_pmos {w 1 l 1 nf 1}      1 {S vdd D i_dly G i_dly B vdd}
+    XMdly_src sg13_lv_pmos {w 3 l 1 nf 1}      1 {S vdd D dly_x G i_dly B vdd}
     XMdly_p  sg13_lv_pmos {w 0.5 l 0.13 nf 1}  1 {S dly_x D dly G rst_b B vdd}
     XMdly_n  sg13_lv_nmos {w 0.5 l 0.13 nf 1}  1 {S vss D dly G rst_b B vss}
     XMdly_off sg13_lv_nmos {w 0.3 l 0.13 nf 1} 1 {S vss D dly G ana_en_b B vss}
@@ -52,34 +53,54 @@ set devices {
     XMf2_n   sg13_lv_nmos {w 0.5 l 0.13 nf 1}  1 {S vss D fire G fire_b B vss}
 }
 
-# Capacitors, top plate first, bottom plates on vss
+# Capacitors and their plates, top first
 set capacitors {
-    XCint cap_cmim {w 22 l 22} vint
-    XCvr  cap_cmim {w 18 l 18} vr
-    XCdly cap_cmim {w 2 l 2}   dly
+    XCint {w 22 l 22}   vint  vss
+    XCvr  {w 18 l 18}   vr    vss
+    XCdly {w 2.2 l 2.2} dly   vss
+    XCinv {w 10 l 10}   i_inv vdd
 }
 
-# Row order, left to right
-# Each PMOS group sits in its own n-well, tapped to the group's net. Units of
-# a split device are NAME.1, NAME.2. A gap keeps room for a stack through the channel.
-set pmos_groups {
-    vr       {XMrst}
-    tail_cmp {XMin.1 XMref.1 XMref.2 XMin.2}
-    vdd      {XMinvp XMhold XMq_p1 XMq_p2 XMqb_p1 XMqb_p2 XMqb_p3 XMg_p1 XMg_p2 XMb1_p XMb2_p
-              XMdly_p XMos_src XMos_dio XMdone_p XMf1_p XMf2_p XMen_p}
-}
-set nmos_row {
-    gap:7.5 XMdio.1 XMmir.1 XMmir.2 XMdio.2 XMoff XMinvn XMq_n1 XMq_n2 XMqb_n1 XMqb_n2 XMqb_n3
-    XMg_n1 XMg_n2 XMb1_n XMb2_n gap:3.0 XMdly_n XMdly_off XMdone_n XMf1_n XMf2_n XMen_n
+# Columns, left to right, PMOS then NMOS
+# Units of a split device are NAME.1, NAME.2. A PMOS whose body differs from
+# its left neighbour's starts its own n-well. stack:NET leaves the NMOS place
+# free for the stack from NET's lane up to its capacitor's top plate.
+set columns {
+    XMrst     stack:vint
+    XMin.1    XMmir.1
+    XMref.1   XMdio.1
+    XMref.2   XMdio.2
+    XMin.2    XMmir.2
+    XMinv_dio stack:i_inv
+    XMinvp    XMinvn
+    XMhold    XMoff
+    XMq_p1    XMq_n1
+    XMq_p2    XMq_n2
+    XMqb_p1   XMqb_n1
+    XMqb_p2   XMqb_n2
+    XMqb_p3   XMqb_n3
+    XMdone_p  XMdone_n
+    XMdly_dio stack:dly
+    XMdly_src XMdly_off
+    XMdly_p   XMdly_n
+    XMg_p2    XMg_n2
+    XMg_p1    XMg_n1
+    XMf1_p    XMf1_n
+    XMf2_p    XMf2_n
+    XMb1_p    XMb1_n
+    XMb2_p    XMb2_n
+    XMen_p    XMen_n
 }
 
 # Ports labelled on their own wire
-set ports {vdd vss vint vref vr ana_en tail_cmp i_os fire}
+set ports {vdd vss vint vref vr ana_en tail_cmp i_inv i_dly fire}
 
 # Geometry, um
 set device_space 0.25
-set well_space 1.6
-set lane_pitch 0.6
+set well_space 2.0
+set lane_pitch 0.55
+set stack_width 2.4
+set gate_reach 0.55
 set lane_width 0.3
 set rail_height 0.8
 
@@ -187,9 +208,9 @@ proc unit_size {name} {
 
 # Left edge of the next device, with the gate via of this one and a space to the next stripe via
 proc next_x {b size} {
-    global device_space
+    global device_space gate_reach
     set pitch [expr {[dict get $size l] + 0.38}]
-    return [expr {[lindex $b 0] + [dict get $size nf] * $pitch + 0.85 + $device_space}]
+    return [expr {[lindex $b 0] + [dict get $size nf] * $pitch + 0.40 + $gate_reach + $device_space}]
 }
 
 # Diffusion stripes of a placed device, each as {net x y_center height}
@@ -209,6 +230,7 @@ proc stripes {name size nets} {
 
 # Pins of a placed device: stripes on the strap net go to the rail, the rest and the gate to the channel
 proc device_pins {name size nets strap_net} {
+    global gate_reach
     set result {}
     set list [stripes $name $size $nets]
     foreach stripe $list {
@@ -216,21 +238,26 @@ proc device_pins {name size nets strap_net} {
         lappend result [list [expr {$net eq $strap_net ? "rail" : "drop"}] $net $x $yc $h]
     }
 
-    # Gate via beyond the last stripe, on the gate bar facing the channel
+    # Gate via on the gate bar facing the channel, beside the rail stripe where
+    # there is one, so that the gate's drop does not run next to the drain's
     lassign [pin $name G] gx gy
-    set gate_x [expr {[lindex $list end 1] + 0.55}]
+    if {[lindex $list 0 0] eq $strap_net} {
+        set gate_x [expr {[lindex $list 0 1] - $gate_reach}]
+    } else {
+        set gate_x [expr {[lindex $list end 1] + $gate_reach}]
+    }
     lappend result [list gate [dict get $nets G] $gate_x $gy $gx]
     return $result
 }
 
-# Vias from a pin up to metal top; returns the via's y. A short stripe gets its
-# metal1 patch pushed away from the gate bar, and a gate gets its bar extended to the via.
+# Vias from a pin up to metal top; returns the via's y. A stripe's via sits at
+# its channel end, to keep the drops short, and a gate gets its bar extended to the via.
 proc pin_via {kind x y extra row top} {
     if {$kind eq "gate"} {
-        rect metal1 $extra [expr {$y - 0.08}] [expr {$x + 0.15}] [expr {$y + 0.08}]
+        rect metal1 [expr {min($extra, $x - 0.15)}] [expr {$y - 0.08}] [expr {max($extra, $x + 0.15)}] [expr {$y + 0.08}]
         set first {0.38 0.30}
     } else {
-        set reach [expr {max(0.0, 0.19 - $extra / 2.0)}]
+        set reach [expr {0.19 - $extra / 2.0}]
         set y [expr {$row eq "p" ? $y + $reach : $y - $reach}]
         set first {0.30 0.38}
     }
@@ -266,53 +293,66 @@ proc lane_stack {x y} {
 # Any Tcl error must fail the make target, which Magic's own exit status would hide
 if {[catch {
 
-# PMOS row, gate bars at the bottom
+# Columns, PMOS above NMOS; an NMOS sits 0.31 um right so that equal stripes line up
 set mos_options {guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
-set x 0.0
 set p_base 40.0
-set groups {}
-foreach {net names} $pmos_groups {
-    set group_x1 $x
-    set group_top $p_base
-    set placed {}
-    foreach name $names {
-        lassign [unit_size $name] type size nets
-        set b [place $name $type $size [concat $mos_options {topc 0 botc 1}] $x $p_base]
-        lappend placed [list $name $size $nets]
-        set group_top [expr {max($group_top, [lindex $b 3])}]
-        set x [next_x $b $size]
-    }
-    lappend groups [list $net $group_x1 [expr {$x - $device_space}] [expr {$group_top - $p_base}] $placed]
-    set x [expr {$x + $well_space}]
-}
-
-# NMOS row, gate bars at the top, with its top at 0
 set x 0.0
+set groups {}
+set group {}
 set n_placed {}
+set n_x1 {}
 set n_bottom 0.0
 set gaps {}
-foreach name $nmos_row {
-    if {[regexp {^gap:(.*)$} $name -> width]} {
-        lappend gaps [list $x [expr {$x + $width}]]
-        set x [expr {$x + $width}]
-        continue
+foreach {p_name n_name} $columns {
+    set next $x
+
+    # Start a new n-well where the body changes
+    if {$p_name ne "-"} {
+        lassign [unit_size $p_name] type size nets
+        set body [dict get $nets B]
+        if {$group ne {} && [lindex $group 0] ne $body} {
+            lappend groups $group
+            set group {}
+            set x [expr {$x + $well_space}]
+            set next $x
+        }
+        if {$group eq {}} {set group [list $body $x $x $p_base {}]}
+        set b [place $p_name $type $size [concat $mos_options {topc 0 botc 1}] [expr {$x + $gate_reach}] $p_base]
+        lset group 2 [expr {[next_x $b $size] - $device_space}]
+        lset group 3 [expr {max([lindex $group 3], [lindex $b 3])}]
+        lset group 4 [concat [lindex $group 4] [list [list $p_name $size $nets]]]
+        set next [next_x $b $size]
     }
-    lassign [unit_size $name] type size nets
-    set b [place $name $type $size [concat $mos_options {topc 1 botc 0}] $x 0]
-    select cell $name
-    move to [um $x] [um [expr {[lindex $b 1] - [lindex $b 3]}]]
-    select clear
-    set b [bounds $name]
-    lappend n_placed [list $name $size $nets]
-    set n_bottom [expr {min($n_bottom, [lindex $b 1])}]
-    set x [next_x $b $size]
+
+    if {[regexp {^stack:(.*)$} $n_name -> net]} {
+        dict set gaps $net [list $x [expr {$x + $stack_width}]]
+        set next [expr {max($next, $x + $stack_width)}]
+    } elseif {$n_name ne "-"} {
+        lassign [unit_size $n_name] type size nets
+        set nx [expr {$x + $gate_reach + 0.31}]
+        set b [place $n_name $type $size [concat $mos_options {topc 1 botc 0}] $nx 0]
+        select cell $n_name
+        move to [um $nx] [um [expr {[lindex $b 1] - [lindex $b 3]}]]
+        select clear
+        set b [bounds $n_name]
+        lappend n_placed [list $n_name $size $nets]
+        if {$n_x1 eq {}} {set n_x1 $nx}
+        set n_bottom [expr {min($n_bottom, [lindex $b 1])}]
+        set next [expr {max($next, [next_x $b $size] - 0.31)}]
+    }
+    set x $next
 }
+lappend groups $group
+set groups [lmap group $groups {lset group 3 [expr {[lindex $group 3] - $p_base}]; set group}]
 set n_x2 [expr {$x - $device_space}]
 
 # Collect pins, with the stacks to the capacitors as pins of their nets
-set vint_x [expr {[lindex $gaps 0 0] + 1.2}]
-set dly_x [expr {([lindex $gaps 1 0] + [lindex $gaps 1 1]) / 2.0}]
-set spans [dict create vint [list $vint_x $vint_x] dly [list $dly_x $dly_x]]
+set spans [dict create]
+dict for {net gap} $gaps {
+    set x [expr {([lindex $gap 0] + [lindex $gap 1]) / 2.0}]
+    dict set stack_x $net $x
+    dict set spans $net [list $x $x]
+}
 set p_pins {}
 set n_pins {}
 foreach group $groups {
@@ -347,6 +387,9 @@ proc lane_y {net} {
     return [expr {0.6 + [dict get $lanes $net] * $lane_pitch}]
 }
 puts "ifc_core: [dict size $lanes] nets on $lane_count lanes"
+dict for {net span} $spans {
+    puts [format "ifc_core:   %-9s lane %d, %5.1f um" $net [dict get $lanes $net] [expr {[lindex $span 1] - [lindex $span 0]}]]
+}
 
 # Lower the PMOS row onto the channel
 set p_y [expr {0.6 + $lane_count * $lane_pitch}]
@@ -386,7 +429,7 @@ foreach group $groups {
                 set y [pin_via $kind $x $y $extra p 1]
                 set ty [lane_y $net]
                 rect metal2 [expr {$x - 0.1}] $ty [expr {$x + 0.1}] $y
-                via 2 $x $ty {0.30 0.52} {0.38 0.30}
+                via 2 $x $ty {0.30 0.38} {0.38 0.30}
             }
         }
     }
@@ -411,57 +454,75 @@ foreach item $n_pins {
             set y [pin_via $kind $x $y $extra n 4]
             set ty [lane_y $net]
             rect metal4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
-            via 3 $x $ty {0.38 0.30} {0.30 0.52}
+            via 3 $x $ty {0.38 0.30} {0.30 0.38}
         }
     }
 }
-set n_x1 [lindex $gaps 0 1]
 rect psd [expr {$n_x1 - 0.5}] [expr {$n_rail_y - 0.45}] [expr {$n_x2 + 0.5}] [expr {$n_rail_y + 0.45}]
 rect psc [expr {$n_x1 - 0.4}] [expr {$n_rail_y - 0.35}] [expr {$n_x2 + 0.4}] [expr {$n_rail_y + 0.35}]
-rect metal1 [expr {[lindex $gaps 0 0]}] [expr {$n_rail_y - 0.4}] [expr {$n_x2 + 0.5}] [expr {$n_rail_y + 0.4}]
+rect metal1 [lindex [dict get $gaps vint] 0] [expr {$n_rail_y - 0.4}] [expr {$n_x2 + 0.5}] [expr {$n_rail_y + 0.4}]
 
 puts "ifc_core: wired [llength $p_pins] PMOS and [llength $n_pins] NMOS pins"
 
-# Integrating capacitor below the NMOS row, its plate tied to the rail in the first gap
-foreach {name device size plate} $capacitors {
-    dict set cap_size $name $size
+# Capacitor sizes, cells are 1.2 um larger than the plate
+foreach {name size top bottom} $capacitors {
+    dict set cap_size $name [expr {[dict get $size w] + 1.2}]
+    dict set cap_args $name $size
 }
-set cap_left -2.5
-set int_size [expr {[dict get $cap_size XCint w] + 1.2}]
+
+# Stack from a net's lane up to TopMetal1 and a strap to the capacitor's top plate
+proc top_plate {net box} {
+    global stack_x
+    set x [dict get $stack_x $net]
+    set y [lane_y $net]
+    lane_stack $x $y
+    lassign $box x1 y1 x2 y2
+    rect metal6 [expr {$x - 1.0}] [expr {min($y, ($y1 + $y2) / 2.0)}] [expr {$x + 1.0}] [expr {max($y, ($y1 + $y2) / 2.0)}]
+}
+
+# Tie a bottom plate from a rail at x, through a stack, on metal5
+proc bottom_plate {x rail_y box} {
+    lassign $box x1 y1 x2 y2
+    stack $x $rail_y 1 5
+    if {$rail_y > $y2} {
+        rect metal5 [expr {$x - 0.75}] [expr {$y2 - 1.0}] [expr {$x + 0.75}] $rail_y
+    } else {
+        rect metal5 [expr {$x - 0.75}] $rail_y [expr {$x + 0.75}] [expr {$y1 + 1.0}]
+    }
+}
+
+# Integrating capacitor below the switch, its plate tied to the rail beside the stack
+set cap_left -8.0
 set int_top [expr {$n_rail_y - 1.2}]
-set b [place XCint cap_cmim [dict get $cap_size XCint] {} $cap_left [expr {$int_top - $int_size}]]
-lassign $b ix1 iy1 ix2 iy2
-set tie_x [expr {[lindex $gaps 0 1] - 1.2}]
-stack $tie_x $n_rail_y 1 5
-rect metal5 [expr {$tie_x - 0.75}] [expr {$iy2 - 1.0}] [expr {$tie_x + 0.75}] $n_rail_y
+set int_box [place XCint cap_cmim [dict get $cap_args XCint] {} $cap_left [expr {$int_top - [dict get $cap_size XCint]}]]
+bottom_plate [expr {[lindex [dict get $gaps vint] 1] - 0.8}] $n_rail_y $int_box
+top_plate vint $int_box
 
-# vint from its lane down to the top plate
-set y [lane_y vint]
-lane_stack $vint_x $y
-rect metal6 [expr {$vint_x - 1.0}] [expr {($iy1 + $iy2) / 2.0}] [expr {$vint_x + 1.0}] $y
+# Delay capacitor below its stack
+set x [dict get $stack_x dly]
+set size [dict get $cap_size XCdly]
+set box [place XCdly cap_cmim [dict get $cap_args XCdly] {} [expr {$x - $size / 2.0}] [expr {$int_top - $size}]]
+bottom_plate [expr {[lindex [dict get $gaps dly] 1] - 0.8}] $n_rail_y $box
+top_plate dly $box
 
-# Delay capacitor below the second gap
-set dly_size [expr {[dict get $cap_size XCdly w] + 1.2}]
-set b [place XCdly cap_cmim [dict get $cap_size XCdly] {} [expr {$dly_x - $dly_size / 2.0}] [expr {$int_top - $dly_size}]]
-lassign $b dx1 dy1 dx2 dy2
-set tie_x [expr {[lindex $gaps 1 0] + 0.5}]
-stack $tie_x $n_rail_y 1 5
-rect metal5 [expr {$tie_x - 0.75}] [expr {$dy2 - 0.5}] [expr {$tie_x + 0.75}] $n_rail_y
-set y [lane_y dly]
-lane_stack $dly_x $y
-rect metal6 [expr {$dly_x - 1.0}] [expr {($dy1 + $dy2) / 2.0}] [expr {$dly_x + 1.0}] $y
+# Inverter load decoupling above its stack, its plate on the vdd strap
+lassign [dict get $straps vdd] sx1 sx2 sy
+set x [dict get $stack_x i_inv]
+set size [dict get $cap_size XCinv]
+set box [place XCinv cap_cmim [dict get $cap_args XCinv] {} [expr {$x - 1.0}] [expr {$sy + 1.6}]]
+bottom_plate [expr {$x + 2.5}] $sy $box
+top_plate i_inv $box
 
 # vr decoupling above the switch, fed from the vr strap
 lassign [dict get $straps vr] sx1 sx2 sy
 set vr_x [expr {($sx1 + $sx2) / 2.0}]
 stack $vr_x $sy 1 6
-set vr_size [expr {[dict get $cap_size XCvr w] + 1.2}]
-set b [place XCvr cap_cmim [dict get $cap_size XCvr] {} $cap_left [expr {$sy + 1.2}]]
-lassign $b vx1 vy1 vx2 vy2
+set box [place XCvr cap_cmim [dict get $cap_args XCvr] {} $cap_left [expr {$sy + 1.2}]]
+lassign $box vx1 vy1 vx2 vy2
 rect metal6 [expr {$vr_x - 1.0}] $sy [expr {$vr_x + 1.0}] [expr {($vy1 + $vy2) / 2.0}]
 
 # Tie the vr decoupling's plate down to the integrating capacitor's along the left edge
-rect metal5 $cap_left [expr {$iy2 - 1.0}] [expr {$cap_left + 1.5}] [expr {$vy1 + 1.0}]
+rect metal5 $cap_left [expr {[lindex $int_box 3] - 1.0}] [expr {$cap_left + 1.5}] [expr {$vy1 + 1.0}]
 
 # Ports
 lassign [dict get $straps vdd] sx1 sx2 sy
