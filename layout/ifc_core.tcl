@@ -92,6 +92,13 @@ set columns {
     XMen_p    XMen_n
 }
 
+# Nets whose load hardly moves the dead time, kept on the lanes next to the
+# NMOS row and one lane apart from the rest. The fast nets take every
+# fast_lane_step-th lane above them, to keep their coupling low.
+set static_nets {ana_en ana_en_b i_dly i_inv vref vint rst_gate fire dio}
+set fast_lane_step 2
+set quiet_nets [concat $static_nets {tail_cmp dly_x g_x q_x qb_x1 qb_x2 fire_b}]
+
 # Ports labelled on their own wire
 set ports {vdd vss vint vref vr ana_en tail_cmp i_inv i_dly fire}
 
@@ -230,7 +237,7 @@ proc stripes {name size nets} {
 
 # Pins of a placed device: stripes on the strap net go to the rail, the rest and the gate to the channel
 proc device_pins {name size nets strap_net} {
-    global gate_reach
+    global gate_reach quiet_nets
     set result {}
     set list [stripes $name $size $nets]
     foreach stripe $list {
@@ -238,10 +245,11 @@ proc device_pins {name size nets strap_net} {
         lappend result [list [expr {$net eq $strap_net ? "rail" : "drop"}] $net $x $yc $h]
     }
 
-    # Gate via on the gate bar facing the channel, beside the rail stripe where
-    # there is one, so that the gate's drop does not run next to the drain's
+    # Gate via on the gate bar facing the channel, beside the rail stripe or
+    # a quiet one, so that the gate's drop does not run next to a fast drain
     lassign [pin $name G] gx gy
-    if {[lindex $list 0 0] eq $strap_net} {
+    set first [lindex $list 0 0]
+    if {$first eq $strap_net || $first in $quiet_nets} {
         set gate_x [expr {[lindex $list 0 1] - $gate_reach}]
     } else {
         set gate_x [expr {[lindex $list end 1] + $gate_reach}]
@@ -380,7 +388,13 @@ set span_list {}
 dict for {net span} $spans {
     lappend span_list [list $net [expr {[lindex $span 0] - 0.3}] [expr {[lindex $span 1] + 0.3}]]
 }
-set lanes [assign_lanes $span_list]
+set static_spans [lmap span $span_list {expr {[lindex $span 0] in $static_nets ? $span : [continue]}}]
+set other_spans [lmap span $span_list {expr {[lindex $span 0] in $static_nets ? [continue] : $span}}]
+set lanes [assign_lanes $static_spans]
+set static_count [expr {[tcl::mathfunc::max {*}[dict values $lanes]] + 1}]
+dict for {net lane} [assign_lanes $other_spans] {
+    dict set lanes $net [expr {$static_count + 1 + $lane * $fast_lane_step}]
+}
 set lane_count [expr {[tcl::mathfunc::max {*}[dict values $lanes]] + 1}]
 proc lane_y {net} {
     global lanes lane_pitch
