@@ -67,36 +67,38 @@ set capacitors {
 # free for the stack from NET's lane up to its capacitor's top plate.
 set columns {
     XMrst     stack:vint
+    XMen_p    XMen_n
+    XMb2_p    XMb2_n
+    XMb1_p    XMb1_n
+    XMg_p2    XMg_n2
+    XMg_p1    XMg_n1
+    XMdly_p   XMdly_n
+    XMdly_src XMdly_off
+    XMdly_dio stack:dly
+    XMdone_p  XMdone_n
+    XMqb_p2   XMqb_n2
+    XMqb_p3   XMqb_n3
+    XMqb_p1   XMqb_n1
+    XMf2_p    XMf2_n
+    XMf1_p    XMf1_n
+    XMq_p2    XMq_n2
+    XMq_p1    XMq_n1
+    XMhold    XMoff
+    XMinvp    XMinvn
+    XMinv_dio stack:i_inv
     XMin.1    XMmir.1
     XMref.1   XMdio.1
     XMref.2   XMdio.2
     XMin.2    XMmir.2
-    XMinv_dio stack:i_inv
-    XMinvp    XMinvn
-    XMhold    XMoff
-    XMq_p1    XMq_n1
-    XMq_p2    XMq_n2
-    XMqb_p1   XMqb_n1
-    XMqb_p2   XMqb_n2
-    XMqb_p3   XMqb_n3
-    XMdone_p  XMdone_n
-    XMdly_dio stack:dly
-    XMdly_src XMdly_off
-    XMdly_p   XMdly_n
-    XMg_p2    XMg_n2
-    XMg_p1    XMg_n1
-    XMf1_p    XMf1_n
-    XMf2_p    XMf2_n
-    XMb1_p    XMb1_n
-    XMb2_p    XMb2_n
-    XMen_p    XMen_n
 }
 
 # Nets whose load hardly moves the dead time, kept on the lanes next to the
 # NMOS row and one lane apart from the rest. The fast nets take every
-# fast_lane_step-th lane above them, to keep their coupling low.
+# fast_lane_step-th lane above them, to keep their coupling low, and take
+# their lanes in the order of their effect on the dead time.
 set static_nets {ana_en ana_en_b i_dly i_inv vref vint rst_gate fire dio}
 set fast_lane_step 2
+set fast_order {dly done_b cmp_b pre rst_b q qb}
 set quiet_nets [concat $static_nets {tail_cmp dly_x g_x q_x qb_x1 qb_x2 fire_b}]
 
 # Ports labelled on their own wire
@@ -276,15 +278,45 @@ proc pin_via {kind x y extra row top} {
 
 # Channel lanes by the left-edge rule; returns {net lane}
 proc assign_lanes {spans} {
-    set order [lsort -real -index 1 $spans]
     set ends {}
     set lanes {}
-    foreach span $order {
+    foreach span [lsort -real -index 1 $spans] {
         lassign $span net x1 x2
         set lane 0
         while {$lane < [llength $ends] && [lindex $ends $lane] > $x1 - 0.6} {incr lane}
         if {$lane == [llength $ends]} {lappend ends $x2} else {lset ends $lane $x2}
         lappend lanes $net $lane
+    }
+    return $lanes
+}
+
+# Lanes for nets taken in the given order, each on the free lane nearest its
+# side (0 for the NMOS side, 1 for the PMOS side) among count lanes, to keep
+# the drops of most of its pins short. Returns {net lane}.
+proc place_lanes {spans order count sides} {
+    set used {}
+    for {set k 0} {$k < $count} {incr k} {lappend used {}}
+    set rest [lmap span $spans {expr {[lindex $span 0] in $order ? [continue] : [lindex $span 0]}}]
+    set lanes {}
+    foreach net [concat $order $rest] {
+        set span [lsearch -inline -index 0 $spans $net]
+        if {$span eq {}} continue
+        lassign $span - x1 x2
+        set target [expr {[dict get $sides $net] * ($count - 1)}]
+        set best -1
+        for {set k 0} {$k < [llength $used]} {incr k} {
+            set free 1
+            foreach taken [lindex $used $k] {
+                if {$x1 < [lindex $taken 1] + 0.6 && [lindex $taken 0] < $x2 + 0.6} {set free 0; break}
+            }
+            if {$free && ($best < 0 || abs($k - $target) < abs($best - $target))} {set best $k}
+        }
+        if {$best < 0} {
+            set best [llength $used]
+            lappend used {}
+        }
+        lset used $best [concat [lindex $used $best] [list [list $x1 $x2]]]
+        lappend lanes $net $best
     }
     return $lanes
 }
@@ -392,7 +424,20 @@ set static_spans [lmap span $span_list {expr {[lindex $span 0] in $static_nets ?
 set other_spans [lmap span $span_list {expr {[lindex $span 0] in $static_nets ? [continue] : $span}}]
 set lanes [assign_lanes $static_spans]
 set static_count [expr {[tcl::mathfunc::max {*}[dict values $lanes]] + 1}]
-dict for {net lane} [assign_lanes $other_spans] {
+set sides [dict create]
+foreach item [concat $p_pins $n_pins] {
+    lassign $item kind net
+    if {$kind eq "rail"} continue
+    dict incr counts "$net [expr {$item in $p_pins ? "p" : "n"}]"
+}
+foreach span $other_spans {
+    set net [lindex $span 0]
+    set up [expr {[dict exists $counts "$net p"] ? [dict get $counts "$net p"] : 0}]
+    set down [expr {[dict exists $counts "$net n"] ? [dict get $counts "$net n"] : 0}]
+    dict set sides $net [expr {$up / double($up + $down)}]
+}
+set fast_count [expr {[tcl::mathfunc::max {*}[dict values [assign_lanes $other_spans]]] + 1}]
+dict for {net lane} [place_lanes $other_spans $fast_order $fast_count $sides] {
     dict set lanes $net [expr {$static_count + 1 + $lane * $fast_lane_step}]
 }
 set lane_count [expr {[tcl::mathfunc::max {*}[dict values $lanes]] + 1}]
@@ -523,8 +568,8 @@ top_plate dly $box
 lassign [dict get $straps vdd] sx1 sx2 sy
 set x [dict get $stack_x i_inv]
 set size [dict get $cap_size XCinv]
-set box [place XCinv cap_cmim [dict get $cap_args XCinv] {} [expr {$x - 1.0}] [expr {$sy + 1.6}]]
-bottom_plate [expr {$x + 2.5}] $sy $box
+set box [place XCinv cap_cmim [dict get $cap_args XCinv] {} [expr {$x - 3.0}] [expr {$sy + 1.6}]]
+bottom_plate [expr {$x - 1.5}] $sy $box
 top_plate i_inv $box
 
 # vr decoupling above the switch, fed from the vr strap
