@@ -93,11 +93,10 @@ set columns {
 }
 
 # Nets whose load hardly moves the dead time, kept on the lanes next to the
-# NMOS row and one lane apart from the rest. The fast nets take every
-# fast_lane_step-th lane above them, to keep their coupling low, and take
-# their lanes in the order of their effect on the dead time.
+# NMOS row. The fast nets take lanes at a wider pitch above them, to keep
+# their coupling low, in the order of their effect on the dead time.
 set static_nets {ana_en ana_en_b i_dly i_inv vref vint rst_gate fire dio}
-set fast_lane_step 2
+set fast_pitch 0.9
 set fast_order {dly done_b cmp_b pre rst_b q qb}
 set quiet_nets [concat $static_nets {tail_cmp dly_x g_x q_x qb_x1 qb_x2 fire_b}]
 
@@ -437,21 +436,26 @@ foreach span $other_spans {
     dict set sides $net [expr {$up / double($up + $down)}]
 }
 set fast_count [expr {[tcl::mathfunc::max {*}[dict values [assign_lanes $other_spans]]] + 1}]
+set lane_ys [dict create]
+dict for {net lane} $lanes {
+    dict set lane_ys $net [expr {0.6 + $lane * $lane_pitch}]
+}
+set fast_base [expr {0.6 + $static_count * $lane_pitch}]
 dict for {net lane} [place_lanes $other_spans $fast_order $fast_count $sides] {
-    dict set lanes $net [expr {$static_count + 1 + $lane * $fast_lane_step}]
+    dict set lane_ys $net [expr {$fast_base + $lane * $fast_pitch}]
 }
-set lane_count [expr {[tcl::mathfunc::max {*}[dict values $lanes]] + 1}]
 proc lane_y {net} {
-    global lanes lane_pitch
-    return [expr {0.6 + [dict get $lanes $net] * $lane_pitch}]
+    global lane_ys
+    return [dict get $lane_ys $net]
 }
-puts "ifc_core: [dict size $lanes] nets on $lane_count lanes"
+set channel_top [tcl::mathfunc::max {*}[dict values $lane_ys]]
+puts [format "ifc_core: %d nets on %d quiet and %d fast lanes, %.2f um" [dict size $lane_ys] $static_count $fast_count $channel_top]
 dict for {net span} $spans {
-    puts [format "ifc_core:   %-9s lane %d, %5.1f um" $net [dict get $lanes $net] [expr {[lindex $span 1] - [lindex $span 0]}]]
+    puts [format "ifc_core:   %-9s at %5.2f um, %5.1f um long" $net [lane_y $net] [expr {[lindex $span 1] - [lindex $span 0]}]]
 }
 
 # Lower the PMOS row onto the channel
-set p_y [expr {0.6 + $lane_count * $lane_pitch}]
+set p_y [expr {$channel_top + $lane_pitch}]
 set shift [expr {$p_base - $p_y}]
 foreach group $groups {
     foreach device [lindex $group 4] {
