@@ -66,7 +66,7 @@ set capacitors {
 # its left neighbour's starts its own n-well. stack:NET leaves the NMOS place
 # free for the stack from NET's lane up to its capacitor's top plate.
 set columns {
-    XMrst     stack:vint
+    XMrst     -
     XMen_p    XMen_n
     XMb2_p    XMb2_n
     XMb1_p    XMb1_n
@@ -85,20 +85,26 @@ set columns {
     XMq_p1    XMq_n1
     XMhold    XMoff
     XMinvp    XMinvn
-    XMinv_dio stack:i_inv
+    XMinv_dio -
     XMin.1    XMmir.1
     XMref.1   XMdio.1
     XMref.2   XMdio.2
     XMin.2    XMmir.2
 }
 
-# Nets whose load hardly moves the dead time, kept on the lanes next to the
-# NMOS row. The fast nets take lanes at a wider pitch above them, to keep
+# Nets of the main channel whose load hardly moves the dead time, kept on the
+# lanes next to the NMOS row. The fast nets take lanes at a wider pitch above them, to keep
 # their coupling low, in the order of their effect on the dead time.
-set static_nets {ana_en ana_en_b i_dly i_inv vref vint rst_gate fire dio}
+set static_nets {rst_gate fire dio}
+
+# Quiet nets routed above the PMOS row, and below the NMOS row for their NMOS
+# pins. A net in both lists is joined through the main channel where one of
+# its PMOS pins lines up with one of its NMOS pins.
+set top_nets {vint vref i_dly i_inv ana_en ana_en_b}
+set bottom_nets {ana_en ana_en_b}
 set fast_pitch 0.9
 set fast_order {dly done_b cmp_b pre rst_b q qb}
-set quiet_nets [concat $static_nets {tail_cmp dly_x g_x q_x qb_x1 qb_x2 fire_b}]
+set quiet_nets [concat $static_nets $top_nets {tail_cmp dly_x g_x q_x qb_x1 qb_x2 fire_b}]
 
 # Ports labelled on their own wire
 set ports {vdd vss vint vref vr ana_en tail_cmp i_inv i_dly fire}
@@ -260,13 +266,15 @@ proc device_pins {name size nets strap_net} {
 }
 
 # Vias from a pin up to metal top; returns the via's y. A stripe's via sits at
-# its channel end, to keep the drops short, and a gate gets its bar extended to the via.
-proc pin_via {kind x y extra row top} {
+# the end towards its lane (near the main channel, or far from it), and a gate
+# gets its bar extended to the via.
+proc pin_via {kind x y extra row top {end near}} {
     if {$kind eq "gate"} {
         rect metal1 [expr {min($extra, $x - 0.15)}] [expr {$y - 0.08}] [expr {max($extra, $x + 0.15)}] [expr {$y + 0.08}]
         set first {0.38 0.30}
     } else {
         set reach [expr {0.19 - $extra / 2.0}]
+        if {$end eq "far"} {set reach [expr {max($reach, -$reach)}]}
         set y [expr {$row eq "p" ? $y + $reach : $y - $reach}]
         set first {0.30 0.38}
     }
@@ -386,12 +394,6 @@ set groups [lmap group $groups {lset group 3 [expr {[lindex $group 3] - $p_base}
 set n_x2 [expr {$x - $device_space}]
 
 # Collect pins, with the stacks to the capacitors as pins of their nets
-set spans [dict create]
-dict for {net gap} $gaps {
-    set x [expr {([lindex $gap 0] + [lindex $gap 1]) / 2.0}]
-    dict set stack_x $net $x
-    dict set spans $net [list $x $x]
-}
 set p_pins {}
 set n_pins {}
 foreach group $groups {
@@ -405,54 +407,80 @@ foreach device $n_placed {
     lassign $device name size nets
     foreach item [device_pins $name $size $nets vss] {lappend n_pins $item}
 }
-foreach item [concat $p_pins $n_pins] {
-    lassign $item kind net x
-    if {$kind eq "rail"} continue
-    if {[dict exists $spans $net]} {
-        lassign [dict get $spans $net] x1 x2
-        dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+
+# Channel of a pin: the PMOS pins of a top net go up, the NMOS pins of a bottom net go down
+proc channel_of {row net} {
+    global top_nets bottom_nets
+    if {$row eq "p" && $net in $top_nets} {return top}
+    if {$row eq "n" && $net in $bottom_nets} {return bottom}
+    return main
+}
+
+# Extent of each net in each channel
+set spans [dict create]
+proc widen {channel net x} {
+    global spans
+    set key [list $channel $net]
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] x1 x2
+        dict set spans $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
     } else {
-        dict set spans $net [list $x $x]
+        dict set spans $key [list $x $x]
     }
 }
-set span_list {}
-dict for {net span} $spans {
-    lappend span_list [list $net [expr {[lindex $span 0] - 0.3}] [expr {[lindex $span 1] + 0.3}]]
+dict for {net gap} $gaps {
+    set x [expr {([lindex $gap 0] + [lindex $gap 1]) / 2.0}]
+    dict set stack_x $net $x
+    widen main $net $x
 }
-set static_spans [lmap span $span_list {expr {[lindex $span 0] in $static_nets ? $span : [continue]}}]
-set other_spans [lmap span $span_list {expr {[lindex $span 0] in $static_nets ? [continue] : $span}}]
-set lanes [assign_lanes $static_spans]
-set static_count [expr {[tcl::mathfunc::max {*}[dict values $lanes]] + 1}]
-set sides [dict create]
-foreach item [concat $p_pins $n_pins] {
-    lassign $item kind net
-    if {$kind eq "rail"} continue
-    dict incr counts "$net [expr {$item in $p_pins ? "p" : "n"}]"
+foreach row {p n} {
+    foreach item [set ${row}_pins] {
+        lassign $item kind net x
+        if {$kind ne "rail"} {widen [channel_of $row $net] $net $x}
+    }
 }
-foreach span $other_spans {
-    set net [lindex $span 0]
-    set up [expr {[dict exists $counts "$net p"] ? [dict get $counts "$net p"] : 0}]
-    set down [expr {[dict exists $counts "$net n"] ? [dict get $counts "$net n"] : 0}]
-    dict set sides $net [expr {$up / double($up + $down)}]
+foreach net $top_nets {
+    if {$net ni $bottom_nets && [dict exists $spans [list main $net]]} {error "$net has NMOS pins but no bottom lane"}
 }
-set fast_count [expr {[tcl::mathfunc::max {*}[dict values [assign_lanes $other_spans]]] + 1}]
+proc spans_of {channel} {
+    global spans
+    set result {}
+    dict for {key span} $spans {
+        lassign $key this net
+        if {$this eq $channel} {lappend result [list $net [expr {[lindex $span 0] - 0.3}] [expr {[lindex $span 1] + 0.3}]]}
+    }
+    return $result
+}
+
+# Main channel: quiet nets low, fast nets above at their own pitch
+set main_spans [spans_of main]
+set static_spans [lmap span $main_spans {expr {[lindex $span 0] in $static_nets ? $span : [continue]}}]
+set other_spans [lmap span $main_spans {expr {[lindex $span 0] in $static_nets ? [continue] : $span}}]
 set lane_ys [dict create]
-dict for {net lane} $lanes {
-    dict set lane_ys $net [expr {0.6 + $lane * $lane_pitch}]
+set static_count 0
+dict for {net lane} [assign_lanes $static_spans] {
+    dict set lane_ys [list main $net] [expr {0.6 + $lane * $lane_pitch}]
+    set static_count [expr {max($static_count, $lane + 1)}]
 }
+set sides [dict create]
+foreach row {p n} {
+    foreach item [set ${row}_pins] {
+        lassign $item kind net
+        if {$kind ne "rail"} {dict lappend sides $net $row}
+    }
+}
+set sides [dict map {net rows} $sides {expr {[llength [lsearch -all $rows p]] / double([llength $rows])}}]
+set fast_count [expr {[tcl::mathfunc::max {*}[dict values [assign_lanes $other_spans]]] + 1}]
 set fast_base [expr {0.6 + $static_count * $lane_pitch}]
 dict for {net lane} [place_lanes $other_spans $fast_order $fast_count $sides] {
-    dict set lane_ys $net [expr {$fast_base + $lane * $fast_pitch}]
+    dict set lane_ys [list main $net] [expr {$fast_base + $lane * $fast_pitch}]
 }
-proc lane_y {net} {
+proc lane_y {net {channel main}} {
     global lane_ys
-    return [dict get $lane_ys $net]
+    return [dict get $lane_ys [list $channel $net]]
 }
 set channel_top [tcl::mathfunc::max {*}[dict values $lane_ys]]
-puts [format "ifc_core: %d nets on %d quiet and %d fast lanes, %.2f um" [dict size $lane_ys] $static_count $fast_count $channel_top]
-dict for {net span} $spans {
-    puts [format "ifc_core:   %-9s at %5.2f um, %5.1f um long" $net [lane_y $net] [expr {[lindex $span 1] - [lindex $span 0]}]]
-}
+puts [format "ifc_core: %d quiet and %d fast lanes in the main channel, %.2f um" $static_count $fast_count $channel_top]
 
 # Lower the PMOS row onto the channel
 set p_y [expr {$channel_top + $lane_pitch}]
@@ -468,62 +496,105 @@ foreach group $groups {
 }
 set p_pins [lmap item $p_pins {lset item 3 [expr {[lindex $item 3] - $shift}]; set item}]
 
-# Channel tracks on metal3
-set half [expr {$lane_width / 2.0}]
-dict for {net span} $spans {
-    lassign $span x1 x2
-    set y [lane_y $net]
-    rect metal3 [expr {$x1 - 0.3}] [expr {$y - $half}] [expr {$x2 + 0.3}] [expr {$y + $half}]
-}
-
-# PMOS wiring: rails up, drops down on metal2
+# Straps over n-tap strips, and the n-wells
+set strap_top 0.0
 foreach group $groups {
     lassign $group strap_net gx1 gx2 height
     set rail_y [expr {$p_y + $height + 0.9}]
-    foreach item $p_pins {
-        lassign $item kind net x y extra
-        if {$x < $gx1 || $x > $gx2 + 0.8} continue
-        switch $kind {
-            rail {
-                if {$net ne $strap_net} {error "$net stripe at $x is not on the $strap_net strap"}
-                rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $rail_y
-            }
-            drop - gate {
-                set y [pin_via $kind $x $y $extra p 1]
-                set ty [lane_y $net]
-                rect metal2 [expr {$x - 0.1}] $ty [expr {$x + 0.1}] $y
-                via 2 $x $ty {0.30 0.38} {0.38 0.30}
-            }
-        }
-    }
-
-    # Strap over an n-tap strip, and the group's n-well
     rect nwell [expr {$gx1}] [expr {$p_y + 0.06}] [expr {$gx2}] [expr {$rail_y + 0.85}]
     rect nsd [expr {$gx1 + 0.3}] [expr {$rail_y - 0.45}] [expr {$gx2 - 0.3}] [expr {$rail_y + 0.45}]
     rect nsc [expr {$gx1 + 0.4}] [expr {$rail_y - 0.35}] [expr {$gx2 - 0.4}] [expr {$rail_y + 0.35}]
     rect metal1 [expr {$gx1 + 0.3}] [expr {$rail_y - 0.4}] [expr {$gx2 - 0.3}] [expr {$rail_y + 0.4}]
     dict set straps $strap_net [list $gx1 $gx2 $rail_y]
+    set strap_top [expr {max($strap_top, $rail_y)}]
 }
 
-# NMOS wiring: sources to the rail, drops up on metal4
+# Substrate ties under the vss rail
 set n_rail_y [expr {$n_bottom - 0.9}]
-foreach item $n_pins {
-    lassign $item kind net x y extra
-    switch $kind {
-        rail {
-            rect metal1 [expr {$x - 0.13}] $n_rail_y [expr {$x + 0.13}] $y
-        }
-        drop - gate {
-            set y [pin_via $kind $x $y $extra n 4]
-            set ty [lane_y $net]
-            rect metal4 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
-            via 3 $x $ty {0.38 0.30} {0.30 0.38}
-        }
-    }
-}
 rect psd [expr {$n_x1 - 0.5}] [expr {$n_rail_y - 0.45}] [expr {$n_x2 + 0.5}] [expr {$n_rail_y + 0.45}]
 rect psc [expr {$n_x1 - 0.4}] [expr {$n_rail_y - 0.35}] [expr {$n_x2 + 0.4}] [expr {$n_rail_y + 0.35}]
-rect metal1 [lindex [dict get $gaps vint] 0] [expr {$n_rail_y - 0.4}] [expr {$n_x2 + 0.5}] [expr {$n_rail_y + 0.4}]
+rect metal1 0.0 [expr {$n_rail_y - 0.4}] [expr {$n_x2 + 0.5}] [expr {$n_rail_y + 0.4}]
+
+# Top and bottom channels, clear of the stacks on the straps and the rail
+set top_base [expr {$strap_top + 0.9}]
+dict for {net lane} [assign_lanes [spans_of top]] {
+    dict set lane_ys [list top $net] [expr {$top_base + $lane * $lane_pitch}]
+}
+set bottom_base [expr {$n_rail_y - 0.9}]
+dict for {net lane} [assign_lanes [spans_of bottom]] {
+    dict set lane_ys [list bottom $net] [expr {$bottom_base - $lane * $lane_pitch}]
+}
+set top_edge [tcl::mathfunc::max {*}[lmap {key y} $lane_ys {expr {[lindex $key 0] eq "top" ? $y : $top_base}}]]
+set bottom_edge [tcl::mathfunc::min {*}[lmap {key y} $lane_ys {expr {[lindex $key 0] eq "bottom" ? $y : $bottom_base}}]]
+dict for {key span} $spans {
+    lassign $key channel net
+    puts [format "ifc_core:   %-6s %-9s at %6.2f um, %5.1f um long" $channel $net [lane_y $net $channel] [expr {[lindex $span 1] - [lindex $span 0]}]]
+}
+
+# Tracks on metal3
+set half [expr {$lane_width / 2.0}]
+dict for {key span} $spans {
+    lassign $key channel net
+    lassign $span x1 x2
+    set y [lane_y $net $channel]
+    rect metal3 [expr {$x1 - 0.3}] [expr {$y - $half}] [expr {$x2 + 0.3}] [expr {$y + $half}]
+}
+
+# PMOS wiring: rails up on metal1, pins to their lanes on metal2
+set vias [dict create]
+set risers {}
+foreach group $groups {
+    lassign $group strap_net gx1 gx2 height
+    lassign [dict get $straps $strap_net] - - rail_y
+    foreach item $p_pins {
+        lassign $item kind net x y extra
+        if {$x < $gx1 || $x > $gx2 + 0.8} continue
+        if {$kind eq "rail"} {
+            if {$net ne $strap_net} {error "$net stripe at $x is not on the $strap_net strap"}
+            rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $rail_y
+            continue
+        }
+        set channel [channel_of p $net]
+        set y [pin_via $kind $x $y $extra p 1 [expr {$channel eq "top" ? "far" : "near"}]]
+        dict set vias [list p $x] $y
+        set ty [lane_y $net $channel]
+        rect metal2 [expr {$x - 0.1}] [expr {min($y, $ty)}] [expr {$x + 0.1}] [expr {max($y, $ty)}]
+        via 2 $x $ty {0.30 0.38} {0.38 0.30}
+        if {$channel eq "top"} {lappend risers $x}
+    }
+}
+
+# NMOS wiring: sources down to the rail on metal1, pins to their lanes on metal4
+set sinkers {}
+foreach item $n_pins {
+    lassign $item kind net x y extra
+    if {$kind eq "rail"} {
+        rect metal1 [expr {$x - 0.13}] $n_rail_y [expr {$x + 0.13}] $y
+        continue
+    }
+    set channel [channel_of n $net]
+    set y [pin_via $kind $x $y $extra n 4 [expr {$channel eq "bottom" ? "far" : "near"}]]
+    dict set vias [list n $x] $y
+    set ty [lane_y $net $channel]
+    rect metal4 [expr {$x - 0.1}] [expr {min($y, $ty)}] [expr {$x + 0.1}] [expr {max($y, $ty)}]
+    via 3 $x $ty {0.38 0.30} {0.30 0.38}
+    if {$channel eq "bottom"} {lappend sinkers $x}
+}
+
+# Join the halves of each split net where a PMOS and an NMOS pin of it line up
+foreach net $bottom_nets {
+    set joint {}
+    foreach item $p_pins {
+        lassign $item kind this x
+        if {$kind eq "rail" || $this ne $net} continue
+        foreach other $n_pins {
+            lassign $other other_kind other_net other_x
+            if {$other_kind ne "rail" && $other_net eq $net && abs($other_x - $x) < 0.01} {set joint $x}
+        }
+    }
+    if {$joint eq {}} {error "no PMOS and NMOS pins of $net line up to join its halves"}
+    rect metal2 [expr {$joint - 0.1}] [dict get $vias [list n $joint]] [expr {$joint + 0.1}] [dict get $vias [list p $joint]]
+}
 
 puts "ifc_core: wired [llength $p_pins] PMOS and [llength $n_pins] NMOS pins"
 
@@ -533,11 +604,9 @@ foreach {name size top bottom} $capacitors {
     dict set cap_args $name $size
 }
 
-# Stack from a net's lane up to TopMetal1 and a strap to the capacitor's top plate
-proc top_plate {net box} {
-    global stack_x
-    set x [dict get $stack_x $net]
-    set y [lane_y $net]
+# Stack from a lane up to TopMetal1 and a strap to the capacitor's top plate
+proc top_plate {net channel x box} {
+    set y [lane_y $net $channel]
     lane_stack $x $y
     lassign $box x1 y1 x2 y2
     rect metal6 [expr {$x - 1.0}] [expr {min($y, ($y1 + $y2) / 2.0)}] [expr {$x + 1.0}] [expr {max($y, ($y1 + $y2) / 2.0)}]
@@ -554,41 +623,48 @@ proc bottom_plate {x rail_y box} {
     }
 }
 
-# Integrating capacitor below the switch, its plate tied to the rail beside the stack
+# Place in x1..x2 at least clear from every x in taken
+proc clear_x {x1 x2 taken clear} {
+    for {set x $x1} {$x <= $x2} {set x [expr {$x + 0.05}]} {
+        set ok 1
+        foreach other $taken {if {abs($other - $x) < $clear} {set ok 0; break}}
+        if {$ok} {return $x}
+    }
+    error "no place clear of the wires between $x1 and $x2"
+}
+
+# Integrating capacitor above the switch, fed from its top lane at the left
 set cap_left -8.0
-set int_top [expr {$n_rail_y - 1.2}]
-set int_box [place XCint cap_cmim [dict get $cap_args XCint] {} $cap_left [expr {$int_top - [dict get $cap_size XCint]}]]
-bottom_plate [expr {[lindex [dict get $gaps vint] 1] - 0.8}] $n_rail_y $int_box
-top_plate vint $int_box
+set int_box [place XCint cap_cmim [dict get $cap_args XCint] {} $cap_left [expr {$top_edge + 1.2}]]
+top_plate vint top [lindex [dict get $spans {top vint}] 0] $int_box
+
+# vr decoupling below the rows, fed from the vr strap at a source stripe
+lassign [dict get $straps vr] sx1 sx2 sy
+set vr_box [place XCvr cap_cmim [dict get $cap_args XCvr] {} $cap_left [expr {$bottom_edge - 1.2 - [dict get $cap_size XCvr]}]]
+set vr_x [clear_x [expr {$sx2 - 2.0}] $sx2 $risers 0.6]
+stack $vr_x $sy 1 6
+rect metal6 [expr {$vr_x - 1.0}] [expr {([lindex $vr_box 1] + [lindex $vr_box 3]) / 2.0}] [expr {$vr_x + 1.0}] $sy
+bottom_plate [clear_x 1.0 [expr {$sx2 - 3.0}] $sinkers 0.6] $n_rail_y $vr_box
+
+# Tie the two plates together along the left edge
+rect metal5 $cap_left [expr {[lindex $vr_box 3] - 1.0}] [expr {$cap_left + 1.5}] [expr {[lindex $int_box 1] + 1.0}]
 
 # Delay capacitor below its stack
 set x [dict get $stack_x dly]
 set size [dict get $cap_size XCdly]
-set box [place XCdly cap_cmim [dict get $cap_args XCdly] {} [expr {$x - $size / 2.0}] [expr {$int_top - $size}]]
-bottom_plate [expr {[lindex [dict get $gaps dly] 1] - 0.8}] $n_rail_y $box
-top_plate dly $box
+set box [place XCdly cap_cmim [dict get $cap_args XCdly] {} [expr {$x - $size / 2.0}] [expr {$bottom_edge - 1.2 - $size}]]
+bottom_plate [clear_x [expr {$x + 0.4}] [expr {$x + 2.0}] $sinkers 0.6] $n_rail_y $box
+top_plate dly main $x $box
 
-# Inverter load decoupling above its stack, its plate on the vdd strap
+# Inverter load decoupling above the top channel, its plate on the vdd strap
 lassign [dict get $straps vdd] sx1 sx2 sy
-set x [dict get $stack_x i_inv]
+lassign [dict get $spans {top i_inv}] ix1 ix2
 set size [dict get $cap_size XCinv]
-set box [place XCinv cap_cmim [dict get $cap_args XCinv] {} [expr {$x - 3.0}] [expr {$sy + 1.6}]]
-bottom_plate [expr {$x - 1.5}] $sy $box
-top_plate i_inv $box
-
-# vr decoupling above the switch, fed from the vr strap
-lassign [dict get $straps vr] sx1 sx2 sy
-set vr_x [expr {($sx1 + $sx2) / 2.0}]
-stack $vr_x $sy 1 6
-set box [place XCvr cap_cmim [dict get $cap_args XCvr] {} $cap_left [expr {$sy + 1.2}]]
-lassign $box vx1 vy1 vx2 vy2
-rect metal6 [expr {$vr_x - 1.0}] $sy [expr {$vr_x + 1.0}] [expr {($vy1 + $vy2) / 2.0}]
-
-# Tie the vr decoupling's plate down to the integrating capacitor's along the left edge
-rect metal5 $cap_left [expr {[lindex $int_box 3] - 1.0}] [expr {$cap_left + 1.5}] [expr {$vy1 + 1.0}]
+set box [place XCinv cap_cmim [dict get $cap_args XCinv] {} [expr {$ix1 - 6.0}] [expr {$top_edge + 1.2}]]
+top_plate i_inv top $ix1 $box
+bottom_plate [clear_x [expr {[lindex $box 0] + 0.8}] [expr {$ix1 - 2.0}] $risers 0.6] $sy $box
 
 # Ports
-lassign [dict get $straps vdd] sx1 sx2 sy
 label_port vdd metal1 [expr {$sx2 - 0.6}] $sy
 label_port vss metal1 [expr {$n_x2}] $n_rail_y
 lassign [dict get $straps vr] sx1 sx2 sy
@@ -597,8 +673,14 @@ lassign [dict get $straps tail_cmp] sx1 sx2 sy
 label_port tail_cmp metal1 [expr {$sx1 + 0.6}] $sy
 foreach net $ports {
     if {$net in {vdd vss vr tail_cmp}} continue
-    if {![dict exists $spans $net]} {error "port $net has no wire"}
-    label_port $net metal3 [expr {[lindex [dict get $spans $net] 1] + 0.2}] [lane_y $net]
+    set found 0
+    foreach channel {main top bottom} {
+        if {![dict exists $spans [list $channel $net]]} continue
+        label_port $net metal3 [expr {[lindex [dict get $spans [list $channel $net]] 1] + 0.2}] [lane_y $net $channel]
+        set found 1
+        break
+    }
+    if {!$found} {error "port $net has no wire"}
 }
 
 } message]} {
