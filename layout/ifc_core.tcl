@@ -95,14 +95,14 @@ set columns {
 # Nets of the main channel whose load hardly moves the dead time, kept on the
 # lanes next to the NMOS row. The fast nets take lanes at a wider pitch above them, to keep
 # their coupling low, in the order of their effect on the dead time.
-set static_nets {rst_gate fire dio}
+set static_nets {}
 
 # Quiet nets routed above the PMOS row, and below the NMOS row for their NMOS
-# pins. A net in both lists is joined through the main channel where one of
-# its PMOS pins lines up with one of its NMOS pins.
-set top_nets {vint vref i_dly i_inv ana_en ana_en_b}
-set bottom_nets {ana_en ana_en_b}
-set fast_pitch 0.9
+# pins. The NMOS pins of a net in the top list alone, and one of each net in
+# both, are joined straight across the main channel to a PMOS pin above them.
+set top_nets {vint vref i_dly i_inv ana_en ana_en_b rst_gate fire fire_b g_x dly_x}
+set bottom_nets {ana_en ana_en_b q_x qb_x1 qb_x2}
+set fast_pitch 1.2
 set fast_order {dly done_b cmp_b pre rst_b q qb}
 set quiet_nets [concat $static_nets $top_nets {tail_cmp dly_x g_x q_x qb_x1 qb_x2 fire_b}]
 
@@ -413,6 +413,7 @@ proc channel_of {row net} {
     global top_nets bottom_nets
     if {$row eq "p" && $net in $top_nets} {return top}
     if {$row eq "n" && $net in $bottom_nets} {return bottom}
+    if {$row eq "n" && $net in $top_nets} {return joint}
     return main
 }
 
@@ -436,11 +437,9 @@ dict for {net gap} $gaps {
 foreach row {p n} {
     foreach item [set ${row}_pins] {
         lassign $item kind net x
-        if {$kind ne "rail"} {widen [channel_of $row $net] $net $x}
+        set channel [channel_of $row $net]
+        if {$kind ne "rail" && $channel ne "joint"} {widen $channel $net $x}
     }
-}
-foreach net $top_nets {
-    if {$net ni $bottom_nets && [dict exists $spans [list main $net]]} {error "$net has NMOS pins but no bottom lane"}
 }
 proc spans_of {channel} {
     global spans
@@ -573,6 +572,10 @@ foreach item $n_pins {
         continue
     }
     set channel [channel_of n $net]
+    if {$channel eq "joint"} {
+        dict set vias [list n $x] [pin_via $kind $x $y $extra n 2]
+        continue
+    }
     set y [pin_via $kind $x $y $extra n 4 [expr {$channel eq "bottom" ? "far" : "near"}]]
     dict set vias [list n $x] $y
     set ty [lane_y $net $channel]
@@ -581,19 +584,31 @@ foreach item $n_pins {
     if {$channel eq "bottom"} {lappend sinkers $x}
 }
 
-# Join the halves of each split net where a PMOS and an NMOS pin of it line up
-foreach net $bottom_nets {
-    set joint {}
+# Join the NMOS pins of a top net, and one pin of each split net, to the PMOS
+# pin of the same net that lines up with it, straight across the main channel
+proc joint {net x} {
+    global p_pins
     foreach item $p_pins {
-        lassign $item kind this x
-        if {$kind eq "rail" || $this ne $net} continue
-        foreach other $n_pins {
-            lassign $other other_kind other_net other_x
-            if {$other_kind ne "rail" && $other_net eq $net && abs($other_x - $x) < 0.01} {set joint $x}
-        }
+        lassign $item kind this px
+        if {$kind ne "rail" && $this eq $net && abs($px - $x) < 0.01} {return $px}
     }
-    if {$joint eq {}} {error "no PMOS and NMOS pins of $net line up to join its halves"}
-    rect metal2 [expr {$joint - 0.1}] [dict get $vias [list n $joint]] [expr {$joint + 0.1}] [dict get $vias [list p $joint]]
+    return {}
+}
+set joints {}
+foreach item $n_pins {
+    lassign $item kind net x
+    if {$kind eq "rail" || $net ni $top_nets} continue
+    if {$net in $bottom_nets && [dict exists $joints $net]} continue
+    set px [joint $net $x]
+    if {$px eq {}} {
+        if {$net in $bottom_nets} continue
+        error "NMOS pin of $net at $x has no PMOS pin above it"
+    }
+    dict set joints $net $x
+    rect metal2 [expr {$x - 0.1}] [dict get $vias [list n $x]] [expr {$x + 0.1}] [dict get $vias [list p $px]]
+}
+foreach net $bottom_nets {
+    if {$net in $top_nets && ![dict exists $joints $net]} {error "no PMOS and NMOS pins of $net line up to join its halves"}
 }
 
 puts "ifc_core: wired [llength $p_pins] PMOS and [llength $n_pins] NMOS pins"
