@@ -7,8 +7,8 @@ cd $out
 # Device table
 # Generator parameters, with w per finger. parts splits a device into equal
 # parallel units for common-centroid placement, by fingers where they divide
-# and by width otherwise. The schematic's own S and D
-# go to the even and odd diffusion stripes, so a two-finger device has S outside.
+# and by width otherwise. The schematic's S and D go to the even and odd
+# diffusion stripes, so a two-finger device has S outside.
 set devices {
     XMrst    sg13_lv_pmos {w 2.1 l 0.18 nf 10} 1 {S vr D vint G rst_gate B vr}
     XMin     sg13_lv_pmos {w 4 l 0.2 nf 2}     2 {S tail_cmp D pre G vint B tail_cmp}
@@ -92,19 +92,19 @@ set columns {
     XMin.2    XMmir.2
 }
 
-# Nets of the main channel whose load hardly moves the dead time, kept on the
-# lanes next to the NMOS row. The fast nets take lanes at a wider pitch above them, to keep
-# their coupling low, in the order of their effect on the dead time.
-set static_nets {}
-
-# Quiet nets routed above the PMOS row, and below the NMOS row for their NMOS
+# Routing
+# Every fF on the fast nets adds to the dead time, so they alone use the main
+# channel between the rows, at a wide pitch. They take lanes in the order of
+# their effect, each nearest the row that holds most of its pins.
+# Quiet nets run above the PMOS row, and below the NMOS row for their NMOS
 # pins. The NMOS pins of a net in the top list alone, and one of each net in
 # both, are joined straight across the main channel to a PMOS pin above them.
+# A gate via goes beside a rail or quiet stripe rather than a fast one.
+set fast_order {dly done_b cmp_b pre rst_b q qb}
+set fast_pitch 1.2
 set top_nets {vint vref i_dly i_inv ana_en ana_en_b rst_gate fire fire_b g_x dly_x}
 set bottom_nets {ana_en ana_en_b q_x qb_x1 qb_x2}
-set fast_pitch 1.2
-set fast_order {dly done_b cmp_b pre rst_b q qb}
-set quiet_nets [concat $static_nets $top_nets {tail_cmp dly_x g_x q_x qb_x1 qb_x2 fire_b}]
+set quiet_nets [concat $top_nets $bottom_nets tail_cmp]
 
 # Ports labelled on their own wire
 set ports {vdd vss vint vref vr ana_en tail_cmp i_inv i_dly fire}
@@ -116,7 +116,6 @@ set lane_pitch 0.55
 set stack_width 2.4
 set gate_reach 0.55
 set lane_width 0.3
-set rail_height 0.8
 
 # Clear cells of an earlier run, which Magic would read in place of new ones
 foreach old [glob -nocomplain *.mag *.gds] {file delete $old}
@@ -451,16 +450,9 @@ proc spans_of {channel} {
     return $result
 }
 
-# Main channel: quiet nets low, fast nets above at their own pitch
+# Main channel lanes
 set main_spans [spans_of main]
-set static_spans [lmap span $main_spans {expr {[lindex $span 0] in $static_nets ? $span : [continue]}}]
-set other_spans [lmap span $main_spans {expr {[lindex $span 0] in $static_nets ? [continue] : $span}}]
 set lane_ys [dict create]
-set static_count 0
-dict for {net lane} [assign_lanes $static_spans] {
-    dict set lane_ys [list main $net] [expr {0.6 + $lane * $lane_pitch}]
-    set static_count [expr {max($static_count, $lane + 1)}]
-}
 set sides [dict create]
 foreach row {p n} {
     foreach item [set ${row}_pins] {
@@ -469,17 +461,16 @@ foreach row {p n} {
     }
 }
 set sides [dict map {net rows} $sides {expr {[llength [lsearch -all $rows p]] / double([llength $rows])}}]
-set fast_count [expr {[tcl::mathfunc::max {*}[dict values [assign_lanes $other_spans]]] + 1}]
-set fast_base [expr {0.6 + $static_count * $lane_pitch}]
-dict for {net lane} [place_lanes $other_spans $fast_order $fast_count $sides] {
-    dict set lane_ys [list main $net] [expr {$fast_base + $lane * $fast_pitch}]
+set fast_count [expr {[tcl::mathfunc::max {*}[dict values [assign_lanes $main_spans]]] + 1}]
+dict for {net lane} [place_lanes $main_spans $fast_order $fast_count $sides] {
+    dict set lane_ys [list main $net] [expr {0.6 + $lane * $fast_pitch}]
 }
 proc lane_y {net {channel main}} {
     global lane_ys
     return [dict get $lane_ys [list $channel $net]]
 }
 set channel_top [tcl::mathfunc::max {*}[dict values $lane_ys]]
-puts [format "ifc_core: %d quiet and %d fast lanes in the main channel, %.2f um" $static_count $fast_count $channel_top]
+puts [format "ifc_core: %d lanes in the main channel, %.2f um" $fast_count $channel_top]
 
 # Lower the PMOS row onto the channel
 set p_y [expr {$channel_top + $lane_pitch}]
