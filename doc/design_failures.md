@@ -86,3 +86,39 @@ These notes come from `make layout` (Magic's own DRC), `signoff extract signoff/
 **Labels off the grid.** findlabel gives a 5 nm box, and its centre lies off the 5 nm grid. Wires placed from it came out 0.195 um wide (M2.a). The script takes the box's corner.
 
 **MIM area per device.** KLayout's deck refuses the single 113u x 113u loop-zero cap_cmim (MIM.g, at most 5,625 um2 for each device), which Magic's DRC does not check. The cap is drawn as the schematic has it, so LVS matches and DRC fails. It stays open until the schematic splits the cap into parallel devices.
+
+## Layout of ifc_core
+
+These notes come from `make layout` (Magic's own DRC), `signoff extract` and `signoff run` on a scratch copy of signoff/ifc_core.toml whose four schematic files leave out the wire estimates, so that LVS can match while the estimates are still in the cells. Every dead time here is the core_deadtime bench on the extracted core at the slow corner, unless it says schematic. The schematic of the same netlist, with its wire estimates, gives 5.87 ns at slow.
+
+**Wire load of a channel-routed core.** The first layout for the split-bias netlist placed the PMOS and NMOS in two rows and routed every net in one metal3 channel between them. Its dead time was 11.13 ns at slow, against 8 ns. Extraction gave 5 to 19 fF on each one-shot and comparator net, while the schematic estimates 1 to 3 fF. Most of it was coupling between the vertical wires that each pin runs across the channel (a device's gate beside its own drain, above all) and between long lanes side by side. Dropping one net's wiring at a time in a scratch copy of the extracted run gave its effect on the dead time: about 0.26 ns per fF on dly, 0.2 on done_b and cmp_b, 0.12 on pre, 0.09 on q, rst_b and qb, and 0.01 on rst_gate. The layout was changed in these steps:
+
+| Change | Main channel | Dead time at slow |
+|---|---|---|
+| Rows in netlist order, one channel for every net | 9 lanes | 11.13 ns |
+| Gate vias beside a rail or quiet stripe, quiet nets on their own lanes | 14 lanes | 9.25 ns |
+| One-shot ordered as a ring around the latch, with the reset buffer next to the switch, lanes taken in the order of their effect | 13 lanes | 9.06 ns |
+| Quiet nets routed above the PMOS row and below the NMOS row | 6 lanes | 7.91 ns |
+| NMOS pins of quiet nets joined straight across to the PMOS pin above them, fast lanes at 1.2 um | 3 lanes | 7.22 ns |
+
+The extracted wiring of the final layout is still above the estimates in the cells:
+
+| Net | Estimate | Extracted |
+|---|---|---|
+| dly | 2 fF | 5.0 fF |
+| pre | 1 fF | 5.6 fF |
+| q | 1 fF | 7.5 fF |
+| rst_b | 1 fF | 4.3 fF |
+| qb | 1 fF | 4.2 fF |
+| cmp_b | 2 fF | 3.3 fF |
+| done_b | 1 fF | 1.9 fF |
+
+**Well spacing in KLayout only.** Magic's DRC passed n-wells of different nets 1.6 um apart, and the kit's KLayout deck refused them (NW.b1, at least 1.8 um of p-well between them). The wells are now 2.0 um apart.
+
+**Missing label.** On a cell of this layout, `findlabel` for a missing label left the box where the previous command had put it, instead of returning the whole cell. The script parks the box far outside the cell before each look-up and fails when it is still there.
+
+**Width per finger.** The MOS generator takes w for each finger, so `w 2 nf 2` draws 4 um. The device table holds the width of one finger.
+
+**Via enclosure.** With bare 0.29 um via tiles Magic reported Metal1 and Metal2 enclosure errors (M2.c1, V1.c). Each via now gets metal of 0.30 by 0.38 um at least. Patches 0.31 um wide on stripes 0.51 um apart broke M2.b, and 0.30 um ones pass.
+
+**Plate tie shorted to a top plate.** The first tie from the vdd strap up to the bottom plate of the inverter load's cap_cmim ran on Metal5 across the stack that feeds its top plate, and LVS found vdd shorted to i_inv. An extraction of that layout in Magic ran for minutes without an end and was stopped. The tie is now placed at least 2 um from the stack, and clear of every wire that rises from the PMOS row.
