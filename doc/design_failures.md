@@ -95,7 +95,7 @@ These notes come from `make layout` (Magic's own DRC), `signoff extract` and `si
 
 | Change | Main channel | Dead time at slow |
 |---|---|---|
-| Rows in netlist order, one channel for every net | 9 lanes | 11.13 ns |
+| Two rows, one channel for every net | 8 lanes | 11.13 ns |
 | Gate vias beside a rail or quiet stripe, quiet nets on their own lanes | 14 lanes | 9.25 ns |
 | One-shot ordered as a ring around the latch, with the reset buffer next to the switch, lanes taken in the order of their effect | 13 lanes | 9.06 ns |
 | Quiet nets routed above the PMOS row and below the NMOS row | 6 lanes | 7.91 ns |
