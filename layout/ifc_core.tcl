@@ -1,8 +1,9 @@
 # Integrate-and-fire core layout
 
+# Work in a folder of its own, since another block's script clears build/layout
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-cd $out
+file mkdir $out/ifc_core
+cd $out/ifc_core
 
 # Device table
 # Generator parameters, with w per finger. parts splits a device into equal
@@ -709,7 +710,7 @@ if {$errors > 0} {
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "ifc_core: %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-gds write ifc_core.gds
+gds write ../ifc_core.gds
 writeall force
 if {$errors > 0} {exit 1}
 quit -noprompt
