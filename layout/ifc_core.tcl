@@ -87,10 +87,10 @@ set columns {
     XMhold    XMoff
     XMinvp    XMinvn
     XMinv_dio -
-    XMin.1    XMmir.1
     XMref.1   XMdio.1
-    XMref.2   XMdio.2
+    XMin.1    XMmir.1
     XMin.2    XMmir.2
+    XMref.2   XMdio.2
 }
 
 # Routing
@@ -116,7 +116,7 @@ set well_space 2.0
 set lane_pitch 0.55
 set stack_width 2.4
 set gate_reach 0.55
-set lane_width 0.3
+set lane_width 0.2
 
 # Clear cells of an earlier run, which Magic would read in place of new ones
 foreach old [glob -nocomplain *.mag *.gds] {file delete $old}
@@ -660,7 +660,7 @@ rect metal5 $cap_left [expr {[lindex $vr_box 3] - 1.0}] [expr {$cap_left + 1.5}]
 set x [dict get $stack_x dly]
 set size [dict get $cap_size XCdly]
 set box [place XCdly cap_cmim [dict get $cap_args XCdly] {} [expr {$x - $size / 2.0}] [expr {$bottom_edge - 1.2 - $size}]]
-bottom_plate [clear_x [expr {$x + 0.4}] [expr {$x + 2.0}] $sinkers 0.6] $n_rail_y $box
+bottom_plate [clear_x [expr {$x + 2.0}] [expr {$x + 2.6}] $sinkers 0.6] $n_rail_y $box
 top_plate dly main $x $box
 
 # Inverter load decoupling above the top channel, its plate on the vdd strap
