@@ -117,6 +117,10 @@ set lane_pitch 0.55
 set stack_width 2.4
 set gate_reach 0.55
 set lane_width 0.2
+set top_pitch 0.8
+
+# The switch's drains reach vint on wider metal, for the reset current
+set vint_width 0.5
 
 # Clear cells of an earlier run, which Magic would read in place of new ones
 foreach old [glob -nocomplain *.mag *.gds] {file delete $old}
@@ -509,7 +513,7 @@ rect metal1 0.0 [expr {$n_rail_y - 0.4}] [expr {$n_x2 + 0.5}] [expr {$n_rail_y +
 # Top and bottom channels, clear of the stacks on the straps and the rail
 set top_base [expr {$strap_top + 0.9}]
 dict for {net lane} [assign_lanes [spans_of top]] {
-    dict set lane_ys [list top $net] [expr {$top_base + $lane * $lane_pitch}]
+    dict set lane_ys [list top $net] [expr {$top_base + $lane * $top_pitch}]
 }
 set bottom_base [expr {$n_rail_y - 0.9}]
 dict for {net lane} [assign_lanes [spans_of bottom]] {
@@ -523,11 +527,11 @@ dict for {key span} $spans {
 }
 
 # Tracks on metal3
-set half [expr {$lane_width / 2.0}]
 dict for {key span} $spans {
     lassign $key channel net
     lassign $span x1 x2
     set y [lane_y $net $channel]
+    set half [expr {($net eq "vint" ? $vint_width : $lane_width) / 2.0}]
     rect metal3 [expr {$x1 - 0.3}] [expr {$y - $half}] [expr {$x2 + 0.3}] [expr {$y + $half}]
 }
 
@@ -549,7 +553,8 @@ foreach group $groups {
         set y [pin_via $kind $x $y $extra p 1 [expr {$channel eq "top" ? "far" : "near"}]]
         dict set vias [list p $x] $y
         set ty [lane_y $net $channel]
-        rect metal2 [expr {$x - 0.1}] [expr {min($y, $ty)}] [expr {$x + 0.1}] [expr {max($y, $ty)}]
+        set half [expr {$net eq "vint" && $kind eq "drop" ? $vint_width / 2.0 : 0.1}]
+        rect metal2 [expr {$x - $half}] [expr {min($y, $ty)}] [expr {$x + $half}] [expr {max($y, $ty)}]
         via 2 $x $ty {0.30 0.38} {0.38 0.30}
         if {$channel eq "top"} {lappend risers $x}
     }
