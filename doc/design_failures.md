@@ -99,17 +99,17 @@ These notes come from `make layout` (Magic's own DRC), `signoff extract` and `si
 | Gate vias beside a rail or quiet stripe, quiet nets on their own lanes | 14 lanes | 9.25 ns |
 | One-shot ordered as a ring around the latch, with the reset buffer next to the switch, lanes taken in the order of their effect | 13 lanes | 9.06 ns |
 | Quiet nets routed above the PMOS row and below the NMOS row | 6 lanes | 7.91 ns |
-| NMOS pins of quiet nets joined straight across to the PMOS pin above them, fast lanes at 1.2 um | 3 lanes | 7.22 ns |
+| NMOS pins of quiet nets joined straight across to the PMOS pin above them, fast lanes 0.2 um wide at 1.2 um | 3 lanes | 7.20 ns |
 
 The extracted wiring of the final layout is still above the estimates in the cells:
 
 | Net | Estimate | Extracted |
 |---|---|---|
 | dly | 2 fF | 5.0 fF |
-| pre | 1 fF | 5.6 fF |
-| q | 1 fF | 7.5 fF |
-| rst_b | 1 fF | 4.3 fF |
-| qb | 1 fF | 4.2 fF |
+| pre | 1 fF | 5.2 fF |
+| q | 1 fF | 7.3 fF |
+| rst_b | 1 fF | 4.2 fF |
+| qb | 1 fF | 4.1 fF |
 | cmp_b | 2 fF | 3.3 fF |
 | done_b | 1 fF | 1.9 fF |
 
