@@ -30,14 +30,15 @@ Cfire fire 0 5f
 
 * spare core for the static trip, on its own supply and bias
 * Its node is ramped down 30 mV over the run, about 100 times slower than full scale.
-* vr is tied to the node to keep the reset inert.
+* vr is tied to the node to keep the reset inert. It is enabled with the main core, because
+* an enable tied high can leave its latch metastable at the operating point.
 Vdd_t vdd_t 0 {vdd}
 Vsweep vint_t 0 pwl(0 {v_ref + 15m} {t_stop} {v_ref - 15m})
 Vref_t vref_t 0 {v_ref}
 Itail_t vdd_t tail_cmp_t 25u
 Iinv_t i_inv_t 0 1u
 Idly_t i_dly_t 0 1u
-Xcore_t vdd_t 0 vint_t vref_t vint_t vdd_t tail_cmp_t i_inv_t i_dly_t fire_t ifc_core
+Xcore_t vdd_t 0 vint_t vref_t vint_t ana_en tail_cmp_t i_inv_t i_dly_t fire_t ifc_core
 Cfire_t fire_t 0 5f
 
 .control

@@ -58,7 +58,7 @@ set devices {
 set capacitors {
     XCint {w 22 l 22}   vint  vss
     XCvr  {w 18 l 18}   vr    vss
-    XCdly {w 2.2 l 2.2} dly   vss
+    XCdly {w 2.1 l 2.1} dly   vss
     XCinv {w 10 l 10}   i_inv vdd
 }
 
