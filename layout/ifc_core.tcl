@@ -63,9 +63,10 @@ set capacitors {
 }
 
 # Columns, left to right, PMOS then NMOS
-# Units of a split device are NAME.1, NAME.2. A PMOS whose body differs from
-# its left neighbour's starts its own n-well. stack:NET leaves the NMOS place
-# free for the stack from NET's lane up to its capacitor's top plate.
+# Units of a split device are NAME.1, NAME.2, and - leaves a place empty. A
+# PMOS whose body differs from its left neighbour's starts its own n-well.
+# stack:NET leaves the NMOS place free for the stack from NET's lane up to
+# its capacitor's top plate.
 set columns {
     XMrst     -
     XMen_p    XMen_n
@@ -650,7 +651,7 @@ set cap_left -8.0
 set int_box [place XCint cap_cmim [dict get $cap_args XCint] {} $cap_left [expr {$top_edge + 1.2}]]
 top_plate vint top [lindex [dict get $spans {top vint}] 0] $int_box
 
-# vr decoupling below the rows, fed from the vr strap at a source stripe
+# vr decoupling below the rows, fed from the vr strap clear of the drains' risers
 lassign [dict get $straps vr] sx1 sx2 sy
 set vr_box [place XCvr cap_cmim [dict get $cap_args XCvr] {} $cap_left [expr {$bottom_edge - 1.2 - [dict get $cap_size XCvr]}]]
 set vr_x [clear_x [expr {$sx2 - 2.0}] $sx2 $risers 0.6]
