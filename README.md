@@ -119,5 +119,6 @@ Each bench is a plain ngspice deck in benches/, with its figures computed from t
 | leak | Channel at zero input, vint held on six settled levels from vref + 30 mV to vr | leak_na |
 | ical | ifc_ical and ifc_input with its keeper, vint held at mid swing, 30 seeded samples | gain_error_pct |
 | ical_loop | I_cal diode amplifier with its loop broken at the amplifier input, cal high and low, real loads on vbn and nref | pm_deg, gm_db, ugf_khz, dc_gain_db |
+| core_deadtime | ifc_core alone from bench sources at full scale, with a spare core on a slow ramp for the static trip, in the configuration of the drawn core | dead_ns, comp_delay_ns, reset_ns, trip_mv, period_ns |
 
 The design review's cases and what covers each are in doc/design_review.rst, and the failures met while building are in doc/design_failures.md.
