@@ -67,13 +67,13 @@ The array must keep its column current off while column_enable is low. busy is h
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice with junction areas and estimated wire loads, by `signoff run signoff/ifcounter.toml` at this revision. The rows marked (segments) come from the same benches run by hand with I_cal units built of 10 um segments, because the bias mirrors on vbn are sized against those units. The linearity model, the controller's own benches and its flow are not built yet, so their rows have no figure and stand in signoff/pending.
+Every figure below comes from the schematic, simulated in ngspice with junction areas and estimated wire loads, by `signoff run signoff/ifcounter.toml` at this revision, unless its source says extracted. The dead time rows come from `signoff sim signoff/ifcounter.toml deadtime` with ifc_core and ifc_ical extracted from their layouts and the other blocks as schematics. The rows marked (segments) come from the same benches run by hand with I_cal units built of 10 um segments, because the bias mirrors on vbn are sized against those units. The linearity model, the controller's own benches and its flow are not built yet, so their rows have no figure and stand in signoff/pending.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
 | Firing period at 50% full scale | 720 to 880 ns at typ, 640 to 960 ns | 829.1 ns | 904.7 ns | 758.5 ns | schematic (segments) |
-| Dead time, comparator delay plus reset, at full scale | at most 8 ns | 4.98 ns | 6.20 ns | 4.64 ns | schematic (segments), the row asks for extracted |
-| Dead time stretch | at most 5 ns at slow | | 6.20 ns, missed | | schematic (segments) |
+| Dead time, comparator delay plus reset, at full scale | at most 8 ns | 6.04 ns | 7.59 ns | 5.58 ns | extracted core (4.98, 6.20 and 4.64 ns on the schematic) |
+| Dead time stretch | at most 5 ns at slow | | 7.59 ns, missed | | extracted core |
 | First firing after enable, with ifc_ctrl in d_cosim | at most 20 us | 0.68 us | 0.67 us | 0.72 us | schematic (segments) and logic |
 | Residual gain error from the I_cal mirror, 3 sigma of 30 samples | within 1% | -0.53% to +0.51% | | | schematic |
 | Bitline deviation, 2% to 100% full scale | at most 5 mV | 2.27 mV | 2.91 mV | 2.29 mV | schematic |
