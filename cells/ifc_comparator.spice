@@ -27,8 +27,4 @@ XMinvn cmp_b pre vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMinvp cmp_b i_inv vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4 uA, four times the diode, only drawn while the preamp output is high
 
 * wire estimates
-Cw_pre pre vss 1f
-Cw_dio dio vss 1f
-Cw_tail tail_cmp vss 2f
-Cw_i_inv i_inv vss 1f
 .ends ifc_comparator

@@ -10,7 +10,4 @@ Xcmp vdd vss vint vref tail_cmp i_inv ana_en ana_en_b cmp_b ifc_comparator
 Xos vdd vss cmp_b ana_en ana_en_b i_dly rst_gate fire ifc_oneshot
 
 * wire estimates
-Cw_ana_en ana_en vss 2f
-Cw_ana_en_b ana_en_b vss 2f
-Cw_cmp_b cmp_b vss 2f
 .ends ifc_core

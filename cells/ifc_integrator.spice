@@ -13,6 +13,4 @@ XMrst vint rst_gate vr vr sg13_lv_pmos w=21u l=0.18u ng=10 as=4.78p ad=3.99p ps=
 XCvr vr vss cap_cmim w=18u l=18u  $ 0.49 pF, supplies the first charge while 200 Ohm times it stays under 0.3 ns
 
 * wire estimates
-Cw_vint vint vss 5f
-Cw_vr vr vss 5f
 .ends ifc_integrator

@@ -46,19 +46,4 @@ XMf2_p fire fire_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 XMf2_n fire fire_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 5 fF load plus wire
 
 * wire estimates
-Cw_q q vss 1f
-Cw_q_x q_x vss 1f
-Cw_qb qb vss 1f
-Cw_qb_x1 qb_x1 vss 1f
-Cw_qb_x2 qb_x2 vss 1f
-Cw_g_x g_x vss 1f
-Cw_rst_b rst_b vss 1f
-Cw_rst rst vss 1f
-Cw_rst_gate rst_gate vss 3f
-Cw_dly dly vss 2f
-Cw_dly_x dly_x vss 1f
-Cw_done_b done_b vss 1f
-Cw_i_dly i_dly vss 1f
-Cw_fire_b fire_b vss 1f
-Cw_fire fire vss 3f
 .ends ifc_oneshot
