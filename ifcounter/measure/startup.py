@@ -9,7 +9,7 @@ FIRST_COUNTED = 16
 SPREAD_PERIODS = 4
 CAL_FIRINGS = 255
 LEAST_FIRINGS = 28
-SETTLED_PERIODS = 3
+SETTLED_PERIODS = 10
 
 
 def measure(path):
@@ -25,6 +25,7 @@ def measure(path):
         raise MeasureError(f"{edges.size} firings after enable, need {LEAST_FIRINGS}")
 
     # Compare the first calibration periods with the settled ones at the end of the run
+    # The I_cal loop settles with about 8 us after the bitline's dip, so the run lasts 40 us.
     periods = np.diff(edges)
     settled = float(np.mean(periods[-SETTLED_PERIODS:]))
     counted = periods[FIRST_COUNTED - 1:]
