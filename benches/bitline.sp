@@ -13,25 +13,29 @@
 
 * static stage: input stage and its bias with vint forced
 Vint_s vint_s 0 {v_ref}
-Vbl_s_src vbl_s_s 0 {v_bl}
-Rbl_s_src vbl_s_s vbl_s 2k
+Vbl_st_src vbl_st_s 0 {v_bl}
+Rbl_st_src vbl_st_s vbl_st 2k
 Ven_s_src en_s_s 0 {vdd}
 Ren_s_src en_s_s ana_en_s 100
 Ibias_s vdd ibias_s {i_fs}
 Ribias_s ibias_s 0 1g
 Cibias_s ibias_s 0 0.5p
-Xical_s vdd 0 ibias_s vbn_s vbl_s bl_cal_s 0 ifc_ical
+Xical_s vdd 0 ibias_s vbn_s vbl_st bl_cal_s 0 ifc_ical
 Vcal_sink_s bl_cal_s 0 {v_bl}
 Xbias_s vdd 0 vbn_s ana_en_s tail_ota_s tail_cmp_s i_inv_s i_dly_s i_kp_s ifc_bias
 Vcmp_sink_s tail_cmp_s 0 0.6
 Vinv_sink_s i_inv_s 0 0.6
 Vdly_sink_s i_dly_s 0 0.6
-Xin_s vdd 0 bl_s vint_s vbl_s ana_en_s tail_ota_s i_kp_s ifc_input
+Xin_s vdd 0 bl_s vint_s vbl_st ana_en_s tail_ota_s i_kp_s ifc_input
 Cbl_s bl_s 0 500f
 Icol_s bl_s 0 {i_fs/2}
 
 .control
 set num_threads=1
+
+* Find operating points by a pseudo-transient of 10 ns steps. At slow the static stage and the
+* channel together defeat gmin and source stepping and the default 100 ns steps.
+optran 1 1 1 10n 20u 0
 set wr_singlescale
 set wr_vecnames
 

@@ -109,12 +109,12 @@ Review of the first channel
    * - V1
      - The dead time read 7.81 ns at slow on the schematic, while the one-shot's inner nets (dly, rst, dly_x) had no wire estimate. With 4 fF more on them the reset grew from 3.41 to 4.10 ns and the dead time reached 8.32 ns, over the 8 ns row before any layout.
      - high
-     - Wire estimates on every net of the comparator and the one-shot. Reset pulse sized to the switch's settling, and a faster comparator within its preamp and inverter topology, for at most 6.5 ns at slow on the schematic.
+     - Wire estimates on every net of the comparator and the one-shot. The reset pulse is 2.7 ns at slow, sized to the switch's settling (about 0.4 ns there), the inverter load has its own decoupled bias and the input pair is 0.2 um long. The schematic gives 6.20 ns at slow and the extracted core 7.59 ns.
      - ``deadtime`` bench at every corner on the extracted ``ifc_core`` (dead_time row), and the ``ifc_core`` configuration of kind analog.
    * - V2
      - The channel stopped with 'timestep too small' at some inputs, for example 90% of full scale at typ and 65% at fast. The stop came as vint crossed vref while the one-shot's latch regenerated, and the message named vbl.
      - high
-     - Cause found and mended in the switching event, see the design failures.
+     - The default charge tolerance of 10 fC exceeded the whole swing of the latch's 1 to 3 fF nodes, so the step grew across the one-shot's flips and Newton diverged inside the regeneration. The [spice] options hold chgtol at 0.1 fC.
      - ``sweep`` bench at 2%, 5%, 10%, 20%, 35%, 50%, 65%, 80%, 90%, 95% and 100% of full scale at every corner (sweep_completes and sweep_pulses rows).
    * - V3
      - The comparator's inverter load and the one-shot's delay source shared one bias. When the delay started, its charge kicked the inverter load while the comparator was still deciding, which at 2% of full scale could give a runt reset or a second fire pulse.
@@ -124,7 +124,7 @@ Review of the first channel
    * - V4
      - The 4u/100u I_cal units have an f_T near 100 kHz, while the diode loop crossed over at 50 to 90 kHz, and the quasi-static model leaves out their transit delay. Each cal edge swung the output units' drain by about 0.9 V and kicked vbn.
      - medium
-     - Units drawn as series stacks of segments, so their transit delay is simulated, crossover kept well below f_T, and I_cal steered into a node held near vbl while cal is low.
+     - Units built as stacks of ten 4u/10u segments, so their distributed channel is simulated (f_T 103 to 144 kHz). The amplifier's gm was halved and the zero resistor lengthened, which brings the crossover to 41 to 57 kHz, 0.28 to 0.44 of f_T. I_cal is steered into a follower node held near vbl while cal is low.
      - ``ical_loop`` bench at every corner (ical_loop_phase_margin row), and the ``powerup`` bench from a supply ramp (powerup_first_firing row).
    * - V5
      - The I_cal units (100 um long), the keeper and bias devices (20 to 54 um long), the cascode (one 40 um finger) and the OTA's 16 um fingers lay outside the MOS model's fitted range of 10 um.
