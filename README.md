@@ -113,12 +113,39 @@ Each bench is a plain ngspice deck in benches/, with its figures computed from t
 | channel | Channel at 50% of full scale for 12 us | period_half_ns |
 | deadtime | Channel at full and half scale, and a spare core on a slow ramp for the comparator's static trip | dead_ns (comparator delay from the static trip plus reset, at full scale), dead_law_ns = 2 T(I_fs) - T(I_fs/2), comp_delay_ns, reset_ns, trip_mv, node error at the end of the reset at both currents |
 | power | Channel at full scale, power delivered by every source over whole periods | power_uw |
-| startup | Channel with ifc_ctrl in d_cosim from the OFF state, en at 1 us | first_fire_us, cal_period_spread_pct (first four counted periods), cal_window_error_pct (error of the counted window against settled periods) |
+| startup | Channel with ifc_ctrl in d_cosim from the OFF state, en at 1 us, for 40 us so that the I_cal loop has settled by the last ten periods | first_fire_us, cal_period_spread_pct (first four counted periods), cal_window_error_pct (error of the counted periods within the run against the mean of the last ten) |
 | bitline | ifc_input static sweep at vint = vref, mid and vr, and the free-running channel at 2%, 50% and 100% | bl_dev_mv, bl_static_mv, bl_ripple_mv, cascode gain |
 | loop | Loop broken at the cascode gate, 2% to 100% of full scale | pm_deg, unity-gain frequency, DC loop gain |
 | leak | Channel at zero input, vint held on six settled levels from vref + 30 mV to vr | leak_na |
 | ical | ifc_ical and ifc_input with its keeper, vint held at mid swing, 30 seeded samples | gain_error_pct |
 | ical_loop | I_cal diode amplifier with its loop broken at the amplifier input, cal high and low, real loads on vbn and nref | pm_deg, gm_db, ugf_khz, dc_gain_db |
 | core_deadtime | ifc_core alone from bench sources at full scale, with a spare core on a slow ramp for the static trip, in the configuration of the drawn core | dead_ns, comp_delay_ns, reset_ns, trip_mv, period_ns |
+| ical_mirror | ifc_ical alone with bl held at vbl and cal high, in the configuration of the drawn mirror | error_pct (I_cal against the current into ibias) |
+| sweep | Channel at 2%, 5%, 10%, 20%, 35%, 50%, 65%, 80%, 90%, 95% and 100% of full scale, one run for each fraction (row parameter frac), about six periods after 4 us | completed, pulse_faults (firings whose window holds other than one fire pulse, and resets shorter than 1.5 ns), period_ns, reset_ns |
+| powerup | Channel from a supply ramp of 1 us with every node at 0 V, enabled and calibrating from 2 us | first_fire_us, early_fires, vbn_mv |
+| leak_mc | ifc_input with its keeper, ifc_integrator and the bias, vint swept from vref + 30 mV to vr, 30 seeded samples at fast | leak_na |
+
+## Layout
+
+ifc_core and ifc_ical are drawn by Magic Tcl scripts in layout/ that place the PDK's device generators and draw their own wires. `make layout` writes build/layout/ifc_core.gds and build/layout/ifc_ical.gds and fails on any error of Magic's own DRC. Each drawn block has its own configuration of kind analog (signoff/ifc_core.toml, signoff/ifc_ical.toml), which runs the KLayout DRC deck of the PDK, LVS by Magic and netgen, and one row on the block alone. In signoff/ifcounter.toml both blocks have their layout key, so every channel bench simulates their extracted netlists (capacitance only) beside the schematics of ifc_input and ifc_bias.
+
+| Block | Size | Placement |
+|---|---|---|
+| ifc_core | 74.1 um x 62.2 um | Comparator input pair and mirror common-centroid, reset switch beside the integrating capacitor, one-shot as a ring around its latch |
+| ifc_ical | 189.1 um x 219.9 um | Diode and output units in two rows D O O D and O D D O with a dummy unit at each row end, the zero capacitor as four plates |
+
+![Layout of ifc_core](doc/plots/ifc_core_layout.png)
+
+![Layout of ifc_ical](doc/plots/ifc_ical_layout.png)
+
+## Recorded runs
+
+Runs that are too long for CI are make targets, and their results are kept in doc/recorded_runs.md with the command and revision that made them.
+
+| Target | What it runs |
+|---|---|
+| `make startup-long` | Channel with ifc_ctrl past the end of CAL at slow and fast, tcnt against 255 settled periods of I_cal |
+| `make ical-samples` | ical bench with 300 samples at typ and 30 at slow and at fast |
+| `make crossings` | Shortest bench of each block at fast and hot at 1.08 V, and with the passives' corners against the transistors' |
 
 The design review's cases and what covers each are in doc/design_review.rst, and the failures met while building are in doc/design_failures.md.

@@ -104,7 +104,9 @@ These figures come from the named benches on the whole channel, run with `signof
 
 **Timestep too small at the one-shot's flips.** The stops came back with the core of case V1 (deadtime bench at slow, 1.48 us, and core-alone scratch decks at fast). Every stop saved with all nodes fell on a flip of the one-shot's latch that a slow input had started: done_b falling from the starved delay's ramp (the end of a reset), or the spare core's comparator output crossing slowly into the NAND. The step had grown to 0.2 to 0.34 ns across done_b's 0.4 V fall, while the latch regenerates in about 30 ps, so the step landed several time constants into the regeneration and Newton diverged. ngspice then cut the step to 6e-22 s without recovering, and a 100-iteration limit (itl4) did not help. The node in the message is only the first node of the netlist in the failing part of the circuit (ibias for the core, vbl for the channel). The cause is the default charge tolerance of 10 fC, which is larger than the whole charge swing of a 1 to 3 fF latch node, so the truncation error of those nodes never limited the step. chgtol=1e-16 (0.1 fC) in the [spice] options cured the four stopped decks that were rerun with it, and the sweep bench then ran at all eleven fractions at typ, slow and fast without a stop or a pulse fault (I_cal units of 10 um segments, decks written as signoff writes them and run by hand). It adds about 13% of time points, moved the deadtime figures at fast by at most 0.02 ns and 0.4 ns of period, and moved the release errors by 0.5 mV, because the looser tolerance had integrated the switch's charge injection poorly.
 
-**Calibration window at fast with segmented I_cal units.** With the reworked core and I_cal units of 10 um segments, the startup bench at fast reads a calibration window error of -0.030% against the 0.02% row, and the first counted periods spread 0.29%. With the single 100 um units and the same core it reads -0.0059% (`signoff sim signoff/ifcounter.toml startup --corner fast`). The bias mirrors on vbn deliver 20% more current with the segmented units at fast, so the I_cal loop and the bias levels of the input stage both changed, and the two have not been separated yet.
+**Calibration window at fast with segmented I_cal units.** With the reworked core and I_cal units of 10 um segments, the startup bench at fast read a calibration window error of -0.027% against the 0.02% row (16 us run, schematic core, extracted ifc_ical). A 45 us copy of that run with the bitline, vbn and nref saved showed the cause. The counted periods start 1% to 3% short while the bitline recovers from its dip at enable, then run up to 0.14% long around 17 us while the I_cal loop settles with a time constant near 8 us, and are within 0.002% only after about 34 us. The bench took its settled period from the last three periods of a 16 us run, which were still 0.12% long, so its figure was biased by about that much over the counted periods. The startup bench now runs for 40 us and takes the mean of the last ten periods, and reads -0.0022% at fast (`signoff sim signoff/ifcounter.toml startup --corner fast`). The first counted periods still spread 0.25%, which stays listed against the review's 0.02%.
+
+**Bitline bench without an operating point at slow.** With the drawn blocks and the segmented bias devices, the bitline bench at slow stopped with 'Transient op failed, timestep too small' before its 2% channel run. The static stage alone and the channel alone each converge, but together they defeated gmin and source stepping at every point of the static sweeps, which then fell back on ngspice's pseudo-transient. A pseudo-transient of 10 ns steps (optran) found every point but took 13 minutes for the sweeps alone. The static stage now has its own supply, and the channel's supply and bias current are set to zero during the static sweeps and restored before its transients, so the sweeps converge at once and the bench takes 6.6 minutes at slow. The static stage's vbl also shared a node name with the harness's vbl source and so sat on an ideal source. It now has its own 2 kOhm.
 
 **Compiled models missing outside signoff.** A deck run by plain ngspice stopped on an unknown pspnqs103va model, because the PSP models come from the kit's OSDI files. The test runner writes a .spiceinit that loads them beside each deck.
 

@@ -1,0 +1,30 @@
+# Recorded runs
+
+These runs are too long for CI. Each is a make target, and its figures below were read from the run's own output. Every figure comes from transistors, with ifc_core and ifc_ical extracted from their layouts (capacitance only) and ifc_input and ifc_bias as schematics, unless a row says otherwise.
+
+## I_cal mismatch
+
+`make ical-samples` runs the ical bench with seeded mismatch: 300 samples at typ, and 30 at slow and at fast. The gain error is I_cal against the current into the ibias pin, with the keeper of ifc_input in place. The specification's row (gain_error) holds the 3-sigma band of 30 samples at typ within 1%, and the design review budgets the random part at 0.18% at 1 sigma.
+
+| Corner | Samples | Sigma | 3-sigma band about the mean | Smallest and largest sample |
+|---|---|---|---|---|
+| typ | 300 | 0.159% | -0.518% to +0.434% | -0.557% and +0.461% |
+| slow | 30 | 0.177% | -0.621% to +0.442% | -0.398% and +0.241% |
+| fast | 30 | 0.139% | -0.510% to +0.325% | -0.379% and +0.170% |
+
+Every band lies inside the row's 1% at every corner. signoff labels these runs schematic because ifc_input and ifc_bias are schematics, while their decks hold the extracted ifc_ical.
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the three sign-off corners leave out: fast transistors and 85 C at the lowest supply of 1.08 V (fast_low), slow transistors at 1.08 V and 0 C with the best-case resistors and capacitors (slow_bcs), and fast transistors at 1.32 V and 85 C with the worst-case ones (fast_wcs). The slow corner itself is slow and cold, and is run by CI. The limits are the rows' own.
+
+| Bench (figure) | Limit | fast_low | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| channel (period at 50% full scale) | 640 to 960 ns | 763.1 ns | 766.6 ns | 909.5 ns |
+| deadtime (dead time at full scale) | at most 8 ns | 5.68 ns | 7.15 ns | 5.92 ns |
+| loop (phase margin, DC loop gain) | at least 55 degrees, 40 dB | 62.2, 42.7 dB | 62.4, 44.1 dB | 65.8, 42.5 dB |
+| ical_loop (phase margin) | at least 45 degrees | 53.8 | 48.5 | 59.8 |
+| leak (net node leakage at zero input) | at most 1 nA | 0.58 nA | 0.15 nA | 0.16 nA |
+| powerup (first firing after enable) | at most 20 us | 5.46 us | 6.17 us | 4.10 us |
+
+Every block works and meets its rows at every crossing. The I_cal loop's phase margin is lowest with slow transistors and best-case passives, 3.5 degrees above its row, because the loop's zero moves up with the smaller resistor and capacitor while the units' f_T falls. The fast_low leakage is also held by CI as the leakage_low_supply row.
