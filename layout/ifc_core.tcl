@@ -1,5 +1,7 @@
 # Integrate-and-fire core layout
 
+source [file join [file dirname [file normalize [info script]]] finish.tcl]
+
 # Work in a folder of its own, since another block's script clears build/layout
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out/ifc_core
@@ -701,22 +703,4 @@ foreach net $ports {
     exit 2
 }
 
-# Check and write
-select top cell
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "ifc_core: Magic DRC errors $errors"
-if {$errors > 0} {
-    foreach {message places} [drc listall why] {
-        puts "  $message: [llength $places] at [lrange $places 0 3]"
-    }
-}
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "ifc_core: %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-gds write ../ifc_core.gds
-writeall force
-if {$errors > 0} {exit 1}
-quit -noprompt
+finish ifc_core ../ifc_core.gds

@@ -1,8 +1,11 @@
 # I_cal mirror layout
 
+source [file join [file dirname [file normalize [info script]]] finish.tcl]
+
+# Work in a folder of its own, since the cells of another block's run would be read in place of new ones
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-cd $out
+file mkdir $out/ifc_ical
+cd $out/ifc_ical
 
 # Clear cells of an earlier run, which Magic would read in place of new ones
 foreach old [glob -nocomplain *.mag *.gds] {file delete $old}
@@ -397,22 +400,4 @@ foreach {band net} {1 vdd 1 vss 1 ibias 1 vbn 1 vbl 2 bl 2 cal} {
     exit 2
 }
 
-# Check and write
-select top cell
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-puts "ifc_ical: Magic DRC errors $errors"
-if {$errors > 0} {
-    foreach {message places} [drc listall why] {
-        puts "  $message: [llength $places] at [lrange $places 0 3]"
-    }
-}
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "ifc_ical: %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-gds write ifc_ical.gds
-writeall force
-if {$errors > 0} {exit 1}
-quit -noprompt
+finish ifc_ical ../ifc_ical.gds

@@ -42,9 +42,8 @@ def held_leaks(path):
     return np.array([level for _, _, level in parts]), np.array(leaks)
 
 
-def measure(path):
-    levels, leaks = held_leaks(path)
-
+def worst_leak(levels, leaks):
+    """Figures of the largest leakage in either direction, and of the lowest and highest level."""
     # The source takes in what leaks into the node
     worst = int(np.argmax(np.abs(leaks)))
     return {
@@ -54,6 +53,10 @@ def measure(path):
         "leak_low_na": leaks[0] * 1e9,
         "leak_high_na": leaks[-1] * 1e9,
     }
+
+
+def measure(path):
+    return worst_leak(*held_leaks(path))
 
 
 def main():

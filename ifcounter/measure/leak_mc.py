@@ -3,6 +3,7 @@
 import numpy as np
 
 from . import MeasureError, main_guard, read_table, report, run_folder
+from .leak import worst_leak
 
 LEAST_LEVELS = 10
 LEAST_SPAN = 0.4
@@ -18,15 +19,7 @@ def measure(path):
     if level[-1] - level[0] < LEAST_SPAN:
         raise MeasureError(f"held levels span {level[-1] - level[0]:.3f} V, expected at least {LEAST_SPAN} V")
 
-    # The source takes in what leaks into the node
-    worst = int(np.argmax(np.abs(current)))
-    return {
-        "leak_na": abs(current[worst]) * 1e9,
-        "leak_signed_na": current[worst] * 1e9,
-        "leak_worst_level_v": level[worst],
-        "leak_low_na": current[0] * 1e9,
-        "leak_high_na": current[-1] * 1e9,
-    }
+    return worst_leak(level, current)
 
 
 def main():
