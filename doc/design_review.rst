@@ -19,17 +19,17 @@ First review
      - A gain budget of 0.25% systematic plus 3 x 0.25% random sums to exactly 1%. A 3-sigma figure from 30 samples scatters by about 13%, so such a design fails the row for about half of all seed sets. The keeper's mismatch also enters the gain.
      - high
      - I_cal random error at most 0.18% at 1 sigma (about 1,400 um2 per device, units at least 4 um wide), systematic at most 0.1% with the diode's drain voltage matched to the output's, keeper at most 0.03%.
-     - ``ical`` bench with the keeper, 30 seeded samples (gain_error row). The 300-sample run at typ and 30 samples at slow and fast are *pending*.
+     - ``ical`` bench with the keeper, 30 seeded samples (gain_error row). ``make ical-samples`` with 300 samples at typ and 30 at slow and fast, in the recorded runs.
    * - R2
      - If ana_en grounded vbn, 1 uA would recharge 13 to 30 pF of mirror gate and the OTA would lift the cascode gate from 0 V at about 0.1 V/us. The first firing at slow would come at 17 to 25 us, against 20 us.
      - high
      - ana_en never touches vbn. The cascode gate is held at a replica level while ana_en is low. Enable to first firing is budgeted at 5 us at slow.
-     - ``startup`` bench from the OFF state at every corner (first_firing row). The run from a supply ramp with vbn at 0 V is *pending*.
+     - ``startup`` bench from the OFF state at every corner (first_firing row). ``powerup`` bench from a supply ramp with every node at 0 V at every corner (powerup_first_firing row).
    * - R3
      - Calibration began at the first firing, while the loop was still recovering from I_cal, so 60 to 160 fC of recovery charge fell into the counted periods (0.06% to 0.16% gain error).
      - medium
      - CAL starts at the 8th firing after enable. The transistors showed that the bitline recovers from the I_cal step for 8 to 10 us, so ``ifc_ctrl`` now discards 16 firings.
-     - ``startup`` prints the error of the counted window against settled periods (cal_window_error row, within 0.02%) and the spread of the first four counted periods (pending while over 0.02%). The logic bench with a fire glitch at enable is *pending*.
+     - ``startup`` prints the error of the counted window against settled periods over 40 us (cal_window_error row, within 0.02%) and the spread of the first four counted periods (listed while over 0.02%). ``make startup-long`` compares tcnt with 255 settled periods. The logic bench with a fire glitch at enable is *pending*.
    * - R4
      - The model's first conversion assumed a settled channel and a 2 us start, unrelated to the transistors.
      - medium
