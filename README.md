@@ -67,28 +67,33 @@ The array must keep its column current off while column_enable is low. busy is h
 
 ## Results
 
-Every figure below comes from the schematic, simulated in ngspice with junction areas and estimated wire loads, by `signoff run signoff/ifcounter.toml` at this revision, unless its source says extracted. The dead time rows come from `signoff sim signoff/ifcounter.toml deadtime` with ifc_core and ifc_ical extracted from their layouts and the other blocks as schematics. The rows marked (segments) come from the same benches run by hand with I_cal units built of 10 um segments, because the bias mirrors on vbn are sized against those units. The linearity model, the controller's own benches and its flow are not built yet, so their rows have no figure and stand in signoff/pending.
+Every figure below comes from `signoff run signoff/ifcounter.toml` at revision 6e9251b, run by .ci/run on a clean clone. In those runs ifc_core and ifc_ical are their extracted layouts (capacitance only), and ifc_input and ifc_bias are schematics with estimated wire loads. signoff labels such runs schematic because not every block is drawn. The Source column names the drawn block that a row rests on, or says schematic where the row rests on ifc_input or ifc_bias. The linearity model, the controller's own benches and its flow are not built yet, so their rows have no figure and stand in signoff/pending.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Firing period at 50% full scale | 720 to 880 ns at typ, 640 to 960 ns | 829.1 ns | 904.7 ns | 758.5 ns | schematic (segments) |
-| Dead time, comparator delay plus reset, at full scale | at most 8 ns | 6.04 ns | 7.59 ns | 5.58 ns | extracted core (4.98, 6.20 and 4.64 ns on the schematic) |
+| Firing period at 50% full scale | 720 to 880 ns at typ, 640 to 960 ns | 837.8 ns | 911.5 ns | 766.2 ns | extracted core and mirror |
+| Dead time, comparator delay plus reset, at full scale | at most 8 ns | 6.04 ns | 7.59 ns | 5.57 ns | extracted core (4.98, 6.20 and 4.64 ns on the schematic) |
 | Dead time stretch | at most 5 ns at slow | | 7.59 ns, missed | | extracted core |
-| First firing after enable, with ifc_ctrl in d_cosim | at most 20 us | 0.68 us | 0.67 us | 0.72 us | schematic (segments) and logic |
-| Residual gain error from the I_cal mirror, 3 sigma of 30 samples | within 1% | -0.53% to +0.51% | | | schematic |
-| Bitline deviation, 2% to 100% full scale | at most 5 mV | 2.27 mV | 2.91 mV | 2.29 mV | schematic |
-| Loop phase margin, 2% to 100% full scale | at least 55 degrees | 63.4 | 66.4 | 60.5 | schematic |
-| Net integrating-node leakage at zero input | at most 1 nA at fast | | | 0.15 nA (0.51 nA at 1.08 V) | schematic (segments) |
-| Analog power at full scale | at most 90 uW at typ | 39.1 uW | | | schematic (segments) |
-| Cascode own gain (project row) | at least 100 | 403 | 372 | 329 | schematic |
-| Bitline loop DC gain (project row) | at least 40 dB | 44.8 dB | 44.1 dB | 41.3 dB | schematic |
-| Calibration window error from start-up (project row) | within 0.02% | -0.0057% | -0.0043% | -0.030%, missed (-0.0059% with the single 100 um I_cal units) | schematic (segments) and logic |
-| I_cal diode amplifier phase margin (project row) | at least 45 degrees | 54.5 | 59.7 | 46.3 | schematic |
+| First firing after enable, with ifc_ctrl in d_cosim | at most 20 us | 0.63 us | 0.64 us | 0.66 us | extracted core and mirror, and logic |
+| Residual gain error from the I_cal mirror, 3 sigma of 30 samples | within 1% | -0.56% to +0.42% | | | extracted mirror, schematic keeper |
+| Bitline deviation, 2% to 100% full scale | at most 5 mV | 3.10 mV | 3.66 mV | 2.93 mV | schematic |
+| Loop phase margin, 2% to 100% full scale | at least 55 degrees | 64.2 | 66.1 | 62.0 | schematic |
+| Net integrating-node leakage at zero input | at most 1 nA at fast | | | 0.14 nA (0.58 nA at 1.08 V) | extracted core, schematic keeper |
+| Analog power at full scale | at most 90 uW at typ | 39.4 uW | | | extracted core and mirror |
+| Cascode own gain (project row) | at least 100 | 165 | 132 | 177 | schematic |
+| Bitline loop DC gain (project row) | at least 40 dB | 45.0 dB | 44.1 dB | 42.5 dB | schematic |
+| Calibration window error from start-up (project row) | within 0.02% | +0.0021% | -0.0036% | -0.0022% | extracted core and mirror, and logic |
+| I_cal diode amplifier phase margin (project row) | at least 45 degrees | 60.2 | 62.7 | 54.0 | schematic (53.1 at fast extracted, in a scratch run) |
+| Runs that complete and fire once a period, 2% to 100% full scale (project rows) | every run | 11 of 11 | 11 of 11 | 11 of 11 | extracted core and mirror |
+| First firing from a supply ramp (project row) | at most 20 us | 4.64 us | 6.03 us | 4.48 us | extracted core and mirror |
+| Leakage, worst of 30 mismatch samples (project row) | at most 1 nA at fast | | | 0.61 nA | schematic keeper and integrator |
 | INL, first code, first conversion time, model agreement | see the specification | | | | not built |
+
+The drawn blocks pass their own configurations: ifc_core has no KLayout DRC error, matches its schematic in LVS and has a dead time of 5.69, 7.11 and 5.31 ns alone at typ, slow and fast, and ifc_ical passes DRC and LVS with a mirror error of +0.018%, +0.003% and +0.016%. The runs too long for CI (300 mismatch samples, the crossings of the specification's ranges and the calibration past CAL) are in doc/recorded_runs.md.
 
 ![Channel at half of full scale, typical corner](doc/plots/channel_typ.png)
 
-The plot was drawn from the channel bench at typ in the run above (schematic), as `make channel` draws it. After enable the bitline dips by about 100 mV under the column-current step and recovers in about 5 us, because the regulation loop is kept slow for its phase margin at 2% of full scale.
+The plot was drawn by `make channel` from the channel bench at typ, with ifc_core and ifc_ical extracted, at the same revision as the table. After enable the bitline dips by about 100 mV under the column-current step and recovers in about 5 us, because the regulation loop is kept slow for its phase margin at 2% of full scale.
 
 ## Running it
 
