@@ -28,3 +28,16 @@ Every band lies inside the row's 1% at every corner. signoff labels these runs s
 | powerup (first firing after enable) | at most 20 us | 5.46 us | 6.17 us | 4.10 us |
 
 Every block works and meets its rows at every crossing. The I_cal loop's phase margin is lowest with slow transistors and best-case passives, 3.5 degrees above its row, because the loop's zero moves up with the smaller resistor and capacitor while the units' f_T falls. The fast_low leakage is also held by CI as the leakage_low_supply row.
+
+## Calibration window past the end of CAL
+
+`make startup-long` runs the channel with ifc_ctrl in d_cosim from the OFF state past the end of CAL (140 us) at slow and fast. tcnt is brought out of d_cosim through one analog node a bit, and is compared with 255 times the mean of the last 100 periods of I_cal before cal falls, in clock cycles. The design review budgets this error at 0.02%.
+
+| Revision | Netlists | Corner | tcnt | 255 settled periods | Error |
+|---|---|---|---|---|---|
+| a01b487 | every block schematic, I_cal units of one 100 um device | slow | 11,693 | 11,693 | -0.0012% |
+| a01b487 | every block schematic, I_cal units of one 100 um device | fast | 9,967 | 9,966 | +0.0099% |
+| 6e9251b | ifc_core and ifc_ical extracted | slow | 11,727 | 11,726 | +0.0050% |
+| 6e9251b | ifc_core and ifc_ical extracted | fast | 9,848 | 9,848.3 | -0.0027% |
+
+One clock cycle is about 0.009% of tcnt, so every error is within a cycle of the settled window. CAL ended 124.7 us after enable at slow and 104.9 us at fast on the drawn blocks. The run takes about 70 minutes for each corner with chgtol at 0.1 fC.
