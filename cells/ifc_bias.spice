@@ -36,11 +36,11 @@ XMdlydump vdd en_b ndly vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4
 
 * keeper sink, 100 nA, always on
 XMkp_1 i_kp vbn kp_m1 vss sg13_lv_nmos w=1u l=9u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u $ 100 nA from vbn, 54 um in six segments, stays on while disabled
-XMkp_2 kp_m1 vbn kp_m2 vss sg13_lv_nmos w=1u l=9u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XMkp_3 kp_m2 vbn kp_m3 vss sg13_lv_nmos w=1u l=9u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XMkp_4 kp_m3 vbn kp_m4 vss sg13_lv_nmos w=1u l=9u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XMkp_5 kp_m4 vbn kp_m5 vss sg13_lv_nmos w=1u l=9u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XMkp_6 kp_m5 vbn vss vss sg13_lv_nmos w=1u l=9u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u
+XMkp_2 kp_m1 vbn kp_m2 vss sg13_lv_nmos w=1u l=9u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u $ segment of XMkp_1, same width on one gate
+XMkp_3 kp_m2 vbn kp_m3 vss sg13_lv_nmos w=1u l=9u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u $ segment of XMkp_1, same width on one gate
+XMkp_4 kp_m3 vbn kp_m4 vss sg13_lv_nmos w=1u l=9u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u $ segment of XMkp_1, same width on one gate
+XMkp_5 kp_m4 vbn kp_m5 vss sg13_lv_nmos w=1u l=9u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u $ segment of XMkp_1, same width on one gate
+XMkp_6 kp_m5 vbn vss vss sg13_lv_nmos w=1u l=9u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ segment of XMkp_1, same width on one gate
 
 * wire estimates
 Cw_vbp vbp vss 2f

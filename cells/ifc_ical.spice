@@ -6,13 +6,13 @@
 .subckt ifc_ical_unit d g s b
 XMs1 s g n1 b sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=0.72p ps=8.68u pd=0.36u $ source end, contacted
 XMs2 n1 g n2 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u $ inner segments share 0.18 um of uncontacted diffusion
-XMs3 n2 g n3 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
-XMs4 n3 g n4 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
-XMs5 n4 g n5 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
-XMs6 n5 g n6 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
-XMs7 n6 g n7 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
-XMs8 n7 g n8 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
-XMs9 n8 g n9 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
+XMs3 n2 g n3 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u $ segment of the unit, same width on one gate
+XMs4 n3 g n4 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u $ segment of the unit, same width on one gate
+XMs5 n4 g n5 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u $ segment of the unit, same width on one gate
+XMs6 n5 g n6 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u $ segment of the unit, same width on one gate
+XMs7 n6 g n7 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u $ segment of the unit, same width on one gate
+XMs8 n7 g n8 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u $ segment of the unit, same width on one gate
+XMs9 n8 g n9 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u $ segment of the unit, same width on one gate
 XMs10 d g n9 b sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u $ drain end, contacted
 .ends ifc_ical_unit
 
@@ -55,17 +55,17 @@ XMcin cal_b cal vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28
 * A follower sources I_cal at a replica's Vgs above vbl, so the output units' drain stays near
 * its calibrating level instead of swinging to vdd on every cal edge and kicking vbn.
 XMsk1 nsk1 vbn vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ replica current from vbn, 1u/40u as four segments, about 0.15 uA
-XMsk1b nsk1b vbn nsk1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XMsk1c nsk1c vbn nsk1b vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XMsk1d vsp vbn nsk1c vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u
+XMsk1b nsk1b vbn nsk1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u $ segment of XMsk1, same width on one gate
+XMsk1c nsk1c vbn nsk1b vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u $ segment of XMsk1, same width on one gate
+XMsk1d vsp vbn nsk1c vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u $ segment of XMsk1, same width on one gate
 XMspd vsp vsp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS diode of the replica current
 XMspm nsg vsp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirrors it into the replica diode
 XMsr nsg nsg vbl vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ replica diode on vbl, its 0.15 uA into vbl does not switch with cal
 XMsf vdd nsg nsteer vss sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ follower, width set so that nout sits within 1 mV of its calibrating level at typ and fast
 XMsk2 nsk2 vbn vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ bleed current that keeps the follower on while cal is high, matched to XMsk1
-XMsk2b nsk2b vbn nsk2 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XMsk2c nsk2c vbn nsk2b vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u
-XMsk2d nsteer vbn nsk2c vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u
+XMsk2b nsk2b vbn nsk2 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u $ segment of XMsk2, same width on one gate
+XMsk2c nsk2c vbn nsk2b vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.18p ps=0.36u pd=0.36u $ segment of XMsk2, same width on one gate
+XMsk2d nsteer vbn nsk2c vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u $ segment of XMsk2, same width on one gate
 
 * loop zero on nref
 * vbn integrates the amplifier's current on about 30 pF, so nref must look resistive near
@@ -84,9 +84,9 @@ XCz4 nz vss cap_cmim w=56.5u l=56.5u $ quarter of the zero cap
 * Pseudo-differential pair with sources on vss, because inputs at 0.25 V leave no room for a tail.
 .subckt ifc_ical_amp vdd vss vbl nref vbn
 XMa pa_n vbl vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.36p ps=4.68u pd=0.36u $ 2u/20u as two segments, about 0.15 uA at 0.25 V gate, 40 um2 keeps the offset near 1 mV
-XMa2 vbn vbl pa_n vss sg13_lv_nmos w=2u l=10u ng=1 as=0.36p ad=0.68p ps=0.36u pd=4.68u
+XMa2 vbn vbl pa_n vss sg13_lv_nmos w=2u l=10u ng=1 as=0.36p ad=0.68p ps=0.36u pd=4.68u $ segment of XMa, same width on one gate
 XMb pb_n nref vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.36p ps=4.68u pd=0.36u $ matched to XMa, small gate to keep nref light
-XMb2 vpa nref pb_n vss sg13_lv_nmos w=2u l=10u ng=1 as=0.36p ad=0.68p ps=0.36u pd=4.68u
+XMb2 vpa nref pb_n vss sg13_lv_nmos w=2u l=10u ng=1 as=0.36p ad=0.68p ps=0.36u pd=4.68u $ segment of XMb, same width on one gate
 XMpa pa_mid vpa vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ mirror load, 1u/20u as two segments, long for low Early offset
 XMpa2 vbn vpa pa_mid vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u $ drain-side segment of the load
 XMpb pb_mid vpa vdd vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ mirror load diode, matched to XMpa

@@ -33,26 +33,26 @@ XCc gate vss cap_cmim w=65u l=65u $ 6.3 pF sets the dominant pole on the gate fo
 * keeper current mirror from the 100 nA i_kp sink
 XMkd i_kp i_kp vdd vdd sg13_lv_pmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ diode for i_kp, about ten times the W/L of the keeper devices
 XMkr kr_s1 i_kp vdd vdd sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=0.72p ps=8.68u pd=0.36u $ keeper return into vint, 4u/30u as three 4u/10u segments, 120 um2 for 0.1 nA mismatch
-XMkr2 kr_s2 i_kp kr_s1 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
-XMkr3 vint i_kp kr_s2 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u
+XMkr2 kr_s2 i_kp kr_s1 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u $ segment of XMkr, same width on one gate
+XMkr3 vint i_kp kr_s2 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u $ segment of XMkr, same width on one gate
 XMkm km_s1 i_kp vdd vdd sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=0.72p ps=8.68u pd=0.36u $ matched to XMkr, feeds the NMOS keeper diode
-XMkm2 km_s2 i_kp km_s1 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
-XMkm3 kn_top i_kp km_s2 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u
+XMkm2 km_s2 i_kp km_s1 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u $ segment of XMkm, same width on one gate
+XMkm3 kn_top i_kp km_s2 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u $ segment of XMkm, same width on one gate
 XMks ks_s1 kn_top kn_g vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ diode that biases XMkc, 1u/20u as two segments, long so it saturates at its own Vgs
-XMks2 kn_top kn_top ks_s1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u
+XMks2 kn_top kn_top ks_s1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u $ segment of XMks, same width on one gate
 XMnd nd_s1 kn_g vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=0.72p ps=8.68u pd=0.36u $ keeper diode, 4u/30u as three segments, 120 um2 for 0.1 nA mismatch
-XMnd2 nd_s2 kn_g nd_s1 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
-XMnd3 kn_g kn_g nd_s2 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u
+XMnd2 nd_s2 kn_g nd_s1 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u $ segment of XMnd, same width on one gate
+XMnd3 kn_g kn_g nd_s2 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u $ segment of XMnd, same width on one gate
 XMkc kc_s1 kn_top kb_mid vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ matched to XMks, holds XMkb's drain at the diode's own drain voltage
-XMkc2 bl kn_top kc_s1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u
+XMkc2 bl kn_top kc_s1 vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u pd=2.68u $ segment of XMkc, same width on one gate
 XMkb kb_s1 kn_g vss vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=0.72p ps=8.68u pd=0.36u $ keeper sink on bl, matched to XMnd
-XMkb2 kb_s2 kn_g kb_s1 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
-XMkb3 kb_mid kn_g kb_s2 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u
+XMkb2 kb_s2 kn_g kb_s1 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u $ segment of XMkb, same width on one gate
+XMkb3 kb_mid kn_g kb_s2 vss sg13_lv_nmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u $ segment of XMkb, same width on one gate
 
 * gate pre-bias replica
 XMpr pr_s1 i_kp vdd vdd sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=0.72p ps=8.68u pd=0.36u $ keeper current into the replica
-XMpr2 pr_s2 i_kp pr_s1 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u
-XMpr3 pre i_kp pr_s2 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u
+XMpr2 pr_s2 i_kp pr_s1 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=0.72p ps=0.36u pd=0.36u $ segment of XMpr, same width on one gate
+XMpr3 pre i_kp pr_s2 vdd sg13_lv_pmos w=4u l=10u ng=1 as=0.72p ad=1.36p ps=0.36u pd=8.68u $ segment of XMpr, same width on one gate
 XMrep pre pre rep_mid vss sg13_lv_nmos w=40u l=1u ng=4 as=11.6p ad=9.6p ps=42.3u pd=21.9u $ replica of XMcas
 XMrepb rep_mid pre vbl vss sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ replica of XMcasb
 

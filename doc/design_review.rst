@@ -109,7 +109,7 @@ Review of the first channel
    * - V1
      - The dead time read 7.81 ns at slow on the schematic, while the one-shot's inner nets (dly, rst, dly_x) had no wire estimate. With 4 fF more on them the reset grew from 3.41 to 4.10 ns and the dead time reached 8.32 ns, over the 8 ns row before any layout.
      - high
-     - Wire estimates on every net of the comparator and the one-shot. The reset pulse is 2.7 ns at slow, sized to the switch's settling (about 0.4 ns there), the inverter load has its own decoupled bias and the input pair is 0.2 um long. The schematic gives 6.20 ns at slow and the extracted core 7.59 ns.
+     - Wire estimates on every net of the comparator and the one-shot. The reset pulse is 2.7 ns at slow, sized to the switch's settling (about 0.4 ns there), the inverter load has its own decoupled bias and the input pair is 0.2 um long. The deadtime bench gives 6.20 ns at slow on the schematic and 7.59 ns with the extracted core.
      - ``deadtime`` bench at every corner on the extracted ``ifc_core`` (dead_time row), and the ``ifc_core`` configuration of kind analog.
    * - V2
      - The channel stopped with 'timestep too small' at some inputs, for example 90% of full scale at typ and 65% at fast. The stop came as vint crossed vref while the one-shot's latch regenerated, and the message named vbl.
@@ -124,7 +124,7 @@ Review of the first channel
    * - V4
      - The 4u/100u I_cal units have an f_T near 100 kHz, while the diode loop crossed over at 50 to 90 kHz, and the quasi-static model leaves out their transit delay. Each cal edge swung the output units' drain by about 0.9 V and kicked vbn.
      - medium
-     - Units built as stacks of ten 4u/10u segments, so their distributed channel is simulated (f_T 103 to 144 kHz). The amplifier's gm was halved and the zero resistor lengthened, which brings the crossover to 41 to 57 kHz, 0.28 to 0.44 of f_T. I_cal is steered into a follower node held near vbl while cal is low.
+     - Units built as stacks of ten 4u/10u segments, so their distributed channel is simulated (f_T 103 to 144 kHz in a scratch AC deck of one unit, schematic). The amplifier's gm was halved and the zero resistor lengthened, which brings the crossover to 41 to 57 kHz in the ical_loop bench (schematic), 0.28 to 0.44 of f_T. I_cal is steered into a follower node held near vbl while cal is low.
      - ``ical_loop`` bench at every corner (ical_loop_phase_margin row), and the ``powerup`` bench from a supply ramp (powerup_first_firing row).
    * - V5
      - The I_cal units (100 um long), the keeper and bias devices (20 to 54 um long), the cascode (one 40 um finger) and the OTA's 16 um fingers lay outside the MOS model's fitted range of 10 um.
