@@ -89,7 +89,7 @@ Every figure below comes from `signoff run signoff/ifcounter.toml` at revision 6
 | Leakage, worst of 30 mismatch samples (project row) | at most 1 nA at fast | | | 0.61 nA | schematic keeper and integrator |
 | INL, first code, first conversion time, model agreement | see the specification | | | | not built |
 
-The drawn blocks pass their own configurations: ifc_core has no KLayout DRC error, matches its schematic in LVS and has a dead time of 5.69, 7.11 and 5.31 ns alone at typ, slow and fast, and ifc_ical passes DRC and LVS with a mirror error of +0.018%, +0.003% and +0.016%. The runs too long for CI (300 mismatch samples, the crossings of the specification's ranges and the calibration past CAL) are in doc/recorded_runs.md.
+In the same CI run the drawn blocks pass their own configurations. ifc_core has no KLayout DRC error, matches its schematic in LVS and has a dead time of 5.69, 7.11 and 5.31 ns alone at typ, slow and fast (core_deadtime bench, extracted). ifc_ical passes DRC and LVS with a mirror error of +0.018%, +0.003% and +0.016% (ical_mirror bench, extracted). The runs too long for CI (300 mismatch samples, the crossings of the specification's ranges and the calibration past CAL) are in doc/recorded_runs.md.
 
 ![Channel at half of full scale, typical corner](doc/plots/channel_typ.png)
 
