@@ -108,6 +108,8 @@ These figures come from the named benches on the whole channel, run with `signof
 
 **Bitline bench without an operating point at slow.** With the drawn blocks and the segmented bias devices, the bitline bench at slow stopped with 'Transient op failed, timestep too small' before its 2% channel run. The static stage alone and the channel alone each converge, but together they defeated gmin and source stepping at every point of the static sweeps, which then fell back on ngspice's pseudo-transient. A pseudo-transient of 10 ns steps (optran) found every point but took 13 minutes for the sweeps alone. The static stage now has its own supply, and the channel's supply and bias current are set to zero during the static sweeps and restored before its transients, so the sweeps converge at once and the bench takes 6.6 minutes at slow. The static stage's vbl also shared a node name with the harness's vbl source and so sat on an ideal source. It now has its own 2 kOhm.
 
+**Long start-up run cut short.** The first `make startup-long` on the drawn blocks was stopped by signoff after the bench's 30 minutes, at slow and at fast, while the machine was fully loaded. With chgtol at 0.1 fC and the extracted blocks each 140 us run took about 70 minutes of CPU, so the bench now allows 120 minutes. Its results are in the recorded runs.
+
 **Compiled models missing outside signoff.** A deck run by plain ngspice stopped on an unknown pspnqs103va model, because the PSP models come from the kit's OSDI files. The test runner writes a .spiceinit that loads them beside each deck.
 
 ## Devices inside the model's range
