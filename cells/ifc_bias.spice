@@ -43,8 +43,8 @@ XMkp_5 kp_m4 vbn kp_m5 vss sg13_lv_nmos w=1u l=9u ng=1 as=0.18p ad=0.18p ps=0.36
 XMkp_6 kp_m5 vbn vss vss sg13_lv_nmos w=1u l=9u ng=1 as=0.34p ad=0.18p ps=2.68u pd=0.36u $ segment of XMkp_1, same width on one gate
 
 * wire estimates
-Cw_vbp vbp vss 2f
-Cw_vbpo vbpo vss 3f
-Cw_ninv ninv vss 1f
-Cw_ndly ndly vss 1f
+Cw_vbp vbp vss 2f  $ about 20 um of route inside ifc_bias at roughly 0.1 fF per um
+Cw_vbpo vbpo vss 3f  $ about 30 um, vbpo reaches the gates of both tail sources
+Cw_ninv ninv vss 1f  $ short node between the source and its two steering switches, about 10 um
+Cw_ndly ndly vss 1f  $ short node between the source and its two steering switches, about 10 um
 .ends ifc_bias

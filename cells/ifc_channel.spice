@@ -18,9 +18,9 @@ XCvbl vbl_decap vss cap_cmim w=30u l=30u  $ 1.4 pF against OTA and amplifier kic
 XCvref vref vss cap_cmim w=30u l=30u  $ 1.4 pF, 3 ns with the 2 kOhm source against comparator kickback
 
 * wire estimates
-Cw_vbn vbn vss 20f
-Cw_bl bl vss 15f
-Cw_tail_cmp tail_cmp vss 3f
-Cw_i_inv i_inv vss 3f
-Cw_i_dly i_dly vss 3f
+Cw_vbn vbn vss 20f  $ vbn runs from ifc_ical across ifc_bias, about 200 um beside the 220 um mirror block
+Cw_bl bl vss 15f  $ bitline between ifc_ical's output and the input stage, about 150 um
+Cw_tail_cmp tail_cmp vss 3f  $ bias line from ifc_bias to ifc_core, about 30 um
+Cw_i_inv i_inv vss 3f  $ bias line from ifc_bias to ifc_core, about 30 um
+Cw_i_dly i_dly vss 3f  $ bias line from ifc_bias to ifc_core, about 30 um
 .ends ifc_channel

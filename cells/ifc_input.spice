@@ -14,8 +14,8 @@ XMlo lo_mid dm vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMloc out dm lo_mid vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ matched to XMldc
 
 * wire estimates
-Cw_dm dm vss 2f
-Cw_tail tail vss 3f
+Cw_dm dm vss 2f  $ mirror gate line across the two load halves, about 20 um
+Cw_tail tail vss 3f  $ tail node shared by the two input halves, about 30 um
 .ends ifc_input_ota
 
 * cascode, compensation, keeper and gate pre-bias
@@ -65,9 +65,9 @@ XMsn gate en_b pre vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMsp gate ana_en pre vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes the upper end of the gate range at slow
 
 * wire estimates
-Cw_gate gate vss 5f
-Cw_kp i_kp vss 3f
-Cw_pre pre vss 3f
+Cw_gate gate vss 5f  $ cascode gate line to the compensation capacitor, about 50 um, small beside its 6.3 pF
+Cw_kp i_kp vss 3f  $ keeper mirror gate line across its stacks, about 30 um
+Cw_pre pre vss 3f  $ pre-bias replica to its switches, about 30 um
 .ends ifc_input_stage
 
 .subckt ifc_input vdd vss bl vint vbl ana_en tail_ota i_kp

@@ -67,7 +67,7 @@ The array must keep its column current off while column_enable is low. busy is h
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ifcounter.toml` at revision ed099ab, run by .ci/run on a clean clone (26 minutes on 8 cores), which gave the same figures as at 6e9251b. In those runs ifc_core and ifc_ical are their extracted layouts (capacitance only), and ifc_input and ifc_bias are schematics with estimated wire loads. signoff labels such runs schematic because not every block is drawn. The Source column names the drawn block that a row rests on, or says schematic where the row rests on ifc_input or ifc_bias. The linearity model, the controller's own benches and its flow are not built yet, so their rows have no figure and stand in signoff/pending.
+Every figure below comes from `signoff run signoff/ifcounter.toml` at revision 5789794, run by .ci/run on a clean clone with an empty HOME (21 minutes on 8 cores), which gave the same figures as the clean runs at ed099ab and 6e9251b. Later revisions change only comments and docs. In those runs ifc_core and ifc_ical are their extracted layouts (capacitance only), and ifc_input and ifc_bias are schematics with estimated wire loads. signoff labels such runs schematic because not every block is drawn. The Source column names the drawn block that a row rests on, or says schematic where the row rests on ifc_input or ifc_bias. The linearity model, the controller's own benches and its flow are not built yet, so their rows have no figure and stand in signoff/pending.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
