@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ifc_ctrl_cosim.so
 CORNER ?= typ
 
-.PHONY: all setup cosim lint test pytest signoff channel bench layout layout-plot records startup-long ical-samples crossings clean
+.PHONY: all setup cosim lint test pytest signoff channel bench layout layout-plot records startup-long ical-samples crossings bitline-step clean
 
 all: setup cosim
 
@@ -72,7 +72,7 @@ layout-plot: build/layout/ifc_ical.gds build/layout/ifc_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_core.gds doc/plots/ifc_core_layout.png
 
 # Recorded runs outside CI, see doc/recorded_runs.md
-records: startup-long ical-samples crossings
+records: startup-long ical-samples crossings bitline-step
 
 startup-long: setup cosim layout
 	signoff sim sim/records.toml startup_long --corner slow,fast -j 2 --out build/records/startup_long
@@ -83,6 +83,9 @@ ical-samples: setup layout
 
 crossings: setup layout
 	signoff sim sim/records.toml channel deadtime loop ical_loop leak powerup --corner fast_low,slow_bcs,fast_wcs -j 4 --out build/records/crossings
+
+bitline-step: setup layout
+	signoff sim sim/records.toml bitline_step --corner typ,slow,fast -j 3 --out build/records/bitline_step
 
 clean:
 	rm -rf build $(VENV)

@@ -41,3 +41,15 @@ Every block works and meets its rows at every crossing. The I_cal loop's phase m
 | 6e9251b | ifc_core and ifc_ical extracted | fast | 9,848 | 9,848.3 | -0.0027% |
 
 One clock cycle is about 0.009% of tcnt, so every error is within a cycle of the settled window. CAL ended 124.7 us after enable at slow and 104.9 us at fast on the drawn blocks. The run takes about 70 minutes for each corner with chgtol at 0.1 fC.
+
+## Bitline step response
+
+`make bitline-step` runs the channel at typ, slow and fast with the column current stepped from zero to 50% of full scale at 25 us after enable, and from 50% to 100% at 45 us, each step with a 1 ns edge. The figures are read against the bitline's settled level at 50% (the median of the 5 us before the second step), which is the reference of the bitline_regulation row. The recovery time runs from the step until the bitline stays within 5 mV of that level.
+
+| Corner | Level at 50% | Step 0 to 50%: excursion, back within 5 mV | Step 50 to 100%: excursion, back within 5 mV |
+|---|---|---|---|
+| typ | 248.49 mV | -97.7 mV, 3.42 us | -24.4 mV, 1.80 us |
+| slow | 248.31 mV | -92.0 mV, 2.93 us | -22.4 mV, 1.92 us |
+| fast | 248.63 mV | -111.1 mV, 3.21 us | -25.1 mV, 1.96 us |
+
+The first step is the larger one, because at zero input the cascode carries only the keeper's 11 nA and its transconductance is about 50 times smaller than at 50%, so the loop must first slew the cascode gate. The bitline_regulation row judges the settled and free-running channel, not these transients. An array that must read within the first 4 us after switching a column on should hold the window until then, which column_enable and the 2 us SETTLE state cover only for the step from zero after calibration.
