@@ -52,4 +52,4 @@ One clock cycle is about 0.009% of tcnt, so every error is within a cycle of the
 | slow | 248.31 mV | -92.0 mV, 2.93 us | -22.4 mV, 1.92 us |
 | fast | 248.63 mV | -111.1 mV, 3.21 us | -25.1 mV, 1.96 us |
 
-The first step is the larger one, because at zero input the cascode carries only the keeper's 11 nA and its transconductance is about 50 times smaller than at 50%, so the loop must first slew the cascode gate. The bitline_regulation row judges the settled and free-running channel, not these transients. An array that must read within the first 4 us after switching a column on should hold the window until then, which column_enable and the 2 us SETTLE state cover only for the step from zero after calibration.
+The first step is the larger one, because at zero input the cascode carries only the keeper's 11 nA and its transconductance is much smaller than at 50%, so the loop must first slew the cascode gate. The bitline_regulation row judges the settled and free-running channel, not these transients. The charge that the bitline capacitance lends during a step reaches vint once the bitline has recovered, so only the part still missing when the window opens is lost. When the first window opens 2 us after column_enable, the bitline is still about 15 mV low after a step from zero to 50%, which is about 7.5 fC on 500 fF against 53 pC counted in the window (0.014%, or 0.04 LSB at 50%).
