@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ifc_ctrl_cosim.so
 CORNER ?= typ
 
-.PHONY: all setup cosim lint test pytest signoff channel bench layout layout-plot records startup-long ical-samples crossings clean
+.PHONY: all setup cosim lint test pytest signoff channel bench layout layout-plot records startup-long ical-samples crossings flow clean
 
 all: setup cosim
 
@@ -83,6 +83,10 @@ ical-samples: setup layout
 
 crossings: setup layout
 	signoff sim sim/records.toml channel deadtime loop ical_loop leak powerup --corner fast_low,slow_bcs,fast_wcs -j 4 --out build/records/crossings
+
+# Controller through the stock OpenROAD flow, written into build/flow
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build $(VENV)
