@@ -14,7 +14,7 @@ results="$SIGNOFF_DIR/flow/results/ihp-sg13g2/ifc_ctrl/base"
 # Time the routed design, one corner loaded at a time
 for corner in slow fast; do
   variable="$(echo "$corner" | tr a-z A-Z)_LIB_FILES"
-  liberty=$(make -s -C /tmp -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" \
+  liberty=$(make -s -C "$SIGNOFF_DIR" -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" \
     DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$SIGNOFF_DIR/flow" "print-$variable" |
     sed -n "s/^$variable: *//p")
   if [ -z "$liberty" ] || [ ! -f "$liberty" ]; then
