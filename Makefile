@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ifc_ctrl_cosim.so
 CORNER ?= typ
 
-.PHONY: all setup cosim lint test pytest signoff channel bench layout layout-plot records startup-long ical-samples crossings bitline-step clean
+.PHONY: all setup cosim lint test pytest signoff channel bench layout layout-plot records startup-long ical-samples crossings bitline-step flow clean
 
 all: setup cosim
 
@@ -86,6 +86,10 @@ crossings: setup layout
 
 bitline-step: setup layout
 	signoff sim sim/records.toml bitline_step --corner typ,slow,fast -j 3 --out build/records/bitline_step
+
+# Controller through the stock OpenROAD flow, written into build/flow
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build $(VENV)
