@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ifc_ctrl_cosim.so
 CORNER ?= typ
 
-.PHONY: all setup cosim lint test pytest signoff channel bench layout layout-plot records startup-long ical-samples crossings clean
+.PHONY: all setup cosim lint test pytest signoff channel bench logic layout layout-plot records startup-long ical-samples crossings clean
 
 all: setup cosim
 
@@ -49,6 +49,10 @@ channel: setup cosim layout
 # One bench at one corner, e.g. make bench BENCH=deadtime CORNER=slow
 bench: setup cosim layout
 	signoff sim signoff/ifcounter.toml $(BENCH) --corner $(CORNER)
+
+# Controller bench in Verilator and reset test in Icarus
+logic: setup
+	signoff sim signoff/ifcounter.toml logic
 
 # Drawn blocks, written into build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -70,7 +70,7 @@ def write_stimulus(path, stimulus):
     for time, signal, level in rows:
         if signal not in INPUTS or level not in (0, 1) or not 0 <= time < float("inf"):
             raise ControllerError(f"bad stimulus change {(time, signal, level)}")
-        lines.append(f"{time:.4f} {signal} {int(level)}")
+        lines.append(f"{time:.3f} {signal} {int(level)}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -148,7 +148,7 @@ def run(binary, stimulus, end_ns, folder):
     trace_path = folder / "trace.txt"
     write_stimulus(stimulus_path, stimulus)
     trace_path.unlink(missing_ok=True)
-    result = subprocess.run([str(binary), str(stimulus_path), str(trace_path), f"{end_ns:.4f}"],
+    result = subprocess.run([str(binary), str(stimulus_path), str(trace_path), f"{end_ns:.3f}"],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise ControllerError(f"harness failed ({result.returncode}): {result.stderr.strip()}")
