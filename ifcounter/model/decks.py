@@ -1,0 +1,267 @@
+"""Block decks of the model bench."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+CONTROL_HEAD = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames"""
+
+
+def preamble(title, header, netlist):
+    return f"""{title}
+
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/ifc_channel.spice
+"""
+
+
+SOURCES = """
+* supply
+Vdd vdd 0 {vdd}
+
+* references through their source impedance
+Vbl_src vbl_s 0 {v_bl}
+Rbl_src vbl_s vbl 2k
+Vref_src vref_s 0 {v_ref}
+Rref_src vref_s vref 2k
+Vr_src vr_s 0 {v_r}
+Rr_src vr_s vr 200
+
+* bias current, with the pin's own leakage and capacitance
+Ibias vdd ibias {i_fs}
+Ribias ibias 0 1g
+Cibias ibias 0 0.5p
+
+* bitline model
+Cbl bl 0 500f
+
+* channel and its load
+Xdut vdd 0 bl ibias vbl vref vr ana_en cal fire ifc_channel
+Cfire fire 0 5f
+"""
+
+ENABLE = """
+* enable at t_en, calibration off, 100 Ohm and 0.2 ns edges
+Ven_src en_s 0 pwl(0 0 {t_en} 0 {t_en + 0.2n} {vdd})
+Ren_src en_s ana_en 100
+Vcal_src cal_s 0 0
+Rcal_src cal_s cal 100
+"""
+
+
+def core_deck(title, header, netlist, current, boost, knee, stop, table):
+    """Channel at zero column current with a sink straight on the node."""
+    return preamble(title, header, netlist) + f"""
+.param t_en = 20n
+.param i_test = {current:.6e}
+.param i_boost = {boost:.6e}
+.param v_knee = {knee:.6f}
+""" + SOURCES + ENABLE + f"""
+* node current, with a fast pull above the knee so that slow runs reach the trip sooner
+* The pull has faded to under 1e-4 of itself 10 mV below the knee, well before the comparator moves.
+Bsink xdut.vint 0 I = {{i_test}} + {{i_boost}} * 0.5 * (1 + tanh((v(xdut.vint) - {{v_knee}}) / 2m))
+
+{CONTROL_HEAD}
+save v(xdut.vint) v(xdut.xcore.rst_gate) v(vdd)
+tran 20p {stop:.6e} 0 1n
+wrdata {table} v(xdut.vint) v(xdut.xcore.rst_gate) v(vdd)
+.endc
+.end
+"""
+
+
+BIAS_ONLY = """
+* supply, bias and references of a core on its own
+Vdd vdd 0 {vdd}
+Ibias vdd ibias {i_fs}
+Ribias ibias 0 1g
+Cibias ibias 0 0.5p
+Vbl vbl 0 {v_bl}
+Xical vdd 0 ibias vbn vbl vbl 0 ifc_ical
+Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
+Vota tail_ota 0 0
+Vkp i_kp 0 {vdd}
+Vref vref 0 {v_ref}
+"""
+
+
+def trip_deck(title, header, netlist, stop, table):
+    """Core on a slow ramp, its reset tied to the node to keep it inert."""
+    return preamble(title, header, netlist) + BIAS_ONLY + f"""
+.param t_en = 20n
+Ven_src en_s 0 pwl(0 0 {{t_en}} 0 {{t_en + 0.2n}} {{vdd}})
+Ren_src en_s ana_en 100
+
+* node ramped 30 mV across the trip, about 100 times slower than at full scale
+Vsweep vint 0 pwl(0 {{v_ref + 15m}} {stop:.6e} {{v_ref - 15m}})
+Xcore vdd 0 vint vref vint ana_en tail_cmp i_inv i_dly fire ifc_core
+Cfire fire 0 5f
+
+{CONTROL_HEAD}
+save v(vint) v(fire) v(vdd)
+tran 20p {stop:.6e} 0 1n
+wrdata {table} v(vint) v(fire) v(vdd)
+.endc
+.end
+"""
+
+
+def noise_deck(title, header, netlist, level):
+    """Comparator noise with the node held at the trip."""
+    return preamble(title, header, netlist) + BIAS_ONLY + f"""
+Ven ana_en 0 {{vdd}}
+
+* node held at the static trip
+Vin vint 0 dc {level:.6f} ac 1
+Xcore vdd 0 vint vref vint ana_en tail_cmp i_inv i_dly fire ifc_core
+Cfire fire 0 5f
+
+.control
+set num_threads=1
+op
+ac lin 1 1k 1k
+let gain = mag(v(xcore.cmp_b))
+echo "gain_dc = $&gain[0]"
+noise v(xcore.cmp_b) vin dec 20 1k 20g
+setplot noise2
+echo "onoise_total = $&onoise_total"
+echo "inoise_total = $&inoise_total"
+.endc
+.end
+"""
+
+
+def leak_deck(title, header, netlist, levels, first, flat, table):
+    """Channel at zero input with its node held on settled levels."""
+    step = 50e-9
+    points = [f"+ 0 {levels[0]:.6f}"]
+    at = first
+    for previous, level in zip(levels, levels[1:]):
+        points.append(f"+ {at:.6e} {previous:.6f} {at + step:.6e} {level:.6f}")
+        at += flat
+    points.append(f"+ {at:.6e} {levels[-1]:.6f} )")
+    held = "\n".join(points)
+    return preamble(title, header, netlist) + "\n.param t_en = 100n\n" + SOURCES + ENABLE + f"""
+* node held on settled levels
+* The first level lasts longest, because the bitline loop rings for about 20 us after enable at zero input.
+Vhold xdut.vint 0 pwl(
+{held}
+
+{CONTROL_HEAD}
+save v(xdut.vint) i(vhold)
+tran 5n {at:.6e} 0 5n
+wrdata {table} v(xdut.vint) i(vhold)
+.endc
+.end
+"""
+
+
+def ical_deck(title, header, netlist, table):
+    """I_cal into the input stage with its keeper, node held at mid swing."""
+    return preamble(title, header, netlist) + f"""
+* supply and references
+Vdd vdd 0 {{vdd}}
+Vbl_src vbl_s 0 {{v_bl}}
+Rbl_src vbl_s vbl 2k
+XCvbl vbl 0 cap_cmim w=30u l=30u
+
+* bias current through an ammeter, with the pin's own leakage and capacitance
+Vibias_meter vdd ibias_s 0
+Ibias ibias_s ibias {{i_fs}}
+Ribias ibias 0 1g
+Cibias ibias 0 0.5p
+
+* enabled and calibrating
+Ven_src en_s 0 {{vdd}}
+Ren_src en_s ana_en 100
+Vcal_src cal_s 0 {{vdd}}
+Rcal_src cal_s cal 100
+Cbl bl 0 500f
+
+* node held at mid swing, so its source takes the whole bitline current
+Vint_src vint 0 {{(v_ref + v_r) / 2}}
+
+Xical vdd 0 ibias vbn vbl bl cal ifc_ical
+Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
+Xinput vdd 0 bl vint vbl ana_en tail_ota i_kp ifc_input
+
+* comparator tail and one-shot sinks held at their working levels
+Vcmp_load tail_cmp 0 0.9
+Vinv_load i_inv 0 {{vdd - 0.4}}
+Vdly_load i_dly 0 {{vdd - 0.4}}
+
+* wire estimates, as in the channel
+Cw_vbn vbn 0 20f
+Cw_bl bl 0 15f
+
+{CONTROL_HEAD}
+save i(vint_src) i(vibias_meter)
+tran 20n 20u
+wrdata {table} i(vint_src) i(vibias_meter)
+.endc
+.end
+"""
+
+
+def channel_deck(title, header, netlist, fraction, stop, table):
+    """Whole channel at a fraction of full scale."""
+    return preamble(title, header, netlist) + f"""
+.param t_en = 100n
+.param t_col = 100n
+.param i_col = {{i_fs * {fraction}}}
+""" + SOURCES + ENABLE + f"""
+* column current
+Icol bl 0 pwl(0 0 {{t_col}} 0 {{t_col + 1n}} {{i_col}})
+
+{CONTROL_HEAD}
+save v(fire) v(vdd)
+tran 0.1n {stop:.6e} 0 1n
+wrdata {table} v(fire) v(vdd)
+.endc
+.end
+"""
+
+
+def startup_deck(title, header, netlist, cosim, stop, table):
+    """Channel with the controller in d_cosim, from the OFF state."""
+    return preamble(title, header, netlist) + f"""
+.param t_release = 0.5u
+.param t_enable = 1u
+""" + SOURCES + f"""
+* clock, reset, enable and start through 100 Ohm
+Vclk_src clk_s 0 pulse(0 {{vdd}} 0 0.2n 0.2n {{0.5 / f_clk - 0.2n}} {{1 / f_clk}})
+Rclk_src clk_s clk 100
+Cclk clk 0 2f
+Vrst_src rst_s 0 pwl(0 0 {{t_release}} 0 {{t_release + 0.2n}} {{vdd}})
+Rrst_src rst_s rst_n 100
+Cclk_rst rst_n 0 2f
+Ven_src en_s 0 pwl(0 0 {{t_enable}} 0 {{t_enable + 0.2n}} {{vdd}})
+Ren_src en_s en 100
+Cen en 0 2f
+Vstart_src start_s 0 {{vdd}}
+Rstart_src start_s start 100
+Cstart start 0 2f
+
+* controller in d_cosim
+.model to_logic adc_bridge in_low={{0.4 * vdd}} in_high={{0.6 * vdd}} rise_delay=10p fall_delay=10p
+.model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=0.2n t_fall=0.2n
+.model controller d_cosim simulation="{cosim}"
+Ain [clk rst_n en start fire] [d_clk d_rst_n d_en d_start d_fire] to_logic
+Actrl [d_clk d_rst_n d_en d_start d_fire] [d_ana_en d_cal d_column_enable d_done d_busy d_cal_error
++ d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++ d_tcnt14 d_tcnt13 d_tcnt12 d_tcnt11 d_tcnt10 d_tcnt9 d_tcnt8 d_tcnt7 d_tcnt6 d_tcnt5 d_tcnt4 d_tcnt3 d_tcnt2 d_tcnt1 d_tcnt0] controller
+Aout [d_ana_en d_cal] [ana_en_s cal_s] to_analog
+Rana_en ana_en_s ana_en 100
+Rcal cal_s cal 100
+
+{CONTROL_HEAD}
+save v(fire) v(vdd) v(en) v(cal)
+tran 0.1n {stop:.6e} 0 1n
+wrdata {table} v(fire) v(vdd) v(en) v(cal)
+.endc
+.end
+"""
