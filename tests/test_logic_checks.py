@@ -55,11 +55,13 @@ def test_seen_at_takes_the_third_edge():
     assert checks.seen_at(2005.4) == 2035.0
 
 
-def test_train_period():
+def test_train_follows_the_nominal_firing_law():
+    # 0.8 pF over 0.5 V at 1 uA is 400 ns, plus 6 ns of dead time, of which the first firing has no reset
     times = train_ns(1.0, 1000.0, 3000.0)
-    assert times[0] == pytest.approx(1420.0)
-    assert [later - earlier for earlier, later in zip(times, times[1:])] == pytest.approx([420.0] * 3)
-    assert train_ns(0.5, 0.0, 1000.0)[0] == pytest.approx(210.0)
+    assert times[0] == pytest.approx(1403.0, abs=0.01)
+    assert [later - earlier for earlier, later in zip(times, times[1:])] == pytest.approx([406.0] * 3, abs=0.01)
+    fast = train_ns(0.5, 0.0, 1000.0)
+    assert fast[1] - fast[0] == pytest.approx(206.0, abs=0.01)
 
 
 def test_calibration_passes(tmp_path):

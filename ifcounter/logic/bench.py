@@ -78,6 +78,10 @@ class Bench:
         firings = [time for time in firings if time < end]
         controls = [(0, "rst_n", 0), (RELEASE_NS, "rst_n", 1), (ENABLE_NS, "en", 1), (0, "start", 1)]
         trace = self.run("nominal", controls, firings, end)
+        end_of_cal = checks.calibration_end(trace, ENABLE_NS)
+        if end_of_cal is not None:
+            print(f"logic: tcnt {trace.value_at('tcnt', end_of_cal)} at a period of {NOMINAL_PERIOD * 1e9:.1f} ns",
+                  flush=True)
         for name, problems in checks.check_calibration(trace, firings, ENABLE_NS).items():
             self.judge(name, problems)
         self.judge("settle_column_enable", checks.check_settle(trace, ENABLE_NS))
@@ -123,10 +127,11 @@ class Bench:
         controls = [(0, "rst_n", 0), (RELEASE_NS, "rst_n", 1), (ENABLE_NS, "en", 1)]
         trace = self.run("no_firing", controls, [], 30000.0)
         problems = checks.check_wake_timeout(trace, ENABLE_NS)
-        first = ENABLE_NS + 19500.0
-        late = train_ns(1.0, first - NOMINAL_PERIOD * 1e9, 200000.0)
+        late = train_ns(1.0, ENABLE_NS + 19100.0, 200000.0)
         trace = self.run("late_firing", controls, late, 200000.0)
-        problems += [f"first firing at 19.5 us: {problem}" for problem in checks.check_cal_error(trace, ENABLE_NS, 0)]
+        delay = (late[0] - ENABLE_NS) / 1000
+        problems += [f"first firing {delay:.2f} us after en: {problem}"
+                     for problem in checks.check_cal_error(trace, ENABLE_NS, 0)]
         self.judge("wake_timeout", problems)
 
     # Glitch on fire as en rises
