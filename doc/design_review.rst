@@ -29,7 +29,7 @@ First review
      - Calibration began at the first firing, while the loop was still recovering from I_cal, so 60 to 160 fC of recovery charge fell into the counted periods (0.06% to 0.16% gain error).
      - medium
      - CAL starts at the 8th firing after enable. The transistors showed that the bitline recovers from the I_cal step for 8 to 10 us, so ``ifc_ctrl`` now discards 16 firings.
-     - ``startup`` prints the error of the counted window against settled periods over 40 us (cal_window_error row, within 0.02%) and the spread of the first four counted periods (listed while over 0.02%). ``make startup-long`` compares tcnt with 255 settled periods. The logic bench with a fire glitch at enable is *pending*.
+     - ``startup`` prints the error of the counted window against settled periods over 40 us (cal_window_error row, within 0.02%) and the spread of the first four counted periods (listed while over 0.02%). ``make startup-long`` compares tcnt with 255 settled periods. The ``logic`` bench puts a glitch on fire as en rises and requires tcnt within one cycle of 255 periods (glitch_at_enable), and drops en and rst_n inside CAL and inside a window (logic_bench row).
    * - R4
      - The model's first conversion assumed a settled channel and a 2 us start, unrelated to the transistors.
      - medium
@@ -39,7 +39,7 @@ First review
      - Calibration accepted any T_cnt below the counter's overflow, so a weak ibias or a column left on gave wrong codes with no error.
      - medium
      - cal_error unless 8,500 <= T_cnt <= 13,000 cycles, and cal_error when no firing comes within 20 us of enable.
-     - Built into ``ifc_ctrl``. The logic bench with periods of 0.5, 1.0 and 1.35 times nominal is *pending*.
+     - Built into ``ifc_ctrl``. The ``logic`` bench calibrates at periods of 0.5, 1.0 and 1.35 times nominal, where cal_error must be high, low and high, and with no firing within 20 us of enable (logic_bench row).
    * - R6
      - One random start phase per input adds about 0.55 LSB of INL to an ideal converter, and the dead-time bow is 0.72 LSB least-squares at 8 ns, not 0.64 LSB.
      - high
@@ -92,7 +92,7 @@ Second review
      - With start held high, the first window opened one clock after cal fell, and busy could not tell the array whether to keep its current off. Either reading of busy corrupts conversions.
      - medium
      - ``ifc_ctrl`` has a column_enable output, low in WAKE and CAL and high from SETTLE on. The first window opens 200 clock cycles (2 us) after column_enable rises. busy is high while a calibration or a conversion is in progress.
-     - ``startup`` bench runs the controller through WAKE into CAL. The logic bench that checks column_enable and the settling time is *pending*.
+     - ``startup`` bench runs the controller through WAKE into CAL. The ``logic`` bench checks that column_enable rises as CAL ends, that the first window opens 200 cycles later plus one cycle in READY, and that busy is low only in READY (logic_bench row).
 
 Review of the first channel
 ---------------------------
