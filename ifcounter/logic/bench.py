@@ -1,7 +1,5 @@
 """Controller bench in Verilator and reset test in Icarus."""
 
-import sys
-
 from .. import controller
 from ..measure import main_guard, report, run_folder
 from . import checks, reset
@@ -204,7 +202,6 @@ def main():
     print(f"logic: {len(bench.results) - failures} of {len(bench.results)} checks passed", flush=True)
     unknown = reset.run(folder / "icarus")
     report({"failures": failures, "unknown_outputs": unknown})
-    sys.stdout.flush()
 
 
 if __name__ == "__main__":
