@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ifc_ctrl_cosim.so
 CORNER ?= typ
 
-.PHONY: all setup cosim lint test pytest signoff channel bench logic layout layout-plot records startup-long ical-samples crossings bitline-step flow clean
+.PHONY: all setup cosim lint test pytest signoff channel bench logic layout layout-plot records startup-long ical-samples crossings bitline-step flow flow-plot clean
 
 all: setup cosim
 
@@ -94,6 +94,10 @@ bitline-step: setup layout
 # Controller through the stock OpenROAD flow, written into build/flow
 flow:
 	flow/run.sh build/flow
+
+# Picture of the routed controller
+flow-plot: flow
+	$(PYTHON_EXE) layout/plot_layout.py build/flow/results/ihp-sg13g2/ifc_ctrl/base/6_final.gds doc/plots/ifc_ctrl_layout.png 600 600
 
 clean:
 	rm -rf build $(VENV)

@@ -10,7 +10,7 @@ WIDTH = 900
 HEIGHT = 1000
 
 
-def plot(gds, png):
+def plot(gds, png, width=WIDTH, height=HEIGHT):
     print(f"plot_layout: {gds} -> {png}")
     view = lay.LayoutView()
     view.load_layout(gds)
@@ -25,7 +25,7 @@ def plot(gds, png):
         if (layer.source_layer, layer.source_datatype) in ((129, 0), (6, 0), (19, 0), (29, 0), (49, 0), (66, 0)):
             layer.visible = False
     view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+    view.save_image(png, width, height)
     size = os.path.getsize(png)
     print(f"plot_layout: {size} bytes")
     if size > 200_000:
@@ -33,4 +33,6 @@ def plot(gds, png):
 
 
 if __name__ == "__main__":
-    plot(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 5):
+        sys.exit("usage: plot_layout.py GDS PNG [WIDTH HEIGHT]")
+    plot(sys.argv[1], sys.argv[2], *(int(value) for value in sys.argv[3:]))
