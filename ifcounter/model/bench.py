@@ -16,8 +16,10 @@ from ..measure.firing import firing_times as fire_edges, rising_edges
 from . import conversion, decks, fit
 from .channel import ModelError, Parameters, firing_times_stepped
 
-CORE_FRACTIONS = [1.0, 0.5, 0.2, 0.1, 0.05, 0.02]
-BOOSTED_BELOW = 0.3
+CORE_PLAIN = [1.0, 0.5, 0.2]
+CORE_BOOSTED = [0.2, 0.1, 0.05, 0.02]
+INPUT_FRACTIONS = [1.0, 0.5, 0.2, 0.05, 0.02]
+INPUT_HOLD = 1e-6
 KNEE_ABOVE_REF = 20e-3
 TRIP_RAMP = 3e-6
 LEAK_ABOVE_REF = [0.03, 0.18, 0.33]
@@ -131,10 +133,9 @@ def run_leak(corner):
     return fit.fit_leak(table["time"], table["v(xdut.vint)"], table["i(vhold)"], len(levels))
 
 
-def run_core(corner, fraction, trip):
-    """Firings of the node under a sink at one fraction of full scale."""
+def run_core(corner, fraction, boosted, trip):
+    """Firings of ifc_core under a sink at one fraction of full scale."""
     current = fraction * corner.i_fs
-    boosted = fraction < BOOSTED_BELOW
     knee = corner.v_ref + KNEE_ABOVE_REF
     if boosted:
         boost = corner.i_fs - current
@@ -147,17 +148,33 @@ def run_core(corner, fraction, trip):
         firing = corner.estimate(current)
         firings = 4 if fraction >= 1 else 2
     stop = 20e-9 + firings * firing
-    name = f"core_{round(fraction * 100):03d}"
+    name = f"core_{round(fraction * 100):03d}{'_pulled' if boosted else ''}"
     say(f"core at {fraction * 100:g}% of full scale{' with the fast pull' if boosted else ''}, {stop * 1e6:.2f} us")
     text = decks.core_deck(f"Core firings at {fraction * 100:g}% of full scale", corner.header, corner.netlist,
                            current, boost, knee, stop, f"{name}.dat")
     simulate(corner, name, text, [f"{name}.dat"])
-    table = read_table(corner.folder / f"{name}.dat", ["time", "v(xdut.vint)", "v(xdut.xcore.rst_gate)", "v(vdd)"])
-    events = fit.core_firings(table["time"], table["v(xdut.vint)"], table["v(xdut.xcore.rst_gate)"],
-                              table["v(vdd)"], trip)
+    table = read_table(corner.folder / f"{name}.dat", ["time", "v(vint)", "v(xcore.rst_gate)", "v(vdd)"])
+    events = fit.core_firings(table["time"], table["v(vint)"], table["v(xcore.rst_gate)"], table["v(vdd)"], trip)
     if len(events) < 2:
         raise BenchError(f"{name}: {len(events)} firings, need 2")
     return {"fraction": fraction, "current": current, "boosted": boosted, "events": events}
+
+
+def run_input(corner, fraction, core, trip, reset):
+    """Charge that the input stage adds to each firing, with its node swept as the core swings it."""
+    current = fraction * corner.i_fs
+    top = corner.v_r - core["reset_error"] - core["reset_resistance"] * current
+    ramp = core["capacitance"] * (top - trip) / current
+    name = f"input_{round(fraction * 100):03d}"
+    say(f"input stage at {fraction * 100:g}% of full scale under the node's sawtooth, "
+        f"{(INPUT_HOLD + 2 * (ramp + reset)) * 1e6:.2f} us")
+    text = decks.input_deck(f"Input stage at {fraction * 100:g}% of full scale", corner.header, corner.netlist,
+                            current, top, trip, INPUT_HOLD, ramp, reset, f"{name}.dat")
+    simulate(corner, name, text, [f"{name}.dat"])
+    table = read_table(corner.folder / f"{name}.dat", ["time", "v(vint)", "i(vint)"])
+    start = INPUT_HOLD + ramp + reset
+    charge = fit.input_charge(table["time"], table["i(vint)"], current, start, start + ramp)
+    return current, charge, top - trip
 
 
 def run_noise(corner, trip):
@@ -200,29 +217,31 @@ def run_startup(corner):
     return edges, float(enable[0])
 
 
-def assemble(corner, trip, leak, cores, noise):
+def assemble(corner, trip, leak, inputs, noise, core_charge, delay, width):
     """Parameters of this corner from the block fits."""
-    leak_poly = leak["leak"]
-    leak_mid = float(np.polyval(leak_poly, (corner.v_r + trip) / 2))
-    charge = fit.fit_charge([(core["current"], core["events"], leak_mid) for core in cores if not core["boosted"]],
+    charge = fit.combine_charge(core_charge, inputs, trip, corner.v_r)
+    parameters = Parameters(
+        capacitance=charge["capacitance"], v_r=corner.v_r, v_ref=corner.v_ref, trip_offset=trip - corner.v_ref,
+        reset_error=charge["reset_error"], reset_resistance=charge["reset_resistance"],
+        delay_fixed=delay["delay_fixed"], delay_root=delay["delay_root"], delay_lag=delay["delay_lag"],
+        reset_width=width, leak=leak["leak"], comparator_noise=noise,
+    ).with_noise(corner.temp + 273.15)
+    parameters.check()
+    return parameters, charge
+
+
+def fit_core(corner, trip, cores):
+    """Charge, delay law and reset width of ifc_core alone, whose node has no input stage to leak."""
+    charge = fit.fit_charge([(core["current"], core["events"], 0.0) for core in cores if not core["boosted"]],
                             trip, corner.v_r)
-    capacitance = charge["capacitance"]
     slopes, delays, widths = [], [], []
     for core in cores:
-        slope = (core["current"] - np.polyval(leak_poly, trip)) / capacitance
+        slope = core["current"] / charge["capacitance"]
         for event in core["events"][1:]:
             slopes.append(slope)
             delays.append(event["start"] - event["crossing"])
             widths.append(event["release"] - event["start"])
-    delay = fit.fit_delay(slopes, delays)
-    parameters = Parameters(
-        capacitance=capacitance, v_r=corner.v_r, v_ref=corner.v_ref, trip_offset=trip - corner.v_ref,
-        reset_error=charge["reset_error"], reset_resistance=charge["reset_resistance"],
-        delay_fixed=delay["delay_fixed"], delay_root=delay["delay_root"], delay_lag=delay["delay_lag"],
-        reset_width=float(np.mean(widths)), leak=leak_poly, comparator_noise=noise,
-    ).with_noise(corner.temp + 273.15)
-    parameters.check()
-    return parameters, delay, charge
+    return charge, fit.fit_delay(slopes, delays), float(np.mean(widths))
 
 
 def first_conversion(corner, parameters, i_cal, startup_edges, enable):
@@ -298,12 +317,22 @@ def main():
     figure("leak_na", float(np.max(np.abs(leak["leaks"]))) * 1e9)
     figure("leak_low_na", leak["leaks"][0] * 1e9)
     figure("leak_high_na", leak["leaks"][-1] * 1e9)
-    cores = [run_core(corner, fraction, trip) for fraction in CORE_FRACTIONS]
+    cores = [run_core(corner, fraction, False, trip) for fraction in CORE_PLAIN]
+    cores += [run_core(corner, fraction, True, trip) for fraction in CORE_BOOSTED]
+    core_charge, delay, width = fit_core(corner, trip, cores)
+    figure("core_capacitance_pf", core_charge["capacitance"] * 1e12)
+    inputs = [run_input(corner, fraction, core_charge, trip, width) for fraction in INPUT_FRACTIONS]
     noise, gain = run_noise(corner, trip)
 
     # Fit this corner
-    parameters, delay, charge = assemble(corner, trip, leak, cores, noise)
+    parameters, charge = assemble(corner, trip, leak, inputs, noise, core_charge, delay, width)
     full = corner.i_fs
+    figure("input_capacitance_ff", charge["input_capacitance"] * 1e15)
+    figure("charge_fit_residual_fc", charge["residual"] * 1e15)
+    for core in cores:
+        if core["fraction"] == 0.2:
+            mean = np.mean([event["start"] - event["crossing"] for event in core["events"][1:]])
+            figure(f"delay_ns_20pct_{'pulled' if core['boosted'] else 'plain'}", mean * 1e9)
     figure("charge_pc", parameters.charge(full) * 1e12)
     figure("capacitance_pf", parameters.capacitance * 1e12)
     figure("reset_error_mv", parameters.reset_error * 1e3)

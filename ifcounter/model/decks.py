@@ -53,27 +53,6 @@ Rcal_src cal_s cal 100
 """
 
 
-def core_deck(title, header, netlist, current, boost, knee, stop, table):
-    """Channel at zero column current with a sink straight on the node."""
-    return preamble(title, header, netlist) + f"""
-.param t_en = 20n
-.param i_test = {current:.6e}
-.param i_boost = {boost:.6e}
-.param v_knee = {knee:.6f}
-""" + SOURCES + ENABLE + f"""
-* node current, with a fast pull above the knee so that slow runs reach the trip sooner
-* The pull has faded to under 1e-4 of itself 10 mV below the knee, well before the comparator moves.
-Bsink xdut.vint 0 I = {{i_test}} + {{i_boost}} * 0.5 * (1 + tanh((v(xdut.vint) - {{v_knee}}) / 2m))
-
-{CONTROL_HEAD}
-save v(xdut.vint) v(xdut.xcore.rst_gate) v(vdd)
-tran 20p {stop:.6e} 0 1n
-wrdata {table} v(xdut.vint) v(xdut.xcore.rst_gate) v(vdd)
-.endc
-.end
-"""
-
-
 BIAS_ONLY = """
 * supply, bias and references of a core on its own
 Vdd vdd 0 {vdd}
@@ -86,6 +65,88 @@ Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
 Vota tail_ota 0 0
 Vkp i_kp 0 {vdd}
 Vref vref 0 {v_ref}
+"""
+
+
+def core_deck(title, header, netlist, current, boost, knee, stop, table):
+    """ifc_core alone with a sink on its node, vref and vr through the bench's impedances."""
+    return preamble(title, header, netlist) + BIAS_ONLY.replace("Vref vref 0 {v_ref}\n", "") + f"""
+.param t_en = 20n
+.param i_test = {current:.6e}
+.param i_boost = {boost:.6e}
+.param v_knee = {knee:.6f}
+Ven_src en_s 0 pwl(0 0 {{t_en}} 0 {{t_en + 0.2n}} {{vdd}})
+Ren_src en_s ana_en 100
+
+* references through their source impedance, vref decoupled as in the channel
+Vr_src vr_s 0 {{v_r}}
+Rr_src vr_s vr 200
+Vref_src vref_s 0 {{v_ref}}
+Rref_src vref_s vref 2k
+XCvref vref 0 cap_cmim w=30u l=30u
+
+* node current, with a fast pull above the knee so that slow runs reach the trip sooner
+* The pull has faded to under 1e-4 of itself 10 mV below the knee, well before the comparator moves.
+Bsink vint 0 I = {{i_test}} + {{i_boost}} * 0.5 * (1 + tanh((v(vint) - {{v_knee}}) / 2m))
+Xcore vdd 0 vint vref vr ana_en tail_cmp i_inv i_dly fire ifc_core
+Cfire fire 0 5f
+
+{CONTROL_HEAD}
+save v(vint) v(xcore.rst_gate) v(vdd)
+tran 20p {stop:.6e} 0 1n
+wrdata {table} v(vint) v(xcore.rst_gate) v(vdd)
+.endc
+.end
+"""
+
+
+def input_deck(title, header, netlist, current, top, bottom, hold, ramp, reset, table):
+    """Input stage carrying a column current, its node forced through two sawtooth periods."""
+    points = [f"+ 0 {top:.6f} {hold:.6e} {top:.6f}"]
+    at = hold
+    for _ in range(2):
+        points.append(f"+ {at + ramp:.6e} {bottom:.6f} {at + ramp + reset:.6e} {top:.6f}")
+        at += ramp + reset
+    step = min(ramp / 200, 20e-9)
+    return preamble(title, header, netlist) + f"""
+* supply, references and bias
+Vdd vdd 0 {{vdd}}
+Vbl_src vbl_s 0 {{v_bl}}
+Rbl_src vbl_s vbl 2k
+XCvbl vbl 0 cap_cmim w=30u l=30u
+Ibias vdd ibias {{i_fs}}
+Ribias ibias 0 1g
+Cibias ibias 0 0.5p
+Ven ana_en 0 {{vdd}}
+Vcal cal 0 0
+
+* bitline with its column current
+Cbl bl 0 500f
+Icol bl 0 {current:.6e}
+
+* node swept as the core would swing it
+Vint vint 0 pwl(
+{chr(10).join(points)} )
+
+Xical vdd 0 ibias vbn vbl bl cal ifc_ical
+Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
+Xinput vdd 0 bl vint vbl ana_en tail_ota i_kp ifc_input
+
+* comparator tail and one-shot sinks held at their working levels
+Vcmp_load tail_cmp 0 0.9
+Vinv_load i_inv 0 {{vdd - 0.4}}
+Vdly_load i_dly 0 {{vdd - 0.4}}
+
+* wire estimates, as in the channel
+Cw_vbn vbn 0 20f
+Cw_bl bl 0 15f
+
+{CONTROL_HEAD}
+save v(vint) i(vint)
+tran {step / 10:.4e} {at:.6e} 0 {step:.4e}
+wrdata {table} v(vint) i(vint)
+.endc
+.end
 """
 
 
@@ -116,8 +177,11 @@ def noise_deck(title, header, netlist, level):
 Ven ana_en 0 {{vdd}}
 
 * node held at the static trip
+* The one-shot's delay source is starved, so it fires once and holds its latch. With the delay running
+* the held node made it oscillate and the operating point never settled.
 Vin vint 0 dc {level:.6f} ac 1
-Xcore vdd 0 vint vref vint ana_en tail_cmp i_inv i_dly fire ifc_core
+Vdly_off dly_off 0 {{vdd}}
+Xcore vdd 0 vint vref vint ana_en tail_cmp i_inv dly_off fire ifc_core
 Cfire fire 0 5f
 
 .control
@@ -125,7 +189,7 @@ set num_threads=1
 op
 ac lin 1 1k 1k
 let gain = mag(v(xcore.cmp_b))
-echo "gain_dc = $&gain[0]"
+echo "gain_dc = $&gain"
 noise v(xcore.cmp_b) vin dec 20 1k 20g
 setplot noise2
 echo "onoise_total = $&onoise_total"

@@ -92,7 +92,7 @@ def fit_charge(runs, trip, v_r):
 
 
 def fit_delay(slopes, delays):
-    """delay = fixed + root / sqrt(s) + lag / s, least squares over the slopes (V/s)."""
+    """delay = fixed + root / sqrt(s) + lag / s, weighted least squares over the slopes (V/s)."""
     slopes = np.asarray(slopes, dtype=float)
     delays = np.asarray(delays, dtype=float)
     if slopes.shape != delays.shape or np.unique(slopes).size < 3:
@@ -100,8 +100,10 @@ def fit_delay(slopes, delays):
     if np.any(slopes <= 0) or np.any(delays <= 0) or not np.all(np.isfinite(delays)):
         raise MeasureError("slopes and delays must be positive")
     basis = np.column_stack([np.ones_like(slopes), 1 / np.sqrt(slopes), 1 / slopes])
-    (fixed, root, lag), *_ = np.linalg.lstsq(basis, delays, rcond=None)
-    residual = delays - basis @ np.array([fixed, root, lag])
+    # Weight each point by its slope, because a delay error moves the period in proportion to the current
+    weight = slopes / slopes.max()
+    (fixed, root, lag), *_ = np.linalg.lstsq(basis * weight[:, None], delays * weight, rcond=None)
+    residual = (delays - basis @ np.array([fixed, root, lag])) * weight
     return {"delay_fixed": float(fixed), "delay_root": float(root), "delay_lag": float(lag),
             "delay_residual": float(np.max(np.abs(residual)))}
 
@@ -145,3 +147,42 @@ def steady_period(firings, after, least):
     if kept.size < least + 1:
         raise MeasureError(f"{kept.size} firings after {after * 1e6:.2f} us, need {least + 1}")
     return float(np.mean(np.diff(kept)))
+
+
+def input_charge(time, current, column, start, stop):
+    """Charge that the input stage gives up over one falling ramp of its node (C).
+
+    current is the forcing source's branch current, which takes from the node what the stage does not,
+    so it reads minus the column current plus the stage's own discharge.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < LEAST_POINTS or not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"no ramp from {start * 1e6:.3f} to {stop * 1e6:.3f} us in the record")
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, current)
+    delivered = float(np.trapezoid(values, grid))
+    if not -2 * column * (stop - start) < delivered < 0:
+        raise MeasureError(f"the forcing source carries {delivered:.3g} C against a column of {column:.3g} A")
+    return column * (stop - start) + delivered
+
+
+def combine_charge(core, inputs, trip, v_r):
+    """Parameters of the whole node: core charge extrapolated to each input current, plus the stage's.
+
+    core is a fit_charge result, inputs a list of (current, input charge, swing).
+    """
+    capacitance = core["capacitance"]
+    currents = np.array([current for current, _, _ in inputs])
+    stage = np.array([charge for _, charge, _ in inputs])
+    swings = np.array([swing for _, _, swing in inputs])
+    if np.any(stage <= 0) or np.any(swings <= 0):
+        raise MeasureError("the input stage gave up no charge on its ramp")
+    core_charge = capacitance * (v_r - core["reset_error"] - core["reset_resistance"] * currents - trip)
+    total = capacitance + float(np.mean(stage / swings))
+    errors = v_r - trip - (core_charge + stage) / total
+    resistance, error = np.polyfit(currents, errors, 1)
+    residual = (core_charge + stage) - total * (v_r - error - resistance * currents - trip)
+    return {"capacitance": total, "input_capacitance": total - capacitance, "reset_error": float(error),
+            "reset_resistance": float(resistance), "residual": float(np.max(np.abs(residual)))}
