@@ -28,8 +28,8 @@ LEAK_FLAT = 4e-6
 CHANNEL_FRACTION = 0.5
 CHANNEL_SETTLE = 5e-6
 CHANNEL_PERIODS = 5
-STARTUP_STOP = 4.5e-6
-STARTUP_FIRINGS = 4
+STARTUP_STOP = 3.2e-6
+STARTUP_FIRINGS = 3
 T_RELEASE_NS = 500.0
 T_ENABLE_NS = 1000.0
 TIMELINE_END_NS = 400e3
@@ -146,7 +146,7 @@ def run_core(corner, fraction, boosted, trip):
     else:
         boost = 0.0
         firing = corner.estimate(current)
-        firings = 4 if fraction >= 1 else 2
+        firings = 3 if fraction >= 1 else 2
     stop = 20e-9 + firings * firing
     name = f"core_{round(fraction * 100):03d}{'_pulled' if boosted else ''}"
     say(f"core at {fraction * 100:g}% of full scale{' with the fast pull' if boosted else ''}, {stop * 1e6:.2f} us")

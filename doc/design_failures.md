@@ -195,3 +195,13 @@ The extracted wiring of the final layout is still above the estimates in the cel
 **Via enclosure.** With bare 0.29 um via tiles Magic reported Metal1 and Metal2 enclosure errors (M2.c1, V1.c). Each via now gets metal of 0.30 by 0.38 um at least. Patches 0.31 um wide on stripes 0.51 um apart broke M2.b, and 0.30 um ones pass.
 
 **Plate tie shorted to a top plate.** The first tie from the vdd strap up to the bottom plate of the inverter load's cap_cmim ran on Metal5 across the stack that feeds its top plate, and LVS found vdd shorted to i_inv. An extraction of that layout in Magic ran for minutes without an end and was stopped. The tie is now placed at least 2 um from the stack, and clear of every wire that rises from the PMOS row.
+
+## Linearity model
+
+These figures come from the model bench at typ, with ifc_core and ifc_ical extracted and ifc_input and ifc_bias as schematics.
+
+**Input stage at zero input.** The first core runs placed ifc_input beside ifc_core with no column current and drew the current from vint. The model's period at 50% of full scale was 847.6 ns against 838.2 ns for the channel (1.13%, a miss of the model_agreement row), and its constant term 2 T(I_fs) - T(I_fs/2) was -0.6 ns against 5.6 ns in the channel, which gave a false INL of 0.03 LSB. The input stage behaves differently with only its keeper current than with the column current flowing through it. ifc_core is now fitted alone, and the input stage's own charge per firing is taken from a separate run in which it carries the column current while its node is forced through the core's sawtooth (29.7 fF). The model then reads 839.3 ns (0.14%).
+
+**Noise run that never settled.** With the node held at the static trip, the one-shot fired, cleared and fired again, so the operating point of the `.noise` run failed and its transient start never ended. The noise run now starves the one-shot's delay source, so the one-shot fires once and holds.
+
+**Delay at 2% of full scale.** Timed from the static trip, the comparator delay at 2% of full scale moved from 2.8 to 3.35 ns over three firings of one run, while the faster runs repeat within 3 ps. A few tens of uV of drift on vref is enough at that slope. The delay law is fitted with each point weighted by its slope, because a delay error moves the period in proportion to the current.
