@@ -156,3 +156,52 @@ def test_steady_period():
     assert fit.steady_period(firings, 5e-6, 3) == pytest.approx(838e-9, rel=1e-9)
     with pytest.raises(MeasureError):
         fit.steady_period(firings, 9e-6, 3)
+
+
+def sawtooth_source(column, capacitance, swing, ramp, reset):
+    """Branch current of a source that forces an input stage of a known capacitance through two ramps."""
+    slope = swing / ramp
+    time = np.linspace(0, 1e-6 + 2 * (ramp + reset), 20001)
+    current = np.full_like(time, -column)
+    for start in (1e-6, 1e-6 + ramp + reset):
+        on_ramp = (time > start) & (time < start + ramp)
+        current[on_ramp] += capacitance * slope
+        on_reset = (time > start + ramp) & (time < start + ramp + reset)
+        current[on_reset] -= capacitance * swing / reset
+    return time, current
+
+
+@pytest.mark.parametrize("column", [1e-6, 50e-9])
+def test_input_charge(column):
+    ramp = 0.4e-12 / column
+    time, current = sawtooth_source(column, 30e-15, 0.5, ramp, 2.5e-9)
+    start = 1e-6 + ramp + 2.5e-9
+    charge = fit.input_charge(time, current, column, start, start + ramp)
+    print(f"input charge at {column * 1e9:.0f} nA: {charge * 1e15:.3f} fC")
+    assert charge == pytest.approx(15e-15, rel=0.01)
+
+
+def test_input_charge_fails_on_a_reversed_source():
+    ramp = 0.4e-6
+    time, current = sawtooth_source(1e-6, 30e-15, 0.5, ramp, 2.5e-9)
+    start = 1e-6 + ramp + 2.5e-9
+    with pytest.raises(MeasureError):
+        fit.input_charge(time, -current, 1e-6, start, start + ramp)
+    with pytest.raises(MeasureError):
+        fit.input_charge(time, current, 1e-6, start, start + 3 * ramp)
+
+
+def test_combine_charge():
+    trip = VREF + 1.5e-3
+    core = {"capacitance": 0.77e-12, "reset_error": -20e-3, "reset_resistance": 500.0}
+    inputs = []
+    for current in (1e-6, 0.5e-6, 0.02e-6):
+        swing = VR + 20e-3 - 500.0 * current - trip
+        inputs.append((current, 30e-15 * swing, swing))
+    charge = fit.combine_charge(core, inputs, trip, VR)
+    assert charge["capacitance"] == pytest.approx(0.80e-12, rel=1e-6)
+    assert charge["input_capacitance"] == pytest.approx(30e-15, rel=1e-4)
+    assert charge["reset_error"] == pytest.approx(-20e-3, abs=1e-6)
+    assert charge["reset_resistance"] == pytest.approx(500.0, rel=1e-3)
+    with pytest.raises(MeasureError):
+        fit.combine_charge(core, [(current, -q, swing) for current, q, swing in inputs], trip, VR)

@@ -304,8 +304,9 @@ def timeline_rows(trace, fires, done, measured):
 
 def main():
     corner = Corner()
-    shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit",
-                corner.folder / ".spiceinit")
+    if "PDK_ROOT" not in os.environ:
+        raise BenchError("PDK_ROOT is not set")
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", corner.folder / ".spiceinit")
     say(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C")
 
     # Block runs
