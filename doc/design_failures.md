@@ -110,6 +110,8 @@ These figures come from the named benches on the whole channel, run with `signof
 
 **Long start-up run cut short.** The first `make startup-long` on the drawn blocks was stopped by signoff after the bench's 30 minutes, at slow and at fast, while the machine was fully loaded. With chgtol at 0.1 fC and the extracted blocks each 140 us run took about 70 minutes of CPU, so the bench now allows 120 minutes. Its results are in the recorded runs.
 
+**Start-up runs slowed by the clock.** The startup bench took 19 minutes for each corner in CI (1,100 to 1,150 s), the longest of all and about a third of the CPU time of the whole sign-off. The 100 MHz clock was an analog pulse through 100 Ohm into the bridge of d_cosim, so ngspice stepped through two 0.2 ns edges every 10 ns although only the controller's RTL reads the clock. An 8 us scratch copy of the run at typ took 259 s with the analog clock and 89 s with a digital oscillator. The clock is now a d_osc straight into d_cosim. Its rising edges first sat 0.15 ns into each cycle, just after the analog edge's threshold, but en rose 1 us into the run at the same instant as a clock edge, and which of the two the controller saw first then depended on where ngspice put its time points. The rising edges now fall 5 ns into each cycle, so en is always taken half a cycle after it rises, and the first firing comes about 5 ns later than with the analog clock.
+
 **Compiled models missing outside signoff.** A deck run by plain ngspice stopped on an unknown pspnqs103va model, because the PSP models come from the kit's OSDI files. The test runner writes a .spiceinit that loads them beside each deck.
 
 ## Devices inside the model's range
