@@ -24,3 +24,11 @@ def test_corner_needs_the_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(bench.BenchError):
         bench.Corner()
+
+
+def test_log_trouble_reads_whole_words():
+    print("checking that a node named cal_error is no ngspice error")
+    log = "Doing analysis at TEMP = 27\ncal_error                                    0\nNo. of Data Rows : 10\n"
+    assert bench.log_trouble(log) == []
+    for line in ("Error: no such vector v(fire)", "doAnalyses: TRAN:  Timestep too small", "simulation(s) aborted"):
+        assert bench.log_trouble(log + line + "\n") == [line]

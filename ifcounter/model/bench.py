@@ -2,6 +2,7 @@
 
 import csv
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -36,6 +37,7 @@ TIMELINE_END_NS = 400e3
 FIRST_INPUT = 1e-6
 SWEEP_FRACTIONS = [0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9, 0.95, 1.0, 1.1, 1.2]
 MARGIN = 1.3
+TROUBLE = re.compile(r"\berror\b|\baborted\b|too small", re.IGNORECASE)
 
 
 class BenchError(MeasureError):
@@ -76,6 +78,14 @@ class Corner:
         return MARGIN * self.nominal.period(current)
 
 
+def log_trouble(text):
+    """Lines of an ngspice log that report an error, an abort or a time step too small.
+
+    Whole words are matched, since the log also lists nodes such as cal_error.
+    """
+    return [line for line in text.splitlines() if TROUBLE.search(line)]
+
+
 def simulate(corner, name, text, tables):
     """Write and run one deck in the run folder, failing on any ngspice error."""
     deck = corner.folder / f"{name}.sp"
@@ -88,8 +98,7 @@ def simulate(corner, name, text, tables):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, env=environment,
                                 stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    trouble = [line for line in text.splitlines()
-               if "error" in line.lower() or "aborted" in line.lower() or "too small" in line.lower()]
+    trouble = log_trouble(text)
     if result.returncode != 0 or trouble:
         raise BenchError(f"{name}: ngspice failed ({result.returncode}): {' / '.join(trouble[:3])}")
     missing = [table for table in tables if not (corner.folder / table).is_file()]
@@ -111,8 +120,8 @@ def logged_value(text, name):
 
 def run_ical(corner):
     say("I_cal mirror, static run")
-    simulate(corner, "ical", decks.ical_deck("I_cal into the input stage", corner.header, corner.netlist,
-                                             "ical.dat"), ["ical.dat"])
+    simulate(corner, "ical", decks.ical_deck("I_cal into the input stage", corner.header, corner.netlist),
+             ["ical.dat"])
     return ical_measure.measure(corner.folder / "ical.dat")["i_cal_ua"] * 1e-6
 
 
@@ -203,7 +212,7 @@ def run_startup(corner):
         raise BenchError(f"{cosim} is missing, run make cosim")
     say(f"channel with ifc_ctrl in d_cosim from enable, {STARTUP_STOP * 1e6:.2f} us")
     simulate(corner, "startup", decks.startup_deck("Channel start-up with the controller", corner.header,
-                                                   corner.netlist, cosim, STARTUP_STOP, "startup.dat"),
+                                                   corner.netlist, STARTUP_STOP, "startup.dat"),
              ["startup.dat"])
     table = read_table(corner.folder / "startup.dat", ["time", "v(fire)", "v(vdd)", "v(en)", "v(cal)"])
     half = float(np.median(table["v(vdd)"])) / 2

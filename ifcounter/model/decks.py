@@ -15,42 +15,25 @@ def preamble(title, header, netlist):
 
 .include {header}
 .include {netlist}
-.include {ROOT}/cells/ifc_channel.spice
 """
 
 
-SOURCES = """
-* supply
-Vdd vdd 0 {vdd}
-
-* references through their source impedance
-Vbl_src vbl_s 0 {v_bl}
-Rbl_src vbl_s vbl 2k
-Vref_src vref_s 0 {v_ref}
-Rref_src vref_s vref 2k
-Vr_src vr_s 0 {v_r}
-Rr_src vr_s vr 200
-
-* bias current, with the pin's own leakage and capacitance
-Ibias vdd ibias {i_fs}
-Ribias ibias 0 1g
-Cibias ibias 0 0.5p
-
-* bitline model
-Cbl bl 0 500f
-
-* channel and its load
-Xdut vdd 0 bl ibias vbl vref vr ana_en cal fire ifc_channel
-Cfire fire 0 5f
-"""
-
-ENABLE = """
-* enable at t_en, calibration off, 100 Ohm and 0.2 ns edges
-Ven_src en_s 0 pwl(0 0 {t_en} 0 {t_en + 0.2n} {vdd})
-Ren_src en_s ana_en 100
-Vcal_src cal_s 0 0
-Rcal_src cal_s cal 100
-"""
+def bench_file(path, title=True):
+    """A bench file of the project with its bench includes inlined and every other path made absolute."""
+    lines = (ROOT / path).read_text().splitlines()
+    if not title:
+        lines = lines[1:]
+    text = []
+    for line in lines:
+        words = line.split()
+        if words[:1] == [".include"] and len(words) == 2:
+            if words[1].startswith("benches/"):
+                text.append(bench_file(words[1]))
+            else:
+                text.append(f".include {ROOT / words[1]}")
+        else:
+            text.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(text) + "\n"
 
 
 BIAS_ONLY = """
@@ -209,7 +192,8 @@ def leak_deck(title, header, netlist, levels, first, flat, table):
         at += flat
     points.append(f"+ {at:.6e} {levels[-1]:.6f} )")
     held = "\n".join(points)
-    return preamble(title, header, netlist) + "\n.param t_en = 100n\n" + SOURCES + ENABLE + f"""
+    return preamble(title, header, netlist) + HARNESS_PARAMETERS.format(fraction=0) + bench_file(
+        "benches/lib/harness.inc") + f"""
 * node held on settled levels
 * The first level lasts longest, because the bitline loop rings for about 20 us after enable at zero input.
 Vhold xdut.vint 0 pwl(
@@ -224,63 +208,23 @@ wrdata {table} v(xdut.vint) i(vhold)
 """
 
 
-def ical_deck(title, header, netlist, table):
-    """I_cal into the input stage with its keeper, node held at mid swing."""
-    return preamble(title, header, netlist) + f"""
-* supply and references
-Vdd vdd 0 {{vdd}}
-Vbl_src vbl_s 0 {{v_bl}}
-Rbl_src vbl_s vbl 2k
-XCvbl vbl 0 cap_cmim w=30u l=30u
+def ical_deck(title, header, netlist):
+    """I_cal into the input stage with its keeper, node held at mid swing, as the ical bench runs it."""
+    return preamble(title, header, netlist) + bench_file("benches/ical.sp", title=False)
 
-* bias current through an ammeter, with the pin's own leakage and capacitance
-Vibias_meter vdd ibias_s 0
-Ibias ibias_s ibias {{i_fs}}
-Ribias ibias 0 1g
-Cibias ibias 0 0.5p
 
-* enabled and calibrating
-Ven_src en_s 0 {{vdd}}
-Ren_src en_s ana_en 100
-Vcal_src cal_s 0 {{vdd}}
-Rcal_src cal_s cal 100
-Cbl bl 0 500f
-
-* node held at mid swing, so its source takes the whole bitline current
-Vint_src vint 0 {{(v_ref + v_r) / 2}}
-
-Xical vdd 0 ibias vbn vbl bl cal ifc_ical
-Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
-Xinput vdd 0 bl vint vbl ana_en tail_ota i_kp ifc_input
-
-* comparator tail and one-shot sinks held at their working levels
-Vcmp_load tail_cmp 0 0.9
-Vinv_load i_inv 0 {{vdd - 0.4}}
-Vdly_load i_dly 0 {{vdd - 0.4}}
-
-* wire estimates, as in the channel
-Cw_vbn vbn 0 20f
-Cw_bl bl 0 15f
-
-{CONTROL_HEAD}
-save i(vint_src) i(vibias_meter)
-tran 20n 20u
-wrdata {table} i(vint_src) i(vibias_meter)
-.endc
-.end
+HARNESS_PARAMETERS = """
+.param t_en = 100n
+.param cal_level = 0
+.param t_col = 100n
+.param i_col = {{i_fs * {fraction}}}
 """
 
 
 def channel_deck(title, header, netlist, fraction, stop, table):
-    """Whole channel at a fraction of full scale."""
-    return preamble(title, header, netlist) + f"""
-.param t_en = 100n
-.param t_col = 100n
-.param i_col = {{i_fs * {fraction}}}
-""" + SOURCES + ENABLE + f"""
-* column current
-Icol bl 0 pwl(0 0 {{t_col}} 0 {{t_col + 1n}} {{i_col}})
-
+    """Whole channel at a fraction of full scale, through the channel benches' harness."""
+    return preamble(title, header, netlist) + HARNESS_PARAMETERS.format(fraction=fraction) + bench_file(
+        "benches/lib/harness.inc") + f"""
 {CONTROL_HEAD}
 save v(fire) v(vdd)
 tran 0.1n {stop:.6e} 0 1n
@@ -290,38 +234,14 @@ wrdata {table} v(fire) v(vdd)
 """
 
 
-def startup_deck(title, header, netlist, cosim, stop, table):
-    """Channel with the controller in d_cosim, from the OFF state."""
-    return preamble(title, header, netlist) + f"""
+def startup_deck(title, header, netlist, stop, table):
+    """Channel with the controller in d_cosim from the OFF state, through the start-up bench's harness."""
+    return preamble(title, header, netlist) + """
+.param t_col = 0
+.param i_col = 0
 .param t_release = 0.5u
 .param t_enable = 1u
-""" + SOURCES + f"""
-* clock, reset, enable and start through 100 Ohm
-Vclk_src clk_s 0 pulse(0 {{vdd}} 0 0.2n 0.2n {{0.5 / f_clk - 0.2n}} {{1 / f_clk}})
-Rclk_src clk_s clk 100
-Cclk clk 0 2f
-Vrst_src rst_s 0 pwl(0 0 {{t_release}} 0 {{t_release + 0.2n}} {{vdd}})
-Rrst_src rst_s rst_n 100
-Cclk_rst rst_n 0 2f
-Ven_src en_s 0 pwl(0 0 {{t_enable}} 0 {{t_enable + 0.2n}} {{vdd}})
-Ren_src en_s en 100
-Cen en 0 2f
-Vstart_src start_s 0 {{vdd}}
-Rstart_src start_s start 100
-Cstart start 0 2f
-
-* controller in d_cosim
-.model to_logic adc_bridge in_low={{0.4 * vdd}} in_high={{0.6 * vdd}} rise_delay=10p fall_delay=10p
-.model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=0.2n t_fall=0.2n
-.model controller d_cosim simulation="{cosim}"
-Ain [clk rst_n en start fire] [d_clk d_rst_n d_en d_start d_fire] to_logic
-Actrl [d_clk d_rst_n d_en d_start d_fire] [d_ana_en d_cal d_column_enable d_done d_busy d_cal_error
-+ d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
-+ d_tcnt14 d_tcnt13 d_tcnt12 d_tcnt11 d_tcnt10 d_tcnt9 d_tcnt8 d_tcnt7 d_tcnt6 d_tcnt5 d_tcnt4 d_tcnt3 d_tcnt2 d_tcnt1 d_tcnt0] controller
-Aout [d_ana_en d_cal] [ana_en_s cal_s] to_analog
-Rana_en ana_en_s ana_en 100
-Rcal cal_s cal 100
-
+""" + bench_file("benches/lib/controller.inc") + f"""
 {CONTROL_HEAD}
 save v(fire) v(vdd) v(en) v(cal)
 tran 0.1n {stop:.6e} 0 1n
