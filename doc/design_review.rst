@@ -34,7 +34,7 @@ First review
      - The model's first conversion assumed a settled channel and a 2 us start, unrelated to the transistors.
      - medium
      - The model bench starts its controller timeline at the first firing of a transistor run from enable.
-     - Model bench, *pending*.
+     - ``model`` bench prints the first-firing time that it used (model.first_fire_us), taken from its own run of the channel with ifc_ctrl in d_cosim from enable, beside first_code and first_done_us.
    * - R5
      - Calibration accepted any T_cnt below the counter's overflow, so a weak ibias or a column left on gave wrong codes with no error.
      - medium
@@ -44,7 +44,7 @@ First review
      - One random start phase per input adds about 0.55 LSB of INL to an ideal converter, and the dead-time bow is 0.72 LSB least-squares at 8 ns, not 0.64 LSB.
      - high
      - Transitions from the phase-averaged code, least-squares line over 2% to 95%. Dead time budget at most 6 ns at every corner.
-     - Model and its pytest, *pending*.
+     - ``model`` bench (inl row at every corner). pytest: an ideal T(i) gives at most 0.02 LSB, T = Q/i + 8 ns with Q = 0.4 pC gives 0.72 +- 0.02 LSB, a garbled or missing input fails.
    * - R7
      - A dead time taken from the vref crossing includes a preamp term that scales with 1/i and acts as an offset, so a direct figure reads high.
      - high
@@ -64,7 +64,7 @@ First review
      - A switch time constant of a fifth of the pulse leaves 3.4 mV of reset error, and the vr network adds about 10 mV. Only the overshoot-dependent part harms linearity, but a model that takes the charge per firing as C (Vr - Vref) is then 0.7% to 2% off.
      - low
      - The budget is on the overshoot-dependent part (under 0.1 mV). The model fits the charge per firing from a run with the bench's vr impedance.
-     - ``deadtime`` prints the node error at the end of the pulse at both currents. The model_agreement row is *pending*.
+     - ``deadtime`` prints the node error at the end of the pulse at both currents. The ``model`` bench fits the charge per firing from ifc_core runs with vr through 200 Ohm (model_agreement row).
 
 Second review
 -------------
