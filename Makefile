@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ifc_ctrl_cosim.so
 CORNER ?= typ
 
-.PHONY: all setup cosim lint test pytest signoff channel bench logic layout layout-plot records startup-long ical-samples crossings bitline-step flow flow-plot clean
+.PHONY: all setup cosim lint test pytest signoff channel bench logic layout layout-plot records startup-long ical-samples crossings bitline-step flow flow-plot datasheet-plots clean
 
 all: setup cosim
 
@@ -94,6 +94,10 @@ bitline-step: setup layout
 # Controller through the stock OpenROAD flow, written into build/flow
 flow:
 	flow/run.sh build/flow
+
+# Datasheet curves from the last signoff run and the bitline step record
+datasheet-plots: setup
+	$(PYTHON) -m ifcounter.datasheet build/signoff/ifcounter/spec build/records/bitline_step doc/plots
 
 # Picture of the routed controller
 flow-plot: flow
