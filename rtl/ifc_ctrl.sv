@@ -96,6 +96,8 @@ module ifc_ctrl #(
                     end
 
                     // Discard the start-up firings
+                    // The timeout runs from entry and again from every firing, so a channel that
+                    // stops after a few firings flags cal_error instead of holding WAKE for ever.
                     WAKE: begin
                         if (fire_pulse) begin
                             firings <= firings + 9'd1;
@@ -104,7 +106,7 @@ module ifc_ctrl #(
                                 state   <= CAL;
                                 firings <= '0;
                             end
-                        end else if (firings == '0 && cycles == 15'(WAKE_TIMEOUT)) begin
+                        end else if (cycles == 15'(WAKE_TIMEOUT)) begin
                             state     <= ERROR;
                             cal_error <= 1'b1;
                         end else if (!cycles_full) begin

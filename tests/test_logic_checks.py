@@ -129,6 +129,14 @@ def test_wake_timeout(tmp_path):
     assert checks.check_wake_timeout(make_trace(tmp_path, calibrated()), 1000.0)
 
 
+def test_wake_stall_counts_from_the_last_firing(tmp_path):
+    print("checking the timeout after a firing seen at 4,005 ns")
+    trace = make_trace(tmp_path, error_changes(4005.0 + 20010.0))
+    assert checks.check_wake_timeout(trace, 1000.0, 4005.0) == []
+    assert checks.check_wake_timeout(trace, 1000.0)
+    assert checks.check_wake_timeout(make_trace(tmp_path, error_changes(1005.0 + 20010.0)), 1000.0, 4005.0)
+
+
 def test_settle_passes(tmp_path):
     assert checks.check_settle(make_trace(tmp_path, calibrated()), 1000.0) == []
 

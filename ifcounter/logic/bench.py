@@ -12,6 +12,7 @@ WAKE_UP_NS = 3000.0
 OFF_NS = 2000.0
 GLITCH_NS = 0.5
 COLUMN_SCALE = 1.6
+STALL_FIRINGS = 5
 WINDOW_NS = CAL_FIRINGS * NOMINAL_PERIOD * 1e9
 CALIBRATION_FIRINGS = WAKE_FIRINGS + CAL_FIRINGS
 
@@ -132,6 +133,13 @@ class Bench:
                      for problem in checks.check_cal_error(trace, ENABLE_NS, 0)]
         self.judge("wake_timeout", problems)
 
+    # Channel that stops firing inside WAKE
+    def wake_stall(self):
+        controls = [(0, "rst_n", 0), (RELEASE_NS, "rst_n", 1), (ENABLE_NS, "en", 1)]
+        firings = train_ns(1.0, ENABLE_NS + WAKE_UP_NS, 1e9)[:STALL_FIRINGS]
+        trace = self.run("stall_in_wake", controls, firings, firings[-1] + 30000.0)
+        self.judge("wake_stall", checks.check_wake_timeout(trace, ENABLE_NS, checks.seen_at(firings[-1])))
+
     # Glitch on fire as en rises
     def glitch(self):
         firings = channel_firings(ENABLE_NS, 1e9, 1.0, COLUMN_SCALE)
@@ -193,6 +201,7 @@ def main():
     bench.saturation()
     bench.calibration_window()
     bench.wake_timeout()
+    bench.wake_stall()
     bench.glitch()
     for signal in ("en", "rst_n"):
         for phase in ("cal", "convert"):

@@ -93,8 +93,8 @@ def check_cal_error(trace, since_ns, expected):
     return problems
 
 
-def check_wake_timeout(trace, enable_ns):
-    """cal_error rises 2,000 cycles after WAKE began when no firing came."""
+def check_wake_timeout(trace, enable_ns, last_seen_ns=None):
+    """cal_error rises 2,000 cycles after WAKE began, or after the last firing seen in WAKE."""
     problems = []
     rises = _after(trace.rising("cal_error"), enable_ns)
     wake = _after(trace.rising("ana_en"), enable_ns - CLOCK_NS)
@@ -102,9 +102,10 @@ def check_wake_timeout(trace, enable_ns):
         return ["ana_en never rose"]
     if not rises:
         return ["cal_error never rose"]
-    delay = (rises[0] - wake[0]) / CLOCK_NS
+    start, since = (wake[0], "WAKE") if last_seen_ns is None else (last_seen_ns, "the last firing")
+    delay = (rises[0] - start) / CLOCK_NS
     if delay != WAKE_TIMEOUT_CYCLES + 1:
-        problems.append(f"cal_error {delay:.0f} cycles after WAKE, expected {WAKE_TIMEOUT_CYCLES + 1}")
+        problems.append(f"cal_error {delay:.0f} cycles after {since}, expected {WAKE_TIMEOUT_CYCLES + 1}")
     if trace.value_at("ana_en", rises[0]) or trace.value_at("busy", rises[0]):
         problems.append("ana_en or busy still high in ERROR")
     return problems

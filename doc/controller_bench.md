@@ -43,6 +43,7 @@ Every check prints its name as it passes or fails, and logic.failures is the num
 | saturation | Column at half the period | Every window with more than 255 firings reads 255 |
 | cal_error_period_0.5, _1.0, _1.35 | I_cal period scaled | cal_error is high, low and high, and column_enable never rises with an error |
 | wake_timeout | No firing, then a first firing 19.5 us after en | cal_error rises 2,001 cycles after WAKE began, and not when the firing came in time |
+| wake_stall | Five firings, then none | cal_error rises 2,001 cycles after the last firing was seen |
 | glitch_at_enable | A 0.5 ns fire pulse as en rises | Calibration still covers 255 periods and the codes are right |
 | restart_en_cal, restart_en_convert, restart_rst_n_cal, restart_rst_n_convert | en or rst_n low for 2 us inside CAL or inside the second window | Outputs are idle while low (and cleared in reset), the new calibration is clean, and no stale code or done appears |
 

@@ -207,3 +207,9 @@ These figures come from the model bench at typ, with ifc_core and ifc_ical extra
 **Noise run that never settled.** With the node held at the static trip, the one-shot fired, cleared and fired again, so the operating point of the `.noise` run failed and its transient start never ended. The noise run now starves the one-shot's delay source, so the one-shot fires once and holds.
 
 **Delay at 2% of full scale.** Timed from the static trip, the comparator delay at 2% of full scale moved from 2.8 to 3.35 ns over three firings of one run, while the faster runs repeat within 3 ps. A few tens of uV of drift on vref is enough at that slope. The delay law is fitted with each point weighted by its slope, because a delay error moves the period in proportion to the current.
+
+## Controller
+
+These cases come from the logic bench (`make logic`), which runs ifc_ctrl's RTL in Verilator.
+
+**WAKE held after a stall.** The WAKE timeout ran only until the first firing, so a channel that fired a few times and then stopped (a bias that collapses after enable, or an I_cal path that opens) left the controller in WAKE for ever, with busy high and no cal_error. The timeout now restarts at every firing in WAKE, and the wake_stall check of the logic bench feeds five firings and then none, and requires cal_error 2,001 cycles after the last one was seen.
