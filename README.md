@@ -4,7 +4,7 @@ aru column ifcounter is an 8-bit integrate-and-fire current-to-digital converter
 
     T(i) = (Vr - Vref) C / i + t_dead
 
-which is the self-resetting spiking pixel of Bermak, "VLSI Implementation of a Neuromorphic Spiking Pixel and Investigation of Various Focal-Plane Excitation Schemes", Section II.A. The controller counts firings over a window T_cnt. At start-up a mirrored full-scale current I_cal replaces the column current, and the controller counts 100 MHz clock cycles over 255 firings and keeps that count as T_cnt, so a later input reads code = floor(255 T(I_cal) / T(i)), saturated at 255.
+which is the self-resetting spiking pixel of Bermak, "VLSI Implementation of a Neuromorphic Spiking Pixel and Investigation of Various Focal-Plane Excitation Schemes", Section II.A. The controller counts firings over a window T_cnt. At start-up a mirrored full-scale current I_cal replaces the column current, and the controller counts 100 MHz clock cycles over 255 firings and keeps that count as T_cnt, so a later input reads code = floor(255 T(I_cal) / T(i)), saturated at 255. The datasheet, doc/datasheet.md, is the guide to using the IP.
 
 ## Block diagram
 
@@ -46,7 +46,7 @@ ifc_ctrl runs on the 100 MHz clock. Each firing toggles a flip-flop clocked by f
 | State | ana_en | cal | column_enable | busy | Leaves when |
 |---|---|---|---|---|---|
 | OFF | 0 | 0 | 0 | 0 | en is high |
-| WAKE | 1 | 1 | 0 | 1 | the 16th firing, or ERROR when no firing comes within 2,000 cycles (20 us) |
+| WAKE | 1 | 1 | 0 | 1 | the 16th firing, or ERROR when no firing comes within 2,000 cycles (20 us) of enable or of the last firing |
 | CAL | 1 | 1 | 0 | 1 | 255 more firings, then SETTLE if T_cnt is within 8,500 to 13,000 cycles, else ERROR |
 | SETTLE | 1 | 0 | 1 | 1 | 200 cycles (2 us) after column_enable rose, for the array's column current to settle |
 | READY | 1 | 0 | 1 | 0 | start is high |
@@ -67,33 +67,40 @@ The array must keep its column current off while column_enable is low. busy is h
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ifcounter.toml` at revision 5789794, run by .ci/run on a clean clone with an empty HOME (21 minutes on 8 cores), which gave the same figures as the clean runs at ed099ab and 6e9251b. Later revisions change only comments and docs. In those runs ifc_core and ifc_ical are their extracted layouts (capacitance only), and ifc_input and ifc_bias are schematics with estimated wire loads. signoff labels such runs schematic because not every block is drawn. The Source column names the drawn block that a row rests on, or says schematic where the row rests on ifc_input or ifc_bias. The linearity model, the controller's own benches and its flow are not built yet, so their rows have no figure and stand in signoff/pending.
+Every figure below comes from `signoff run signoff/ifcounter.toml`, run by .ci/run on a clean clone with an empty HOME, at revision aaa148a, the last change to circuits, benches or logic. Later revisions change only documents and plots. In that run ifc_core and ifc_ical are their extracted layouts (capacitance only), and ifc_input and ifc_bias are schematics with estimated wire loads. signoff labels such runs schematic because not every block is drawn. The Source column names the drawn block that a row rests on, or says schematic where the row rests on ifc_input or ifc_bias. Every row of the specification is met, and `signoff run` ends in SIGNOFF PASS for every configuration, with the three planted faults caught. The datasheet (doc/datasheet.md) holds the same figures with the curves.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
+| INL, best-fit from code transitions, 2% to 95% full scale | at most 1.5 LSB | 0.47 LSB | 0.54 LSB | 0.54 LSB | model |
+| INL stretch | at most 0.75 LSB | 0.47 LSB | 0.54 LSB | 0.54 LSB | model |
+| Model period at 50% full scale against the transistors | within 1% | +0.14% | +0.07% | +0.12% | model and extracted core and mirror |
+| First code of a 1 uA input after calibration | 252 to 255 | 255 | 255 | 255 | model with the controller's RTL |
+| First conversion ends, from enable | at most 300 us | 224.4 us | 244.0 us | 205.7 us | model with the controller's RTL |
 | Firing period at 50% full scale | 720 to 880 ns at typ, 640 to 960 ns | 837.8 ns | 911.5 ns | 766.2 ns | extracted core and mirror |
 | Dead time, comparator delay plus reset, at full scale | at most 8 ns | 6.04 ns | 7.59 ns | 5.57 ns | extracted core (4.98, 6.20 and 4.64 ns on the schematic) |
 | Dead time stretch | at most 5 ns at slow | | 7.59 ns, missed | | extracted core |
-| First firing after enable, with ifc_ctrl in d_cosim | at most 20 us | 0.63 us | 0.64 us | 0.66 us | extracted core and mirror, and logic |
+| First firing after enable, with ifc_ctrl in d_cosim | at most 20 us | 0.64 us | 0.64 us | 0.66 us | extracted core and mirror, and logic |
 | Residual gain error from the I_cal mirror, 3 sigma of 30 samples | within 1% | -0.56% to +0.42% | | | extracted mirror, schematic keeper |
 | Bitline deviation, 2% to 100% full scale | at most 5 mV | 3.10 mV | 3.66 mV | 2.93 mV | schematic |
 | Loop phase margin, 2% to 100% full scale | at least 55 degrees | 64.2 | 66.1 | 62.0 | schematic |
 | Net integrating-node leakage at zero input | at most 1 nA at fast | | | 0.14 nA (0.58 nA at 1.08 V) | extracted core, schematic keeper |
 | Analog power at full scale | at most 90 uW at typ | 39.4 uW | | | extracted core and mirror |
+| Controller bench failures, and unknown outputs after reset | 0 | 0 of 17, 0 | | | RTL in Verilator and Icarus |
+| Setup and hold slack of the routed controller, slow and fast Liberty, 5% derate | at least 0 | 3.71 ns, 0.13 ns | | | routed layout |
+| Violations after routing | 0 | 0 | | | routed layout |
 | Cascode own gain (project row) | at least 100 | 165 | 132 | 177 | schematic |
 | Bitline loop DC gain (project row) | at least 40 dB | 45.0 dB | 44.1 dB | 42.5 dB | schematic |
-| Calibration window error from start-up (project row) | within 0.02% | +0.0021% | -0.0036% | -0.0022% | extracted core and mirror, and logic |
+| Calibration window error from start-up (project row) | within 0.02% | +0.0021% | -0.0037% | -0.0022% | extracted core and mirror, and logic |
 | I_cal diode amplifier phase margin (project row) | at least 45 degrees | 60.2 | 62.7 | 54.0 | schematic (53.1 at fast extracted, in a scratch run) |
 | Runs that complete and fire once a period, 2% to 100% full scale (project rows) | every run | 11 of 11 | 11 of 11 | 11 of 11 | extracted core and mirror |
 | First firing from a supply ramp (project row) | at most 20 us | 4.64 us | 6.03 us | 4.48 us | extracted core and mirror |
 | Leakage, worst of 30 mismatch samples (project row) | at most 1 nA at fast | | | 0.61 nA | schematic keeper and integrator |
-| INL, first code, first conversion time, model agreement | see the specification | | | | not built |
 
-In the same CI run the drawn blocks pass their own configurations. ifc_core has no KLayout DRC error, matches its schematic in LVS and has a dead time of 5.69, 7.11 and 5.31 ns alone at typ, slow and fast (core_deadtime bench, extracted). ifc_ical passes DRC and LVS with a mirror error of +0.018%, +0.003% and +0.016% (ical_mirror bench, extracted). The runs too long for CI (300 mismatch samples, the crossings of the specification's ranges and the calibration past CAL) are in doc/recorded_runs.md.
+In the same CI run the drawn blocks pass their own configurations. ifc_core has no KLayout DRC error, matches its schematic in LVS and has a dead time of 5.69, 7.11 and 5.31 ns alone at typ, slow and fast (core_deadtime bench, extracted). ifc_ical passes DRC and LVS with a mirror error of +0.018%, +0.003% and +0.016% (ical_mirror bench, extracted). The runs too long for CI (300 mismatch samples, the crossings of the specification's ranges, the calibration past CAL and the bitline's step response) are in doc/recorded_runs.md.
 
 ![Channel at half of full scale, typical corner](doc/plots/channel_typ.png)
 
-The plot was drawn by `make channel` from the channel bench at typ, with ifc_core and ifc_ical extracted, at the same revision as the table. After enable the bitline dips by about 100 mV under the column-current step and recovers in about 5 us, because the regulation loop is kept slow for its phase margin at 2% of full scale.
+The plot was drawn by `make channel` from the channel bench at typ, with ifc_core and ifc_ical extracted, at revision 5789794, whose channel figures are those of the table. After enable the bitline dips by about 100 mV under the column-current step and recovers in about 5 us, because the regulation loop is kept slow for its phase margin at 2% of full scale.
 
 ## Running it
 
@@ -107,11 +114,11 @@ Pass the tests. This sets up a Python environment from requirements.txt, builds 
 
     make test
 
-One bench at one corner while you work: `make bench BENCH=deadtime CORNER=slow`.
+One bench at one corner while you work: `make bench BENCH=deadtime CORNER=slow`. `make logic` runs the controller's bench, `make flow` takes the controller through the OpenROAD flow into build/flow, and `make datasheet-plots` draws the datasheet's curves from the last `signoff run` and the bitline step record.
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/, with its figures computed from the waveforms by a module of ifcounter/measure/ that signoff runs after the deck. The channel decks include benches/lib/harness.inc, which drives vbl and vref through 2 kOhm, vr through 200 Ohm, ana_en and cal through 100 Ohm with 0.2 ns edges, and ibias from a current source with 1 GOhm and 0.5 pF beside it, and loads fire with 5 fF.
+Each transistor bench is a plain ngspice deck in benches/, with its figures computed from the waveforms by a module of ifcounter/measure/ that signoff runs after the deck. The model, logic and flow benches are commands that run their own simulations or tools in the run folder. The channel decks include benches/lib/harness.inc, which drives vbl and vref through 2 kOhm, vr through 200 Ohm, ana_en and cal through 100 Ohm with 0.2 ns edges, and ibias from a current source with 1 GOhm and 0.5 pF beside it, and loads fire with 5 fF. The decks with the controller (benches/lib/controller.inc) clock it from a digital oscillator, because the clock reaches only its RTL in d_cosim.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -129,6 +136,9 @@ Each bench is a plain ngspice deck in benches/, with its figures computed from t
 | sweep | Channel at 2%, 5%, 10%, 20%, 35%, 50%, 65%, 80%, 90%, 95% and 100% of full scale, one run for each fraction (row parameter frac), about six periods after 4 us | completed, pulse_faults (firings whose window holds other than one fire pulse, and resets shorter than 1.5 ns), period_ns, reset_ns |
 | powerup | Channel from a supply ramp of 1 us with every node at 0 V, enabled and calibrating from 2 us | first_fire_us, early_fires, vbn_mv |
 | leak_mc | ifc_input with its keeper, ifc_integrator and the bias, vint swept from vref + 30 mV to vr, 30 seeded samples at fast | leak_na |
+| model | Command (ifcounter/model/bench.py): block runs of ifc_core, ifc_input, ifc_ical and the channel, the fitted linearity model, and the first conversion on the Verilator build of ifc_ctrl, see doc/model.md | inl_lsb, period_error_pct, first_code, first_done_us, first_fire_us and every fitted parameter |
+| logic | Command (ifcounter/logic/bench.py): self-checking Verilator bench of ifc_ctrl driven by the model's firing law, and an Icarus reset test, see doc/controller_bench.md | failures, unknown_outputs |
+| flow | Command (flow/bench.sh): ifc_ctrl through the stock OpenROAD flow, then OpenSTA at the slow and the fast Liberty with 5% derate, see doc/controller_flow.md | setup_slack_ns, hold_slack_ns, violations |
 
 ## Layout
 
@@ -152,5 +162,6 @@ Runs that are too long for CI are make targets, and their results are kept in do
 | `make startup-long` | Channel with ifc_ctrl past the end of CAL at slow and fast, tcnt against 255 settled periods of I_cal |
 | `make ical-samples` | ical bench with 300 samples at typ and 30 at slow and at fast |
 | `make crossings` | Shortest bench of each block at fast and hot at 1.08 V, and with the passives' corners against the transistors' |
+| `make bitline-step` | Channel with the column current stepped from 0 to 50% and from 50% to 100% of full scale at typ, slow and fast |
 
 The design review's cases and what covers each are in doc/design_review.rst, and the failures met while building are in doc/design_failures.md.

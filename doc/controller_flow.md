@@ -18,7 +18,7 @@ It then times the routed netlist with OpenSTA (flow/sta.tcl), once with the slow
 |---|---|---|
 | CORNERS | slow fast | The flow repairs setup and hold at both Liberty corners (1.08 V and 125 C, 1.32 V and -40 C) |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns | Repair leaves margin for the difference between the flow's timing and the bench's |
-| CORE_UTILIZATION | 40% | The cells take about 7,600 um2 after synthesis and about 8,100 um2 after clock tree, hold and reset buffering, which ends at 45% |
+| CORE_UTILIZATION | 40% | The cells take about 7,600 um2 after synthesis and about 8,100 um2 after clock tree, hold and reset buffering, which ends at 43% |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | The Liberty fanout limit of 8 also holds on the clock tree |
 | Tracks | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 | The platform's tracks miss the cell grid |
 | Global routing adjustment | 0.3 | Shorter routing on the cell-grid tracks |
@@ -41,8 +41,8 @@ Only the toggle flop is clocked by fire. Its output crosses into clk through the
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Setup slack | 3.52 ns | 5.43 ns | setup_slack, at least 0 |
-| Hold slack | 0.344 ns | 0.139 ns | hold_slack, at least 0 |
+| Setup slack | 3.71 ns | 5.52 ns | setup_slack, at least 0 |
+| Hold slack | 0.345 ns | 0.132 ns | hold_slack, at least 0 |
 | Violations after detailed routing | 0 | | route_violations, at most 0 |
 
-The design holds 69 flip-flops and takes a die of 172 um by 172 um. The worst setup path runs from en through the next-state logic into the cycle counter, and the worst hold path is a register that holds its own value at the fast corner. Both corners use the one SPEF that OpenRCX extracted with the platform's rules, so the RC corners of the metal stack are not varied.
+These figures come from the flow bench at revision aaa148a. The design holds 69 flip-flops and takes a die of 174 um by 174 um. The worst setup path runs from en through the next-state logic into the cycle counter, and the worst hold path is a register that holds its own value at the fast corner. Both corners use the one SPEF that OpenRCX extracted with the platform's rules, so the RC corners of the metal stack are not varied.

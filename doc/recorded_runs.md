@@ -44,7 +44,7 @@ One clock cycle is about 0.009% of tcnt, so every error is within a cycle of the
 
 ## Bitline step response
 
-`make bitline-step` runs the channel at typ, slow and fast with the column current stepped from zero to 50% of full scale at 25 us after enable, and from 50% to 100% at 45 us, each step with a 1 ns edge. The figures are read against the bitline's settled level at 50% (the median of the 5 us before the second step), which is the reference of the bitline_regulation row. The recovery time runs from the step until the bitline stays within 5 mV of that level.
+`make bitline-step` runs the channel at typ, slow and fast (recorded on the circuits of revision fdb5e16, where the bench was added) with the column current stepped from zero to 50% of full scale at 25 us after enable, and from 50% to 100% at 45 us, each step with a 1 ns edge. The figures are read against the bitline's settled level at 50% (the median of the 5 us before the second step), which is the reference of the bitline_regulation row. The recovery time runs from the step until the bitline stays within 5 mV of that level.
 
 | Corner | Level at 50% | Step 0 to 50%: excursion, back within 5 mV | Step 50 to 100%: excursion, back within 5 mV |
 |---|---|---|---|

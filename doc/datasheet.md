@@ -1,0 +1,205 @@
+# aru column ifcounter datasheet
+
+aru column ifcounter converts the current of one bitline of an analog in-memory-compute array into an 8-bit code. It is an integrate-and-fire converter on IHP SG13G2 with 1.2 V sg13_lv MOS. The column current discharges a 0.8 pF cap_cmim node from Vr towards Vref, a comparator fires when the node crosses Vref, and a one-shot resets the node to Vr. The controller counts the firings over a window T_cnt, which it learns at start-up from a mirrored full-scale current I_cal, so a full-scale input of 1 uA reads 255. The firing period is
+
+    T(i) = (Vr - Vref) C / i + t_dead
+
+and a conversion reads code = floor(255 T(I_cal) / T(i)), saturated at 255. Calibration removes the node capacitance, the swing and every charge that comes with each firing. What remains nonlinear is the dead time t_dead, the part of the comparator delay that changes with the input slope, and the node's leakage. The linearity model predicts the transfer curve from block simulations of those terms.
+
+## Block diagram
+
+    bitline               ifc_channel (analog)                                                ifc_ctrl (logic)
+    500 fF + cells   bl  +-------------+ vint +-----------------------------------+  fire  +----------------------+
+    ----------------o----| ifc_input   |------| ifc_core                          |------->| toggle, 2-FF sync    |
+                    |    | cascode     |      | ifc_integrator -> ifc_comparator  |        | cycle counter, 15 b  |
+                    |    | 5T OTA      |      |   ^ reset           |             |        | fire counter, 8 b    |
+                    |    | keeper      |      |   +--- ifc_oneshot <+             |        | T_cnt register       |
+                    |    +-------------+      +-----------------------------------+        +----------------------+
+                    +--- ifc_ical (I_cal onto bl while cal is high)                     ana_en, cal  |  column_enable
+    ibias ---> ifc_ical diode amplifier ---> vbn ---> ifc_bias ---> OTA, comparator, one-shot, keeper
+
+ifc_input holds the bitline at vbl with a regulated cascode and passes the column current to the integrating node vint. ifc_core holds the integrator, the comparator and the one-shot. ifc_ical mirrors ibias onto the bitline while cal is high. ifc_bias derives every bias current from the mirror's gate line vbn. ifc_ctrl sequences the start-up and counts.
+
+## Pins
+
+### ifc_channel
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | Analog supply and ground |
+| bl | inout | 0.25 V | Bitline, held at vbl |
+| ibias | input | 1 uA into the pin | Reference current, sets full scale and I_cal |
+| vbl | input | 0.25 V | Bitline reference, decoupled inside the channel |
+| vref | input | 0.42 V | Comparator reference, decoupled inside the channel |
+| vr | input | 0.92 V | Reset level of the integrating node |
+| ana_en | input | digital | Powers the bias branches and releases the integrator |
+| cal | input | digital | Switches I_cal onto bl |
+| fire | output | digital, 2.2 to 3.3 ns pulse | One pulse for each firing |
+
+### ifc_ctrl
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 100 MHz clock |
+| rst_n | input | 1 | Asynchronous reset, released through the controller's own synchroniser |
+| en | input | 1 | Calibrate, then stay ready to convert while high |
+| start | input | 1 | Request a conversion, held high for back-to-back windows |
+| fire | input | 1 | From the channel, asynchronous to clk |
+| ana_en, cal | output | 1 | To the channel |
+| column_enable | output | 1 | The array may drive the column current |
+| code | output | 8 | Result of the last window, valid while done is high and until the next done |
+| done | output | 1 | High for one cycle at the end of each window |
+| busy | output | 1 | High in WAKE, CAL, SETTLE and during a window |
+| cal_error | output | 1 | Calibration failed, held until en falls |
+| tcnt | output | 15 | Calibrated window in clock cycles, for a bank that shares one controller |
+
+## Operating conditions
+
+| Parameter | Condition | Value |
+|---|---|---|
+| Supply vdd | | 1.08 to 1.32 V |
+| Temperature | | 0 to 85 C |
+| Full-scale input | ibias | 1 uA |
+| Input range | column current | 0 to 1 uA, saturating at code 255 |
+| vbl, vref | source impedance at most 2 kOhm | 0.25 V, 0.42 V |
+| vr | source impedance at most 200 Ohm | 0.92 V |
+| ibias source | | 1 GOhm and 0.5 pF beside the pin |
+| Bitline | | 500 fF |
+| Clock | | 100 MHz |
+
+The corners that every figure below is judged at are typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, resistors and capacitors bcs).
+
+## Operation
+
+After rst_n is released, raising en starts the controller. It first powers the channel and switches I_cal onto the bitline (WAKE). The first 16 firings are discarded, because the bitline and the I_cal loop are still recovering from the current step. The controller then counts 100 MHz cycles over the next 255 firings (CAL) and keeps the count as T_cnt. A count outside 8,500 to 13,000 cycles means a broken ibias, an open mirror leg or a column left on, and raises cal_error, which stays high until en falls. WAKE also raises cal_error if no firing comes within 2,000 cycles (20 us) of enable or of the last firing.
+
+After CAL, cal falls and column_enable rises, and the controller waits 200 cycles (SETTLE) for the column current to settle. While start is high it then counts firings over windows of T_cnt cycles, back to back, and strobes done with the code at the end of each window. The array must keep its column current at zero while column_enable is low, and busy tells it when a calibration or a conversion is in progress.
+
+| State | ana_en | cal | column_enable | busy | Leaves when |
+|---|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | 0 | en is high |
+| WAKE | 1 | 1 | 0 | 1 | the 16th firing, or ERROR after 2,000 cycles with no firing |
+| CAL | 1 | 1 | 0 | 1 | 255 more firings, then SETTLE if T_cnt is within 8,500 to 13,000 cycles, else ERROR |
+| SETTLE | 1 | 0 | 1 | 1 | 200 cycles |
+| READY | 1 | 0 | 1 | 0 | start is high |
+| CONVERT | 1 | 0 | 1 | 1 | T_cnt cycles, with done high for one cycle. With start still high the next window begins at once |
+| ERROR | 0 | 0 | 0 | 0 | en is low |
+
+### First conversion
+
+The first conversion after enable is predicted by the model bench. A transistor run of the channel with ifc_ctrl in d_cosim gives the first firings after enable, the fitted model continues the firing train at the circuit's own I_cal, and the Verilator build of ifc_ctrl counts it through WAKE, CAL and SETTLE to the first done, with a 1 uA input from the moment column_enable rises.
+
+| Event, from enable | typ | slow | fast |
+|---|---|---|---|
+| First firing (transistors) | 0.64 us | 0.64 us | 0.66 us |
+| End of CAL, column_enable rises | 114.7 us | 124.7 us | 105.1 us |
+| T_cnt | 10,771 cycles | 11,723 cycles | 9,862 cycles |
+| First done (model with the logic) | 224.4 us | 244.0 us | 205.7 us |
+| First code of a 1 uA input | 255 | 255 | 255 |
+
+![First conversion after enable](plots/first_conversion.png)
+
+## Electrical characteristics
+
+Every figure below comes from `signoff run signoff/ifcounter.toml`, run by .ci/run on a clean clone at revision aaa148a, the last change to circuits, benches or logic. Later revisions change only documents and plots. The Source column says what the figure rests on:
+
+- *model*: the linearity model, fitted at that corner on runs of the extracted ifc_core and ifc_ical with the schematics of ifc_input and ifc_bias.
+- *extracted*: transistor runs whose figure rests on the drawn blocks, ifc_core and ifc_ical, extracted from their layouts (capacitance only), with ifc_input and ifc_bias as schematics with estimated wire loads beside them. signoff labels these runs schematic, because not every block is drawn.
+- *schematic*: transistor runs whose figure rests on ifc_input or ifc_bias, which are not drawn.
+- *RTL* and *routed*: the controller's RTL in Verilator and Icarus, and its routed layout in OpenSTA.
+
+| Parameter | Condition | Limit | typ | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| INL | best-fit from code transitions, 2% to 95% of full scale, after calibration | at most 1.5 LSB (stretch 0.75 LSB) | 0.47 LSB | 0.54 LSB | 0.54 LSB | model | model |
+| Model against transistors | firing period at 50% of full scale | within 1% | +0.14% | +0.07% | +0.12% | model and extracted | model |
+| First code | 1 uA input, first conversion after calibration | 252 to 255 | 255 | 255 | 255 | model with RTL | model |
+| First conversion time | from enable to the first done | at most 300 us | 224.4 us | 244.0 us | 205.7 us | model with RTL | model |
+| First firing | from enable | at most 20 us | 0.64 us | 0.64 us | 0.66 us | extracted with RTL | startup |
+| Firing period | 50% of full scale | 720 to 880 ns at typ, 640 to 960 ns | 837.8 ns | 911.5 ns | 766.2 ns | extracted | channel |
+| Dead time | comparator delay plus reset, full scale | at most 8 ns (stretch 5 ns at slow) | 6.04 ns | 7.59 ns | 5.57 ns | extracted | deadtime |
+| Residual gain error | I_cal mismatch, 3 sigma of 30 samples at typ | within 1% | -0.56% to +0.42% | | | extracted | ical |
+| Bitline deviation | from its 50% value, 2% to 100% of full scale | at most 5 mV | 3.10 mV | 3.66 mV | 2.93 mV | schematic | bitline |
+| Bitline loop phase margin | 2% to 100% of full scale | at least 55 degrees | 64.2 | 66.1 | 62.0 | schematic | loop |
+| Net node leakage | zero input, 85 C | at most 1 nA at fast | | | 0.14 nA | schematic | leak |
+| Analog power | full scale | at most 90 uW at typ | 39.4 uW | | | extracted | power |
+| Controller bench | self-checking checks that fail | 0 | 0 of 17 | | | RTL | logic |
+| Controller reset | output bits unknown after reset | 0 | 0 | | | RTL | logic |
+| Setup slack | worst of slow and fast Liberty, 5% derate | at least 0 | 3.71 ns | | | routed | flow |
+| Hold slack | worst of slow and fast Liberty, 5% derate | at least 0 | 0.13 ns | | | routed | flow |
+| Routing violations | after detailed routing | 0 | 0 | | | routed | flow |
+
+The project holds these further rows from its design review:
+
+| Parameter | Condition | Limit | typ | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Cascode own gain | | at least 100 | 165 | 132 | 177 | schematic | bitline |
+| Bitline loop DC gain | | at least 40 dB | 45.0 dB | 44.1 dB | 42.5 dB | schematic | loop |
+| Calibration window error | counted window against settled periods | within 0.02% | +0.0021% | -0.0037% | -0.0022% | extracted with RTL | startup |
+| I_cal amplifier phase margin | | at least 45 degrees | 60.2 | 62.7 | 54.0 | schematic | ical_loop |
+| Net node leakage at low supply | zero input, 85 C, 1.08 V | at most 1 nA | | | 0.58 nA | schematic | leak |
+| Net node leakage under mismatch | worst of 30 samples | at most 1 nA | | | 0.61 nA | schematic | leak_mc |
+| Channel runs that complete and fire once a period | 11 inputs from 2% to 100% of full scale | every run | 11 of 11 | 11 of 11 | 11 of 11 | extracted | sweep |
+| First firing from a supply ramp | every node at 0 V | at most 20 us | 4.64 us | 6.03 us | 4.48 us | extracted | powerup |
+
+The model bench also prints what it fitted. These are the terms behind the INL:
+
+| Model parameter | typ | slow | fast |
+|---|---|---|---|
+| Node capacitance (core and input stage) | 0.802 pF | 0.875 pF | 0.728 pF |
+| Charge per firing | 0.416 pC | 0.452 pC | 0.381 pC |
+| Comparator delay at full scale, at 2% | 3.47 ns, 3.19 ns | 4.09 ns, 4.36 ns | 3.30 ns, 3.08 ns |
+| Reset width | 2.48 ns | 3.30 ns | 2.22 ns |
+| Net node leakage, worst level | 0.17 nA | 0.17 nA | 0.16 nA |
+| I_cal | 0.9996 uA | 0.9994 uA | 0.9995 uA |
+| kT/C noise per reset | 72 uV | 66 uV | 82 uV |
+| Comparator jitter per firing (estimate from .noise) | 188 ps | 167 ps | 192 ps |
+
+The comparator noise is an estimate from a `.noise` run at the static trip, because ngspice has no periodic noise analysis and its devices are silent in a transient. kT/C noise and jitter add to each period independently, so over the about 255 periods of a window they move the count by well under 0.01 LSB, and they are left out of the INL figure.
+
+## Typical performance
+
+The curves are drawn by `make datasheet-plots` (ifcounter/datasheet.py) from the tables of the same signoff run, and from `make bitline-step` for the bitline's step response.
+
+The model's transfer curve after calibration is straight to within 0.54 LSB at every corner. The bow comes from the dead time and from the comparator delay, which grows as the input slope falls. It is the same at slow and fast, because the larger dead time at slow comes with a larger charge per firing.
+
+![Transfer curve and INL, model](plots/transfer_inl.png)
+
+The model's firing period follows the transistor channel over the whole input range. The points are the sweep bench at eleven inputs from 2% to 100% of full scale on the extracted blocks, and the lines are the model fitted at the same corner.
+
+![Firing period against input current, transistors and model](plots/period.png)
+
+![Dead time at each corner, extracted ifc_core](plots/dead_time.png)
+
+The bitline's response to a step of the column current was taken at typ, slow and fast on the extracted blocks with the schematic input stage (`make bitline-step`, recorded on the circuits of revision fdb5e16, where the bench was added). The first step is larger because at zero input the cascode carries only the keeper's current.
+
+| Step | Excursion (typ, slow, fast) | Back within 5 mV of the 50% level |
+|---|---|---|
+| 0 to 50% of full scale | -97.7, -92.0, -111.1 mV | 3.4, 2.9, 3.2 us |
+| 50% to 100% of full scale | -24.4, -22.4, -25.1 mV | 1.8, 1.9, 2.0 us |
+
+![Bitline after column-current steps](plots/bitline_step.png)
+
+## Layout
+
+ifc_core and ifc_ical are drawn in Magic from the PDK's device generators, pass the KLayout DRC deck and match their schematics in LVS. ifc_ctrl is placed and routed by the stock OpenROAD flow on sg13g2_stdcell. ifc_input and ifc_bias are not drawn yet.
+
+| Block | Size | Notes |
+|---|---|---|
+| ifc_core | 74.1 um x 62.2 um | Comparator input pair and mirror common-centroid, reset switch beside the integrating capacitor |
+| ifc_ical | 189.1 um x 219.9 um | Diode and output units in rows D O O D and O D D O, a dummy unit at each row end |
+| ifc_ctrl | 174 um x 174 um | 69 flip-flops, 43% utilisation after buffering |
+
+![Layout of ifc_core](plots/ifc_core_layout.png)
+
+![Layout of ifc_ical](plots/ifc_ical_layout.png)
+
+![Routed ifc_ctrl](plots/ifc_ctrl_layout.png)
+
+## Limitations
+
+- The dead time at slow is 7.59 ns with the extracted core. It meets the 8 ns row but misses the 5 ns stretch goal and the design review's 6 ns budget. The model shows what it costs, 0.54 LSB of INL at slow.
+- ifc_input and ifc_bias are schematics with estimated wire loads, so the bitline, loop and leakage figures rest on them until they are drawn. The I_cal amplifier's phase margin is judged on the schematic of ifc_ical (54.0 degrees at fast, and 53.1 degrees in a run on the extracted block).
+- The first counted calibration periods spread by up to 0.25% at fast while the I_cal loop settles after enable. The counted window itself is within 0.02% of settled periods.
+- At fast the cascode gate's pre-bias sits about 24 mV above its settled level while ana_en is low.
+- The model leaves noise out of the INL, and its comparator noise is an estimate from `.noise`.
+- The first window opens 2 us after column_enable rises. The bitline is then still about 15 mV low after a step from zero to 50% of full scale, which loses about 0.04 LSB in that window only.
