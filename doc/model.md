@@ -15,7 +15,7 @@ and the column current, less the node's net leakage I_leak(v), discharges it dow
 
 C is the whole node, ifc_core plus the drain side of ifc_input. The charge per firing is C (v_rel - v_trip). e_0 holds the reset switch's charge injection as it opens and the vr network's error, which together leave the node about 20 mV above Vr. R_e holds the part that moves with the column current, which flows through the switch and the vr source during the reset, and the current dependence of the input stage's charge.
 
-Each firing time also carries two noise terms. kT/C noise is added to the release level at every reset. Comparator jitter is the input-referred noise of the comparator divided by the slope. Both add to the period, so they accumulate over a window like a random walk. Their effect on the code is under 0.01 LSB.
+Each firing time also carries two noise terms. kT/C noise is added to the release level at every reset. Comparator jitter is the input-referred noise of the comparator divided by the slope. Both add to the period, so they accumulate over a window like a random walk. With the figures fitted at fast, a hand calculation puts their effect on the code at about 0.008 LSB.
 
 | Parameter | Field | Fitted from |
 |---|---|---|
