@@ -154,7 +154,7 @@ The model bench also prints what it fitted. These are the terms behind the INL:
 | kT/C noise per reset | 72 uV | 66 uV | 82 uV |
 | Comparator jitter per firing (estimate from .noise) | 188 ps | 167 ps | 192 ps |
 
-The comparator noise is an estimate from a `.noise` run at the static trip, because ngspice has no periodic noise analysis and its devices are silent in a transient. kT/C noise and jitter add to each period independently. With the figures fitted at fast (192 ps of jitter, and 82 uV of kT/C noise, or about 70 ps of period, at each firing), the end of 255 periods moves by about 3.3 ns rms, which is 0.008 LSB by hand calculation, so noise is left out of the INL figure.
+The comparator noise is an estimate from a `.noise` run at the static trip, because ngspice has no periodic noise analysis and its devices are silent in a transient. kT/C noise and jitter add to each period independently. With the figures fitted at fast (192 ps of jitter, and 82 uV of kT/C noise, or about 60 ps of period at full scale, at each firing), the end of 255 periods moves by about 3.2 ns rms against a 383 ns period, which is 0.008 LSB by hand calculation, so noise is left out of the INL figure.
 
 ## Typical performance
 
