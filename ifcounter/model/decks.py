@@ -66,7 +66,7 @@ Vr_src vr_s 0 {{v_r}}
 Rr_src vr_s vr 200
 Vref_src vref_s 0 {{v_ref}}
 Rref_src vref_s vref 2k
-XCvref vref 0 cap_cmim w=30u l=30u
+XCvref vref 0 cap_cmim w=30u l=30u  $ 1.4 pF, the channel's vref decoupling
 
 * node current, with a fast pull above the knee so that slow runs reach the trip sooner
 * The pull has faded to under 1e-4 of itself 10 mV below the knee, well before the comparator moves.
@@ -96,7 +96,7 @@ def input_deck(title, header, netlist, current, top, bottom, hold, ramp, reset, 
 Vdd vdd 0 {{vdd}}
 Vbl_src vbl_s 0 {{v_bl}}
 Rbl_src vbl_s vbl 2k
-XCvbl vbl 0 cap_cmim w=30u l=30u
+XCvbl vbl 0 cap_cmim w=30u l=30u  $ 1.4 pF, the channel's vbl decoupling
 Ibias vdd ibias {{i_fs}}
 Ribias ibias 0 1g
 Cibias ibias 0 0.5p

@@ -30,7 +30,7 @@ A firing is seen by the state machine on the third rising clock edge after fire 
 
 ## Checks
 
-Every check prints its name as it passes or fails, and logic.failures is the number that failed. The nominal I_cal period is 406 ns. After calibration the column current is set for 1.6 times that period, and the column firings are placed so that some are seen exactly on the last and first edges of a window.
+Every check prints its name as it passes or fails, and logic.failures is the number that failed. The nominal I_cal period is 406 ns, from the model's nominal design values (`Parameters.nominal()`), not from a fit. After calibration the column current is set for 1.6 times that period, and the column firings are placed so that some are seen exactly on the last and first edges of a window.
 
 | Check | Run | Passes when |
 |---|---|---|

@@ -18,7 +18,7 @@ It then times the routed netlist with OpenSTA (flow/sta.tcl), once with the slow
 |---|---|---|
 | CORNERS | slow fast | The flow repairs setup and hold at both Liberty corners (1.08 V and 125 C, 1.32 V and -40 C) |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns | Repair leaves margin for the difference between the flow's timing and the bench's |
-| CORE_UTILIZATION | 40% | The cells take about 7,600 um2 after synthesis and about 8,100 um2 after clock tree, hold and reset buffering, which ends at 43% |
+| CORE_UTILIZATION | 40% | The cells take 7,720 um2 after synthesis and 8,178 um2 after clock tree, hold and reset buffering, which ends at 43% (`make flow` at revision aaa148a) |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | The Liberty fanout limit of 8 also holds on the clock tree |
 | Tracks | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 | The platform's tracks miss the cell grid |
 | Global routing adjustment | 0.3 | Shorter routing on the cell-grid tracks |

@@ -34,7 +34,7 @@ ifc_input holds the bitline at vbl with a regulated cascode and passes the colum
 | vr | input | 0.92 V | Reset level of the integrating node |
 | ana_en | input | digital | Powers the bias branches and releases the integrator |
 | cal | input | digital | Switches I_cal onto bl |
-| fire | output | digital, 2.2 to 3.3 ns pulse | One pulse for each firing |
+| fire | output | digital pulse as long as the reset | One pulse for each firing |
 
 ### ifc_ctrl
 
@@ -87,7 +87,7 @@ After CAL, cal falls and column_enable rises, and the controller waits 200 cycle
 
 ### First conversion
 
-The first conversion after enable is predicted by the model bench. A transistor run of the channel with ifc_ctrl in d_cosim gives the first firings after enable, the fitted model continues the firing train at the circuit's own I_cal, and the Verilator build of ifc_ctrl counts it through WAKE, CAL and SETTLE to the first done, with a 1 uA input from the moment column_enable rises.
+The first conversion after enable is predicted by the model bench, in the CI run named under Electrical characteristics. A transistor run of the channel with ifc_ctrl in d_cosim gives the first firings after enable, the fitted model continues the firing train at the circuit's own I_cal, and the Verilator build of ifc_ctrl counts it through WAKE, CAL and SETTLE to the first done, with a 1 uA input from the moment column_enable rises.
 
 | Event, from enable | typ | slow | fast |
 |---|---|---|---|
@@ -198,8 +198,8 @@ ifc_core and ifc_ical are drawn in Magic from the PDK's device generators, pass 
 ## Limitations
 
 - The dead time at slow is 7.59 ns with the extracted core. It meets the 8 ns row but misses the 5 ns stretch goal and the design review's 6 ns budget. The model shows what it costs, 0.54 LSB of INL at slow.
-- ifc_input and ifc_bias are schematics with estimated wire loads, so the bitline, loop and leakage figures rest on them until they are drawn. The I_cal amplifier's phase margin is judged on the schematic of ifc_ical (54.0 degrees at fast, and 53.1 degrees in a run on the extracted block).
-- The first counted calibration periods spread by up to 0.25% at fast while the I_cal loop settles after enable. The counted window itself is within 0.02% of settled periods.
-- At fast the cascode gate's pre-bias sits about 24 mV above its settled level while ana_en is low.
+- ifc_input and ifc_bias are schematics with estimated wire loads, so the bitline, loop and leakage figures rest on them until they are drawn. The I_cal amplifier's phase margin is judged on the schematic of ifc_ical (54.0 degrees at fast in CI, and 53.1 degrees in a scratch run of an earlier session on the extracted block).
+- The first counted calibration periods spread by up to 0.25% at fast while the I_cal loop settles after enable (startup bench, extracted). The counted window itself is within 0.02% of settled periods.
+- At fast the cascode gate's pre-bias sits about 24 mV above its settled level while ana_en is low (schematic, scratch runs of an earlier session).
 - The model leaves noise out of the INL, and its comparator noise is an estimate from `.noise`.
-- The first window opens 2 us after column_enable rises. The bitline is then still about 15 mV low after a step from zero to 50% of full scale, which loses about 0.04 LSB in that window only.
+- The first window opens 2 us after column_enable rises. The bitline is then still about 15 mV low after a step from zero to 50% of full scale, which loses about 0.04 LSB in that window only (a hand estimate from the bitline step record).

@@ -110,7 +110,7 @@ These figures come from the named benches on the whole channel, run with `signof
 
 **Long start-up run cut short.** The first `make startup-long` on the drawn blocks was stopped by signoff after the bench's 30 minutes, at slow and at fast, while the machine was fully loaded. With chgtol at 0.1 fC and the extracted blocks each 140 us run took about 70 minutes of CPU, so the bench now allows 120 minutes. Its results are in the recorded runs.
 
-**Start-up runs slowed by the clock.** The startup bench took 19 minutes for each corner in CI (1,100 to 1,150 s), the longest of all and about a third of the CPU time of the whole sign-off. The 100 MHz clock was an analog pulse through 100 Ohm into the bridge of d_cosim, so ngspice stepped through two 0.2 ns edges every 10 ns although only the controller's RTL reads the clock. An 8 us scratch copy of the run at typ took 259 s with the analog clock and 89 s with a digital oscillator. The clock is now a d_osc straight into d_cosim. Its rising edges first sat 0.15 ns into each cycle, just after the analog edge's threshold, but en rose 1 us into the run at the same instant as a clock edge, and which of the two the controller saw first then depended on where ngspice put its time points. The rising edges now fall 5 ns into each cycle, so en is always taken half a cycle after it rises, and the first firing comes about 5 ns later than with the analog clock.
+**Start-up runs slowed by the clock.** The startup bench took 19 minutes for each corner in CI (1,100 to 1,150 s, extracted ifc_core and ifc_ical, clean-clone run at revision 0b9bd6f), the longest of all and about a third of the CPU time of the whole sign-off. The 100 MHz clock was an analog pulse through 100 Ohm into the bridge of d_cosim, so ngspice stepped through two 0.2 ns edges every 10 ns although only the controller's RTL reads the clock. An 8 us scratch copy of the run at typ, on the same netlists, took 259 s with the analog clock and 89 s with a digital oscillator. The clock is now a d_osc straight into d_cosim. Its rising edges first sat 0.15 ns into each cycle, just after the analog edge's threshold, but en rose 1 us into the run at the same instant as a clock edge, and which of the two the controller saw first then depended on where ngspice put its time points. The rising edges now fall 5 ns into each cycle, so en is always taken half a cycle after it rises, and the first firing comes about 5 ns later than with the analog clock.
 
 **Compiled models missing outside signoff.** A deck run by plain ngspice stopped on an unknown pspnqs103va model, because the PSP models come from the kit's OSDI files. The test runner writes a .spiceinit that loads them beside each deck.
 
@@ -205,6 +205,8 @@ These figures come from the model bench at typ, with ifc_core and ifc_ical extra
 **Input stage at zero input.** The first core runs placed ifc_input beside ifc_core with no column current and drew the current from vint. The model's period at 50% of full scale was 847.6 ns against 838.2 ns for the channel (1.13%, a miss of the model_agreement row), and its constant term 2 T(I_fs) - T(I_fs/2) was -0.6 ns against 5.6 ns in the channel, which gave a false INL of 0.03 LSB. The input stage behaves differently with only its keeper current than with the column current flowing through it. ifc_core is now fitted alone, and the input stage's own charge per firing is taken from a separate run in which it carries the column current while its node is forced through the core's sawtooth (29.7 fF). The model then reads 839.3 ns (0.14%).
 
 **Noise run that never settled.** With the node held at the static trip, the one-shot fired, cleared and fired again, so the operating point of the `.noise` run failed and its transient start never ended. The noise run now starves the one-shot's delay source, so the one-shot fires once and holds.
+
+**Start-up run read as failed.** After the model bench took its start-up deck from benches/lib/controller.inc, it stopped at typ with 'startup: ngspice failed', although ngspice had finished. The harness brings cal_error out to an analog node, and ngspice lists that node in its log, where the bench's scan for the word error found it. The scan now matches whole words (error, aborted) and 'too small', and a test holds a log with cal_error that passes and three real ngspice messages that fail.
 
 **Delay at 2% of full scale.** Timed from the static trip, the comparator delay at 2% of full scale moved from 2.8 to 3.35 ns over three firings of one run, while the faster runs repeat within 3 ps. A few tens of uV of drift on vref is enough at that slope. The delay law is fitted with each point weighted by its slope, because a delay error moves the period in proportion to the current.
 

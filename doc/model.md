@@ -13,7 +13,7 @@ and the column current, less the node's net leakage I_leak(v), discharges it dow
     T(i) = integral from v_trip to v_rel(i) of C dv / (i - I_leak(v)) + t_d(s) + t_reset
     t_d(s) = d_0 + d_1 / sqrt(s) + d_2 / s,    s = (i - I_leak(v_trip)) / C
 
-C is the whole node, ifc_core plus the drain side of ifc_input. The charge per firing is C (v_rel - v_trip). e_0 holds the reset switch's charge injection as it opens and the vr network's error, which together leave the node about 20 mV above Vr. R_e holds the part that moves with the column current, which flows through the switch and the vr source during the reset, and the current dependence of the input stage's charge.
+C is the whole node, ifc_core plus the drain side of ifc_input. The charge per firing is C (v_rel - v_trip). e_0 holds the reset switch's charge injection as it opens and the vr network's error, which together leave the node 21.0, 17.0 and 26.6 mV above Vr at typ, slow and fast (model bench in the CI run at revision aaa148a, on the extracted ifc_core). R_e holds the part that moves with the column current, which flows through the switch and the vr source during the reset, and the current dependence of the input stage's charge.
 
 Each firing time also carries two noise terms. kT/C noise is added to the release level at every reset. Comparator jitter is the input-referred noise of the comparator divided by the slope. Both add to the period, so they accumulate over a window like a random walk. With the figures fitted at fast, a hand calculation puts their effect on the code at about 0.008 LSB.
 
@@ -51,7 +51,7 @@ The bench `model` in the sign-off configuration runs these simulations in its ru
 | channel | Channel at 50% of full scale for 5 us and five periods | the period that the model is compared with |
 | startup | Channel with ifc_ctrl in d_cosim, en at 1 us, to 3.2 us | the first firings after enable |
 
-The fast pull takes the node quickly to 20 mV above Vref and has faded 10 mV lower, so the slow runs spend their time only where the comparator decides. At 20% of full scale the pulled and the plain run give the same delay within 10 ps.
+The fast pull takes the node quickly to 20 mV above Vref and has faded 10 mV lower, so the slow runs spend their time only where the comparator decides. At 20% of full scale the pulled and the plain run give delays 6 ps apart at typ, 15 ps at fast and 50 ps at slow (model bench in the CI run at revision aaa148a, extracted ifc_core), which is at most 0.003% of the period there.
 
 The first conversion is then played on the Verilator harness of ifc_ctrl. The firings of the start-up run come first, and the model continues from the last of them at I_cal. A first pass finds where column_enable rises, and a second pass steps the input to 1 uA there and runs to the first done.
 
@@ -70,4 +70,4 @@ Run it at one corner with
 
 ## Planted fault
 
-The fault `ical_unit_drain_stub` draws the drain stub of one output unit of the I_cal mirror down onto the first inner diffusion of its stack, in the layout and the schematic alike. That unit is then 4u/90u, I_cal rises by about 3%, and a 1 uA input reads below 252 in the first conversion while T_cnt stays inside its window. The row first_code catches it.
+The fault `ical_unit_drain_stub` draws the drain stub of one output unit of the I_cal mirror down onto the first inner diffusion of its stack, in the layout and the schematic alike. That unit is then 4u/90u. In the fault run of the CI run at revision aaa148a (model bench, extracted ifc_ical with the patch), I_cal rose to 1.027 uA at every corner, a 1 uA input read 249, 248 and 248 at typ, slow and fast, and T_cnt stayed inside its window (10,483, 11,411 and 9,597 cycles). The row first_code catches it.
