@@ -67,7 +67,7 @@ The array must keep its column current off while column_enable is low. busy is h
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ifcounter.toml`, run by .ci/run on a clean clone with an empty HOME (25 minutes on 8 cores, in a clone of revision 2cfed55). Revision aaa148a was the last change to circuits, benches or logic, and later revisions change only documents and plots. In that run ifc_core and ifc_ical are their extracted layouts (capacitance only), and ifc_input and ifc_bias are schematics with estimated wire loads. signoff labels such runs schematic because not every block is drawn. The Source column names the drawn block that a row rests on, or says schematic where the row rests on ifc_input or ifc_bias. Every row of the specification is met, and `signoff run` ends in SIGNOFF PASS for every configuration, with the three planted faults caught. The datasheet (doc/datasheet.md) holds the same figures with the curves.
+Every figure below comes from `signoff run signoff/ifcounter.toml`, run by .ci/run on a clean clone with an empty HOME (24 minutes on 8 cores, in a clone of revision cdeacfa, with the same figures as a clean run of 2cfed55). Revision aaa148a was the last change to circuits, benches or logic, and later revisions change only documents and plots. In that run ifc_core and ifc_ical are their extracted layouts (capacitance only), and ifc_input and ifc_bias are schematics with estimated wire loads. signoff labels such runs schematic because not every block is drawn. The Source column names the drawn block that a row rests on, or says schematic where the row rests on ifc_input or ifc_bias. Every row of the specification is met, and `signoff run` ends in SIGNOFF PASS for every configuration, with the three planted faults caught. The datasheet (doc/datasheet.md) holds the same figures with the curves.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
