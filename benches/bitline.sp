@@ -21,7 +21,7 @@ Ren_s_src en_s_s ana_en_s 100
 Ibias_s vdd_st ibias_s {i_fs}
 Ribias_s ibias_s 0 1g
 Cibias_s ibias_s 0 0.5p
-Xical_s vdd_st 0 ibias_s vbn_s vbl_st bl_cal_s 0 ifc_ical
+Xical_s vdd_st 0 ibias_s vbn_s vbl_st bl_cal_s 0 nref_s nref_s ifc_ical
 Vcal_sink_s bl_cal_s 0 {v_bl}
 Xbias_s vdd_st 0 vbn_s ana_en_s tail_ota_s tail_cmp_s i_inv_s i_dly_s i_kp_s ifc_bias
 Vcmp_sink_s tail_cmp_s 0 0.6

@@ -18,7 +18,7 @@ Ibias_t vdd_t ibias_t {i_fs}
 Ribias_t ibias_t 0 1g
 Cibias_t ibias_t 0 0.5p
 Vbl_t vbl_t 0 {v_bl}
-Xical_t vdd_t 0 ibias_t vbn_t vbl_t vbl_t 0 ifc_ical
+Xical_t vdd_t 0 ibias_t vbn_t vbl_t vbl_t 0 nref_t nref_t ifc_ical
 Xbias_t vdd_t 0 vbn_t vdd_t tail_ota_t tail_cmp_t i_inv_t i_dly_t i_kp_t ifc_bias
 Vota_t tail_ota_t 0 0
 Vkp_t i_kp_t 0 {vdd}

@@ -26,7 +26,7 @@ Cbl bl 0 500f
 Vint_src vint 0 {v_int}
 
 * blocks under test
-Xical vdd 0 ibias vbn vbl bl cal ifc_ical
+Xical vdd 0 ibias vbn vbl bl cal nref nref ifc_ical
 Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
 Xinput vdd 0 bl vint vbl ana_en tail_ota i_kp ifc_input
 

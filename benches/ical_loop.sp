@@ -24,7 +24,7 @@ Rcal_src cal_s cal 100
 Vbl_hold bl 0 {v_bl}
 
 * mirror and the bias mirrors on vbn
-Xmirror vdd 0 ibias vbn nref bl cal vbl ifc_ical_mirror
+Xical vdd 0 ibias vbn vbl bl cal nref amp_in ifc_ical
 Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
 Cw_vbn vbn 0 20f
 
@@ -36,11 +36,11 @@ Vdly_load i_dly 0 {vdd - 0.4}
 Vkp_load i_kp 0 0.6
 
 * loop under test
-* The amplifier input is driven through Cinj, and Lbrk closes the loop at DC only. A second
-* amplifier puts its own input on nref, so nref keeps its real load. Its output returns to vbn
-* through Lload, so its drain current takes part in the DC balance and none of its signal does.
+* The loop opens between the block's nref and sense pins, which the channel joins. The amplifier
+* input is driven through Cinj, and Lbrk closes the loop at DC only. A second amplifier puts its
+* own input on nref, so nref keeps its real load. Its output returns to vbn through Lload, so its
+* drain current takes part in the DC balance and none of its signal does.
 * Both inductors are 1e15 H because 1e12 H still loaded nref by 3 deg at 0.1 Hz.
-Xamp vdd 0 vbl amp_in vbn ifc_ical_amp
 Xamp_load vdd 0 vbl nref vbn_load ifc_ical_amp
 Lbrk nref amp_in 1e15
 Lload vbn_load vbn 1e15

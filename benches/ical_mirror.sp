@@ -20,7 +20,7 @@ Rcal_src cal_s cal 100
 * bitline held at the reference level
 Vbl_hold bl 0 {v_bl}
 
-Xical vdd 0 ibias vbn vbl bl cal ifc_ical
+Xical vdd 0 ibias vbn vbl bl cal nref nref ifc_ical
 
 .control
 set num_threads=1

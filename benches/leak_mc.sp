@@ -24,7 +24,7 @@ Cbl bl 0 500f
 
 * blocks under test, the integrator from its own file because it is a part of ifc_core
 .include cells/ifc_integrator.spice
-Xical vdd 0 ibias vbn vbl bl cal ifc_ical
+Xical vdd 0 ibias vbn vbl bl cal nref nref ifc_ical
 Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
 Xinput vdd 0 bl vint vbl ana_en tail_ota i_kp ifc_input
 Xint vdd 0 vint vr rst_gate ifc_integrator

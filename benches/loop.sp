@@ -16,7 +16,7 @@ Vint vint 0 {(v_ref + v_r)/2}
 Ibias vdd ibias {i_fs}
 Ribias ibias 0 1g
 Cibias ibias 0 0.5p
-Xical vdd 0 ibias vbn vbl bl_cal 0 ifc_ical
+Xical vdd 0 ibias vbn vbl bl_cal 0 nref nref ifc_ical
 Vcal_sink bl_cal 0 {v_bl}
 Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
 Xbias_load vdd 0 vbn ana_en tail_spare tail_cmp_spare i_inv_spare i_dly_spare i_kp_load ifc_bias

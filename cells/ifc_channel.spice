@@ -2,7 +2,7 @@
 .subckt ifc_channel vdd vss bl ibias vbl vref vr ana_en cal fire
 
 * calibration mirror and bias
-Xical vdd vss ibias vbn vbl bl cal ifc_ical
+Xical vdd vss ibias vbn vbl bl cal nref nref ifc_ical
 Xbias vdd vss vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
 
 * input stage and core

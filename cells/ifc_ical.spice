@@ -94,7 +94,9 @@ XMpb2 vpa vpa pb_mid vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.36u
 .ends ifc_ical_amp
 
 * mirror with its diode amplifier
-.subckt ifc_ical vdd vss ibias vbn vbl bl cal
+* The amplifier's input (sense) leaves the block apart from nref, and the level above joins them.
+* That is the loop's only break point outside the drawn block, where the loop bench opens it.
+.subckt ifc_ical vdd vss ibias vbn vbl bl cal nref sense
 Xmirror vdd vss ibias vbn nref bl cal vbl ifc_ical_mirror
-Xamp vdd vss vbl nref vbn ifc_ical_amp
+Xamp vdd vss vbl sense vbn ifc_ical_amp
 .ends ifc_ical

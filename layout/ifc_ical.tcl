@@ -78,7 +78,7 @@ proc label_port {name layer x y} {
 
 # Net tracks on metal3, one bundle below each row of small devices
 set bands {
-    1 {y 122.0 row 133.0 nets {vss vdd ibias nref ndiode vbn vbl vpa}}
+    1 {y 122.0 row 133.0 nets {vss vdd ibias nref ndiode vbn vbl vpa sense}}
     2 {y 142.0 row 157.5 nets {vss vdd nout vbn vbl cal cal_b nsteer nsg vsp bl}}
 }
 set band 1
@@ -243,7 +243,7 @@ set rows_small {
     1 {
         cg     sg13_lv_pmos {w 2 l 1 nf 1}     {S ibias D nref G vss B ibias}
         rep    sg13_lv_nmos {w 2 l 0.5 nf 1}   {S ndiode D nref G vdd B vss}
-        amp_b  sg13_lv_nmos {w 2 l 10 nf 2}    {left vss right vpa G nref B vss}
+        amp_b  sg13_lv_nmos {w 2 l 10 nf 2}    {left vss right vpa G sense B vss}
         amp_a  sg13_lv_nmos {w 2 l 10 nf 2}    {left vss right vbn G vbl B vss}
         amp_pb sg13_lv_pmos {w 1 l 10 nf 2}    {left vdd right vpa G vpa B vdd}
         amp_pa sg13_lv_pmos {w 1 l 10 nf 2}    {left vdd right vbn G vpa B vdd}
@@ -391,7 +391,7 @@ foreach {net x} [list vdd [expr {$track_x2 - 1.0}] vbl [expr {$track_x2 - 2.5}]]
 }
 
 # Ports on the metal3 tracks
-foreach {band net} {1 vdd 1 vss 1 ibias 1 vbn 1 vbl 2 bl 2 cal} {
+foreach {band net} {1 vdd 1 vss 1 ibias 1 vbn 1 vbl 1 nref 1 sense 2 bl 2 cal} {
     label_port $net metal3 [expr {$track_x2 - 0.3}] [track_y $net]
 }
 

@@ -43,7 +43,7 @@ Ibias vdd ibias {i_fs}
 Ribias ibias 0 1g
 Cibias ibias 0 0.5p
 Vbl vbl 0 {v_bl}
-Xical vdd 0 ibias vbn vbl vbl 0 ifc_ical
+Xical vdd 0 ibias vbn vbl vbl 0 nref nref ifc_ical
 Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
 Vota tail_ota 0 0
 Vkp i_kp 0 {vdd}
@@ -111,7 +111,7 @@ Icol bl 0 {current:.6e}
 Vint vint 0 pwl(
 {chr(10).join(points)} )
 
-Xical vdd 0 ibias vbn vbl bl cal ifc_ical
+Xical vdd 0 ibias vbn vbl bl cal nref nref ifc_ical
 Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
 Xinput vdd 0 bl vint vbl ana_en tail_ota i_kp ifc_input
 

@@ -160,7 +160,7 @@ The block is drawn by `make layout` from layout/ifc_ical.tcl against the finishe
 
 **Longer zero resistor.** XRz grew from 130 um to 184 um. Laid flat above the capacitor it would have widened the block by about 55 um, so it stands upright between the array's risers and the capacitor, as tall as the array, with no bend. The generator draws it with its own l of 184 um, and the extracted netlist carries the same length.
 
-**Loop bench on the schematic.** The ical_loop bench includes the schematic of ifc_ical_mirror and ifc_ical_amp directly, because it breaks the loop inside the block, so its row is judged on the schematic even though ifc_ical has a layout. A scratch copy of the fast run, with the extracted block and the input pair's gates moved off nref, gave 53.1 degrees and 45.0 kHz against 54.0 degrees and 45.7 kHz on the schematic. The extracted block puts 42 fF of wire on nref, which the schematic leaves out.
+**Loop bench on the schematic.** The ical_loop bench first included the schematic of ifc_ical_mirror and ifc_ical_amp directly, because the loop could only be broken inside the block, so its row was judged on the schematic although ifc_ical has a layout. The amplifier's input now leaves the block on its own pin (sense), apart from nref, and the channel joins the two. The bench opens the loop between those pins around the extracted block. It reads 58.6, 60.7 and 53.0 degrees at typ, slow and fast (crossover 55.6, 39.5 and 44.9 kHz), against 60.2, 62.7 and 54.0 degrees on the schematic (`signoff sim signoff/ifcounter.toml ical_loop --corner CORNER`, extracted ifc_ical with the schematic of ifc_bias). The extracted block puts about 42 fF of wire on nref, which the schematic leaves out.
 
 ## Layout of ifc_core
 
