@@ -32,10 +32,16 @@ def measure(path):
     for voltage, current in SOURCES:
         delivered[voltage] = max(0.0, average(time, -table[voltage] * table[current], start, stop))
     supply = delivered["v(vdd)"]
+
+    # Take the DC load of each reference, drawn from vr and sunk into vbl
+    vr_load = -average(time, table["i(vr_src)"], start, stop)
+    vbl_sink = average(time, table["i(vbl_src)"], start, stop)
     return {
         "power_uw": sum(delivered.values()) * 1e6,
         "supply_power_uw": supply * 1e6,
         "supply_current_ua": supply / float(np.median(table["v(vdd)"])) * 1e6,
+        "vr_load_ua": vr_load * 1e6,
+        "vbl_sink_ua": vbl_sink * 1e6,
     }
 
 

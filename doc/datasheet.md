@@ -51,7 +51,7 @@ ifc_input holds the bitline at vbl with a regulated cascode and passes the colum
 | done | output | 1 | High for one cycle at the end of each window |
 | busy | output | 1 | High in WAKE, CAL, SETTLE and during a window |
 | cal_error | output | 1 | Calibration failed, held until en falls |
-| tcnt | output | 15 | Calibrated window in clock cycles, for a bank that shares one controller |
+| tcnt | output | 15 | Calibrated window of this channel in clock cycles |
 
 ## Operating conditions
 
@@ -68,6 +68,32 @@ ifc_input holds the bitline at vbl with a regulated cascode and passes the colum
 | Clock | | 100 MHz |
 
 The corners that every figure below is judged at are typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, resistors and capacitors bcs).
+
+### Loads on the references
+
+The references carry DC current, so their sources must be sized for the number of channels that share them. The currents below come from the power bench at typ and full scale, on the extracted ifc_core and ifc_ical with the schematics of ifc_input and ifc_bias (`signoff sim signoff/ifcounter.toml power --corner typ`, figures vr_load_ua and vbl_sink_ua).
+
+| Pin | DC load of one channel | Full scale, typ |
+|---|---|---|
+| vr | Drawn, equal to the column current, because each firing takes C (Vr - Vtrip), about 0.4 pC, from vr | 1.003 uA |
+| vbl | Sunk, about 0.16 uA at any input, from the I_cal steering replica and the cascode gate's pre-bias replica | 0.156 uA |
+| vref | None, vref drives only the comparator's gate | |
+| ibias | 1 uA into the pin, which sets full scale and I_cal | |
+
+A shift of vr between calibration and a conversion scales the charge per firing, and so the gain, by the shift over Vr - Vtrip (about 0.5 V). When N channels share vr behind a source impedance R, every channel draws I_cal during calibration, while in a later conversion the others may draw nothing. vr can then move by (N - 1) x 1 uA x R. A full-scale column stays within 0.5 LSB (0.2% of its gain) if R is at most 0.5 x 0.5 V / (255 x (N - 1) x 1 uA), which is about 980 Ohm / (N - 1). The channel's own reset needs at most 200 Ohm in any case.
+
+| Channels sharing vr | Largest source impedance of vr |
+|---|---|
+| 1 to 5 | 200 Ohm |
+| 8 | 140 Ohm |
+| 16 | 65 Ohm |
+| 64 | 15.5 Ohm |
+
+The current into vbl does not change with the input or with cal, so N channels on one vbl source only lift it by N x 0.16 uA x R (0.31 mV per channel behind 2 kOhm). Calibration does not see that shift, because the I_cal mirror holds its diode's drain at vbl itself, but every bitline sits higher by the same amount.
+
+Every channel needs its own ibias. Two channels on one ibias pin would split it by the mismatch of their common-gate devices (XMcg), about 3% at one sigma, and each would calibrate its full scale to its own share.
+
+T_cnt belongs to the channel that was calibrated with it. Calibration removes the channel's own comparator offset, which is 8 to 11 mV at one sigma referred to the input, or 4 to 6 LSB at full scale (a hand estimate from the preamp's mirror). A channel that counts over another channel's T_cnt keeps that offset as a gain error. A bank of channels must calibrate each channel against its own T_cnt.
 
 ## Operation
 
