@@ -76,7 +76,7 @@ The references carry DC current, so their sources must be sized for the number o
 | Pin | DC load of one channel | Full scale, typ |
 |---|---|---|
 | vr | Drawn, equal to the column current, because each firing takes C (Vr - Vtrip), about 0.4 pC, from vr | 1.003 uA |
-| vbl | Sunk, about 0.16 uA at any input, from the I_cal steering replica and the cascode gate's pre-bias replica | 0.156 uA |
+| vbl | About 0.16 uA out of the channel at any input, which the vbl source must sink. It comes from the I_cal steering replica and the cascode gate's pre-bias replica | 0.156 uA |
 | vref | None, vref drives only the comparator's gate | |
 | ibias | 1 uA into the pin, which sets full scale and I_cal | |
 
