@@ -1,5 +1,7 @@
 """Dead time of ifc_core alone at full scale."""
 
+import numpy as np
+
 from ifcounter.measure import MeasureError, main_guard, read_table, report, run_folder
 from ifcounter.measure import deadtime
 
@@ -7,18 +9,26 @@ FULL_TABLE = "core_full.dat"
 TRIP_TABLE = "core_trip.dat"
 
 RUN_COLUMNS = ["time", "v(vint)", "v(vr)", "v(xdut.rst_gate)", "v(vdd)"]
+TRIP_COLUMNS = ["time", "v(force)", "v(fire)", "v(vref)", "v(vdd)"]
+
+# A first firing this close to the top of the ramp came from the enable, not from the trip
+RAMP_EDGE = 2e-3
 
 
-def run_table(path):
-    """The core's run under the column names of the channel's deadtime tables."""
-    table = read_table(path, RUN_COLUMNS)
-    return dict(zip(deadtime.RUN_COLUMNS, (table[name] for name in RUN_COLUMNS)))
+def renamed(path, columns, names):
+    """The table at path under the column names of the channel's deadtime tables."""
+    table = read_table(path, columns)
+    return dict(zip(names, (table[name] for name in columns)))
 
 
 def measure(folder):
     """Figures of the core_deadtime bench from the tables in folder."""
-    trip, reference = deadtime.static_trip(read_table(folder / TRIP_TABLE, deadtime.TRIP_COLUMNS))
-    full = deadtime.summary(deadtime.firings(run_table(folder / FULL_TABLE), trip))
+    ramp = renamed(folder / TRIP_TABLE, TRIP_COLUMNS, deadtime.TRIP_COLUMNS)
+    trip, reference = deadtime.static_trip(ramp)
+    if trip > np.max(ramp["v(vint_t)"]) - RAMP_EDGE:
+        raise MeasureError(f"first firing at {trip * 1e3:.2f} mV, at the top of the trip ramp")
+
+    full = deadtime.summary(deadtime.firings(renamed(folder / FULL_TABLE, RUN_COLUMNS, deadtime.RUN_COLUMNS), trip))
     if not full["period"] > 0:
         raise MeasureError(f"period {full['period']:.4g} s at full scale")
     return {
