@@ -13,7 +13,7 @@ cd $out/ifc_core
 # and by width otherwise. The schematic's S and D go to the even and odd
 # diffusion stripes, so a two-finger device has S outside.
 set devices {
-    XMrst    sg13_lv_pmos {w 2.1 l 0.18 nf 10} 1 {S vr D vint G rst_gate B vr}
+    XMrst    sg13_lv_pmos {w 2.3 l 0.18 nf 10} 1 {S vr D vint G rst_gate B vdd}
     XMin     sg13_lv_pmos {w 4 l 0.2 nf 2}     2 {S tail_cmp D pre G vint B tail_cmp}
     XMref    sg13_lv_pmos {w 4 l 0.2 nf 2}     2 {S tail_cmp D dio G vref B tail_cmp}
     XMdio    sg13_lv_nmos {w 2 l 0.13 nf 1}    2 {S vss D dio G dio B vss}
@@ -56,6 +56,11 @@ set devices {
     XMf2_n   sg13_lv_nmos {w 0.5 l 0.13 nf 1}  1 {S vss D fire G fire_b B vss}
 }
 
+# Source rails of another net than the body
+# The reset switch sits in the vdd well to cut its off-leakage, while its
+# sources stay on vr. Its rail is plain metal1 with no tap beneath it.
+set source_rails {XMrst vr}
+
 # Capacitors and their plates, top first
 set capacitors {
     XCint {w 22 l 22}   vint  vss
@@ -66,7 +71,8 @@ set capacitors {
 
 # Columns, left to right, PMOS then NMOS
 # Units of a split device are NAME.1, NAME.2, and - leaves a place empty. A
-# PMOS whose body differs from its left neighbour's starts its own n-well.
+# PMOS whose body differs from its left neighbour's starts its own n-well,
+# and one whose source rail differs starts its own strap in the same well.
 # stack:NET leaves the NMOS place free for the stack from NET's lane up to
 # its capacitor's top plate.
 set columns {
@@ -227,6 +233,14 @@ proc unit_size {name} {
     error "no device $name in the table"
 }
 
+# Net of the strap that a PMOS's source stripes go to
+proc rail_of {name nets} {
+    global source_rails
+    regexp {^(.*)\.([0-9]+)$} $name -> name part
+    if {[dict exists $source_rails $name]} {return [dict get $source_rails $name]}
+    return [dict get $nets B]
+}
+
 # Left edge of the next device, with the gate via of this one and a space to the next stripe via
 proc next_x {b size} {
     global device_space gate_reach
@@ -364,17 +378,28 @@ foreach {p_name n_name} $columns {
     if {$p_name ne "-"} {
         lassign [unit_size $p_name] type size nets
         set body [dict get $nets B]
+        set rail [rail_of $p_name $nets]
         if {$group ne {} && [lindex $group 0] ne $body} {
             lappend groups $group
             set group {}
             set x [expr {$x + $well_space}]
             set next $x
         }
-        if {$group eq {}} {set group [list $body $x $x $p_base {}]}
+        if {$group eq {}} {set group [list $body $x $x $p_base {} {}]}
         set b [place $p_name $type $size [concat $mos_options {topc 0 botc 1}] [expr {$x + $gate_reach}] $p_base]
-        lset group 2 [expr {[next_x $b $size] - $device_space}]
+        set right [expr {[next_x $b $size] - $device_space}]
+        lset group 2 $right
         lset group 3 [expr {max([lindex $group 3], [lindex $b 3])}]
         lset group 4 [concat [lindex $group 4] [list [list $p_name $size $nets]]]
+
+        # Extend the strap, or start one where the source rail changes
+        set segments [lindex $group 5]
+        if {$segments eq {} || [lindex $segments end 0] ne $rail} {
+            lappend segments [list $rail $x $right]
+        } else {
+            lset segments end 2 $right
+        }
+        lset group 5 $segments
         set next [next_x $b $size]
     }
 
@@ -404,10 +429,10 @@ set n_x2 [expr {$x - $device_space}]
 set p_pins {}
 set n_pins {}
 foreach group $groups {
-    lassign $group strap_net - - - placed
-    foreach device $placed {
+    foreach device [lindex $group 4] {
         lassign $device name size nets
-        foreach item [device_pins $name $size $nets $strap_net] {lappend p_pins $item}
+        set rail [rail_of $name $nets]
+        foreach item [device_pins $name $size $nets $rail] {lappend p_pins [concat $item [list $rail]]}
     }
 }
 foreach device $n_placed {
@@ -494,16 +519,24 @@ foreach group $groups {
 }
 set p_pins [lmap item $p_pins {lset item 3 [expr {[lindex $item 3] - $shift}]; set item}]
 
-# Straps over n-tap strips, and the n-wells
+# Straps, over n-tap strips where they carry the body, and the n-wells
 set strap_top 0.0
+set straps [dict create]
 foreach group $groups {
-    lassign $group strap_net gx1 gx2 height
+    lassign $group body gx1 gx2 height - segments
     set rail_y [expr {$p_y + $height + 0.9}]
     rect nwell [expr {$gx1}] [expr {$p_y + 0.06}] [expr {$gx2}] [expr {$rail_y + 0.85}]
-    rect nsd [expr {$gx1 + 0.3}] [expr {$rail_y - 0.45}] [expr {$gx2 - 0.3}] [expr {$rail_y + 0.45}]
-    rect nsc [expr {$gx1 + 0.4}] [expr {$rail_y - 0.35}] [expr {$gx2 - 0.4}] [expr {$rail_y + 0.35}]
-    rect metal1 [expr {$gx1 + 0.3}] [expr {$rail_y - 0.4}] [expr {$gx2 - 0.3}] [expr {$rail_y + 0.4}]
-    dict set straps $strap_net [list $gx1 $gx2 $rail_y]
+    foreach segment $segments {
+        lassign $segment strap_net sx1 sx2
+        if {$strap_net eq $body} {
+            rect nsd [expr {$sx1 + 0.3}] [expr {$rail_y - 0.45}] [expr {$sx2 - 0.3}] [expr {$rail_y + 0.45}]
+            rect nsc [expr {$sx1 + 0.4}] [expr {$rail_y - 0.35}] [expr {$sx2 - 0.4}] [expr {$rail_y + 0.35}]
+        }
+        rect metal1 [expr {$sx1 + 0.3}] [expr {$rail_y - 0.4}] [expr {$sx2 - 0.3}] [expr {$rail_y + 0.4}]
+        if {[dict exists $straps $strap_net]} {error "second strap of $strap_net"}
+        dict set straps $strap_net [list $sx1 $sx2 $rail_y]
+    }
+    if {![dict exists $straps $body]} {error "the $body well has no tap"}
     set strap_top [expr {max($strap_top, $rail_y)}]
 }
 
@@ -541,26 +574,21 @@ dict for {key span} $spans {
 # PMOS wiring: rails up on metal1, pins to their lanes on metal2
 set vias [dict create]
 set risers {}
-foreach group $groups {
-    lassign $group strap_net gx1 gx2 height
+foreach item $p_pins {
+    lassign $item kind net x y extra strap_net
     lassign [dict get $straps $strap_net] - - rail_y
-    foreach item $p_pins {
-        lassign $item kind net x y extra
-        if {$x < $gx1 || $x > $gx2 + 0.8} continue
-        if {$kind eq "rail"} {
-            if {$net ne $strap_net} {error "$net stripe at $x is not on the $strap_net strap"}
-            rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $rail_y
-            continue
-        }
-        set channel [channel_of p $net]
-        set y [pin_via $kind $x $y $extra p 1 [expr {$channel eq "top" ? "far" : "near"}]]
-        dict set vias [list p $x] $y
-        set ty [lane_y $net $channel]
-        set half [expr {$net eq "vint" && $kind eq "drop" ? $vint_width / 2.0 : 0.1}]
-        rect metal2 [expr {$x - $half}] [expr {min($y, $ty)}] [expr {$x + $half}] [expr {max($y, $ty)}]
-        via 2 $x $ty {0.30 0.38} {0.38 0.30}
-        if {$channel eq "top"} {lappend risers $x}
+    if {$kind eq "rail"} {
+        rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $rail_y
+        continue
     }
+    set channel [channel_of p $net]
+    set y [pin_via $kind $x $y $extra p 1 [expr {$channel eq "top" ? "far" : "near"}]]
+    dict set vias [list p $x] $y
+    set ty [lane_y $net $channel]
+    set half [expr {$net eq "vint" && $kind eq "drop" ? $vint_width / 2.0 : 0.1}]
+    rect metal2 [expr {$x - $half}] [expr {min($y, $ty)}] [expr {$x + $half}] [expr {max($y, $ty)}]
+    via 2 $x $ty {0.30 0.38} {0.38 0.30}
+    if {$channel eq "top"} {lappend risers $x}
 }
 
 # NMOS wiring: sources down to the rail on metal1, pins to their lanes on metal4
@@ -653,7 +681,7 @@ set cap_left -8.0
 set int_box [place XCint cap_cmim [dict get $cap_args XCint] {} $cap_left [expr {$top_edge + 1.2}]]
 top_plate vint top [lindex [dict get $spans {top vint}] 0] $int_box
 
-# vr decoupling below the rows, fed from the vr strap clear of the drains' risers
+# vr decoupling below the rows, fed from the switch's vr rail clear of the drains' risers
 lassign [dict get $straps vr] sx1 sx2 sy
 set vr_box [place XCvr cap_cmim [dict get $cap_args XCvr] {} $cap_left [expr {$bottom_edge - 1.2 - [dict get $cap_size XCvr]}]]
 set vr_x [clear_x [expr {$sx2 - 2.0}] $sx2 $risers 0.6]
