@@ -48,7 +48,7 @@ The follower replica is not used. It moved the startup bench's cal_window_error 
 
 ## Core
 
-These figures come from scratch decks of ifc_core with an ideal column current and ideal bias currents, except the reset switch note (leak bench, `signoff sim signoff/ifcounter.toml leak --corner fast --at vdd=1.08`, and a single-device deck) and the comparator attempts (scratch copies of the deadtime bench, as that note says).
+These figures come from scratch decks of ifc_core with an ideal column current and ideal bias currents, except the reset switch notes, the comparator attempts and the static trip under mismatch, each of which names its own runs.
 
 **CMOS inverter after the preamp.** At ss, 0 C and 1.08 V the plain inverter carried 0.53 uA at its trip (4.9 uA at typ) and lagged the preamp by about 2 ns, for a comparator delay of 4.5 ns at slow. Its PMOS became a current source from the one-shot's i_os diode, and the preamp's mirror is 0.13 um long. That gives 4.1 ns at slow, still over the 3 ns budget (listed in signoff/pending).
 
@@ -89,6 +89,20 @@ Attempt 6 is kept. Other single changes to attempt 6 (mirror width, input pair w
 **Spare core fired at the start.** With its enable tied high, the operating point of the deadtime bench could leave the spare core's latch metastable, and it fired once 5 ns into the run, 15 mV above the trip. The measurement took that as the static trip and read a comparator delay of 18 ns. The spare core is now enabled by the channel's ana_en, so its latch starts cleared.
 
 **Static trip by DC sweep.** A DC sweep of the comparator's input did not converge at fast through the one-shot's flip. The deadtime bench takes the static trip from a 30 mV ramp on a spare core instead, over 200 times slower than full scale.
+
+**Reset switch leaked at low supply under mismatch.** With 30 mismatch samples at fast and 1.08 V the leak_mc bench read 0.35 to 1.015 nA, and sample 8 missed the 1 nA row. At the low held levels (vint near vref + 30 mV, about 0.47 V across the switch) about 0.7 nA came from the reset switch's off-leakage, on top of the keeper's offset, which spreads from -0.35 to +0.30 nA at vint = vr where the switch carries nothing. At 1.08 V the switch's gate sits only 0.16 V above vr. A single-device deck (ff, 85 C, gate at 1.08 V, source 0.92 V, drain 0.45 V) gave 0.58 nA with the body on vr and 0.31 nA with it on vdd, while at 1.32 V the body on vdd leaks a little more (0.16 against 0.11 nA). At ss, 0 C and 1.08 V (gate at 0 V, 10 mV across) the body on vdd raises the on-resistance from 219 to 238 Ohm, and a 23u switch brings it back to 218 Ohm. The switch's body is now tied to vdd and the switch is 23u/0.18u.
+
+| Attempt | Change | leak_mc, worst of 30, fast, 1.08 V | leak at fast, 1.08 V and 1.32 V | core_deadtime at slow | deadtime at slow | Release error at slow, full and half scale | Overshoot-dependent error at slow |
+|---|---|---|---|---|---|---|---|
+| base | 21u, body on vr | 1.015 nA | 0.581 nA, 0.137 nA | 7.105 ns | 7.588 ns | 10.17 mV, 10.40 mV | 0.045 mV |
+| 1 | 21u, body on vdd | 0.736 nA | 0.313 nA, 0.182 nA | 7.104 ns | 7.587 ns | 9.45 mV, 9.68 mV | 0.074 mV |
+| 2 | 23u, body on vdd | 0.761 nA | 0.335 nA, 0.194 nA | 7.109 ns | 7.592 ns | 10.47 mV, 10.69 mV | 0.060 mV |
+
+Attempt 2 is kept, because it holds the switch's on-resistance and leaves more of the 0.1 mV budget for the overshoot-dependent error, at the cost of 0.025 nA of leakage. The worst leak_mc sample is sample 8 in every attempt. leak_mc is a schematic run of the integrator. The leak, core_deadtime and deadtime columns are on the extracted ifc_core of each attempt (with ifc_input and ifc_bias as schematics), from `signoff sim signoff/ifcounter.toml leak --corner fast --at vdd=1.08,1.32`, `signoff sim signoff/ifc_core.toml core_deadtime --corner slow` and `signoff sim signoff/ifcounter.toml deadtime --corner slow`, run on scratch copies of the configurations that point at each attempt's layout and integrator. The overshoot-dependent error is taken as in the note on reset settling at slow, from a core-alone scratch copy of the core_deadtime bench on the extracted core, with a 5.9 ns reset (i_dly at 0.4 uA) as the long one.
+
+Note that vr must never rise above vdd, because the switch's vr sources now sit in the vdd well.
+
+**Static trip under mismatch.** With 30 samples at slow, 6 of 30 core_deadtime runs failed in the measurement ("reset at 454.6 ns has no trip crossing before it"). The bench took the static trip from a spare core, which under mismatch has its own comparator offset. The trip now comes from the core under test. A first transient forces its node through 1 Ohm along a ramp from vref + 40 mV to vref - 40 mV at 30 mV per 2.6 us, with vr following the ramp so that the reset stays inert after the firing, and the full-scale run follows after `alterparam` and `reset`. The trip is read on the ramp source, not on the node, because the reset gate's edge kicks the node through the switch's overlap just as fire rises, which read the trip 12 uV low. On nominal devices the extracted figures moved by at most 0.3 ps at typ, slow and fast, and one sample takes about 13 s. With the 23u switch the 30 samples at slow (`signoff run signoff/ifc_core.toml`, extracted) give a dead time of 6.85 to 7.51 ns, a mean of 7.16 ns and a sigma of 0.15 ns, so the mean plus three sigma is 7.62 ns against 8 ns. The trips lie from -18.0 to +21.5 mV around vref (sigma 10.0 mV), inside the ramp.
 
 ## Channel benches
 
@@ -197,6 +211,8 @@ The extracted wiring of the final layout is still above the estimates in the cel
 **Via enclosure.** With bare 0.29 um via tiles Magic reported Metal1 and Metal2 enclosure errors (M2.c1, V1.c). Each via now gets metal of 0.30 by 0.38 um at least. Patches 0.31 um wide on stripes 0.51 um apart broke M2.b, and 0.30 um ones pass.
 
 **Plate tie shorted to a top plate.** The first tie from the vdd strap up to the bottom plate of the inverter load's cap_cmim ran on Metal5 across the stack that feeds its top plate, and LVS found vdd shorted to i_inv. An extraction of that layout in Magic ran for minutes without an end and was stopped. The tie is now placed at least 2 um from the stack, and clear of every wire that rises from the PMOS row.
+
+**Switch in the vdd well.** With the reset switch's body on vdd, its sources must still reach vr. The switch now sits at the left end of the vdd well with no well gap, and its source stripes rise on Metal1 to a vr rail of their own, with no n-tap beneath it, 0.85 um from the start of the vdd strap. The vr decoupling capacitor and the vr port are on that rail. The vdd taps to its right are within 10 um of every part of the switch, well inside the 20 um of LU.a. The block is now 72.1 um x 62.2 um, 2 um narrower than with the switch in its own well. It passes Magic's DRC, KLayout's DRC, LVS and the LEF check (`make layout`, `signoff run signoff/ifc_core.toml`).
 
 ## Linearity model
 
