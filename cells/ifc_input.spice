@@ -12,10 +12,6 @@ XMld ld_mid dm vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMldc dm dm ld_mid vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ drain-side half, 32 times the W/L of XMld
 XMlo lo_mid dm vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to XMld
 XMloc out dm lo_mid vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ matched to XMldc
-
-* wire estimates
-Cw_dm dm vss 2f  $ mirror gate line across the two load halves, about 20 um
-Cw_tail tail vss 3f  $ tail node shared by the two input halves, about 30 um
 .ends ifc_input_ota
 
 * cascode, compensation, keeper and gate pre-bias
@@ -63,11 +59,6 @@ XMein en_b ana_en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.
 * pre-bias switch, closed while ana_en is low
 XMsn gate en_b pre vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, its off leakage onto the gate is absorbed by the loop
 XMsp gate ana_en pre vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes the upper end of the gate range at slow
-
-* wire estimates
-Cw_gate gate vss 5f  $ cascode gate line to the compensation capacitor, about 50 um, small beside its 6.3 pF
-Cw_kp i_kp vss 3f  $ keeper mirror gate line across its stacks, about 30 um
-Cw_pre pre vss 3f  $ pre-bias replica to its switches, about 30 um
 .ends ifc_input_stage
 
 .subckt ifc_input vdd vss bl vint vbl ana_en tail_ota i_kp
