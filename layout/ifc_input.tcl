@@ -59,12 +59,10 @@ set rows {
         XMks2    sg13_lv_nmos {w 1 l 10 nf 1}    90 {ks_s1 kn_top} kn_top
         XMld.1   sg13_lv_nmos {w 1 l 8 nf 1}     90 {vss ld_mid}   dm
         XMlo.1   sg13_lv_nmos {w 1 l 8 nf 1}     90 {vss lo_mid}   dm
+        XMldc    sg13_lv_nmos {w 8 l 1 nf 1}     0  {ld_mid dm}    dm
+        XMloc    sg13_lv_nmos {w 8 l 1 nf 1}     0  {lo_mid gate}  dm
         XMlo.2   sg13_lv_nmos {w 1 l 8 nf 1}     90 {vss lo_mid}   dm
         XMld.2   sg13_lv_nmos {w 1 l 8 nf 1}     90 {vss ld_mid}   dm
-        XMldc.1  sg13_lv_nmos {w 4 l 1 nf 1}     0  {ld_mid dm}    dm
-        XMloc.1  sg13_lv_nmos {w 4 l 1 nf 1}     0  {lo_mid gate}  dm
-        XMloc.2  sg13_lv_nmos {w 4 l 1 nf 1}     0  {lo_mid gate}  dm
-        XMldc.2  sg13_lv_nmos {w 4 l 1 nf 1}     0  {ld_mid dm}    dm
         XMsn     sg13_lv_nmos {w 1 l 0.13 nf 1}  0  {pre gate}     en_b
         XMein    sg13_lv_nmos {w 0.3 l 0.13 nf 1} 0 {vss en_b}     ana_en
     }}
