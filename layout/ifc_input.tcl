@@ -70,7 +70,7 @@ set rows {
 
 # Ports on their lanes at the block's edge, and the net that feeds the capacitor's top plate
 set lane_ports {vint {a right} bl {a right} i_kp {a left} tail_ota {b left} vbl {b left} ana_en {b left}}
-set plate_net {gate b right}
+set plate_net {gate b}
 
 # Geometry, um
 set unit_gap 1.2
@@ -355,7 +355,6 @@ dict for {net place} $lane_ports {
     lassign $place channel side
     widen $channel $net [expr {$side eq "left" ? $block_x1 : $block_x2}]
 }
-lassign $plate_net net channel side
 
 # Risers on metal4 for nets in both channels, clear of every metal4 pin wire
 set taken {}
@@ -534,8 +533,8 @@ foreach {x y} [list $vdd_x $rail_y(ota_p) $vdd_x $rail_y(keeper_p) $vss_x $rail_
 }
 
 # Compensation capacitor over the rows, its top plate fed from the plate
-# net's lane beside it and its bottom plate tied to the vss rails
-lassign $plate_net net channel side
+# net's lane on its right
+lassign $plate_net net channel
 set cap_x [expr {$block_x1 - 0.2}]
 set cap_y [expr {$rail_y(ota_n) - 1.2}]
 set cap_box [place XCc cap_cmim {w 65 l 65 wmax 120 lmax 120} {} 0 $cap_x $cap_y]
