@@ -31,6 +31,10 @@ Xin_s vdd_st 0 bl_s vint_s vbl_st ana_en_s tail_ota_s i_kp_s ifc_input
 Cbl_s bl_s 0 500f
 Icol_s bl_s 0 {i_fs/2}
 
+* Give each operating point more Newton iterations. With the static stage in the same matrix the
+* channel's took more than the default 100 at slow, and the transient fallback left the gate uncharged.
+.options itl1=1000
+
 .control
 set num_threads=1
 set wr_singlescale
