@@ -198,6 +198,30 @@ The extracted wiring of the final layout is still above the estimates in the cel
 
 **Plate tie shorted to a top plate.** The first tie from the vdd strap up to the bottom plate of the inverter load's cap_cmim ran on Metal5 across the stack that feeds its top plate, and LVS found vdd shorted to i_inv. An extraction of that layout in Magic ran for minutes without an end and was stopped. The tie is now placed at least 2 um from the stack, and clear of every wire that rises from the PMOS row.
 
+## Layout of ifc_input
+
+The block is drawn by `make layout` from layout/ifc_input.tcl and measures 68.8 um x 66.2 um. Four rows face two Metal3 channels: the keeper's PMOS stacks above the cascode row, and the OTA's PMOS row above its NMOS row with XMks and XMkc. The 6.3 pF XCc covers all four rows. The notes below come from `make layout` (Magic's own DRC), `signoff extract signoff/ifc_input.toml ifc_input` and `signoff run signoff/ifc_input.toml` (KLayout DRC, LVS, LEF and the input_cascode_gain row). Simulated figures name their own run.
+
+| Result | Value | Source |
+|---|---|---|
+| KLayout DRC, LVS, LEF | pass, 48 MOS units match the 36 devices of the schematic | layout |
+| Wiring on vint, bl and gate | 7.2 fF, 35.6 fF and 55.5 fF (1.5, 8.8 and 33.7 fF of them to vss) | extracted |
+| Cascode gain of the block alone at typ, slow, fast | 164.9, 131.4, 177.0 | extracted (input_stage bench) |
+| Loop phase margin and DC gain at typ, slow, fast, loop broken in the extracted block | 63.4, 65.3, 61.3 degrees and 45.7, 45.6, 42.6 dB | extracted, scratch copy of the loop bench |
+| Planted fault keeper_return_missing | leak at fast reads 13.1 nA | extracted, patched scratch copy |
+
+**Gate bars joined at the wrong height.** The first extraction found the nine keeper gates on i_kp as nine separate nets. The Metal1 jumpers between the bars of turned units were drawn while the rows still sat at their trial height, and the rows were moved afterwards. The jumpers are now kept in a list and drawn after the move.
+
+**Pads on one lane.** A Metal2 drop and a Metal4 rise of dm landed 0.03 um apart on the same 0.2 um lane, and the 0.3 um pads left notches between them (M3.b). The lanes are now 0.3 um wide, as tall as the pads.
+
+**Via4 under the capacitor.** Ties from the vss rails up to XCc's bottom plate, placed under the plate, broke Magic's MIM.i (Via4 within 0.81 um of the MIM) where a rail ran near the plate's edge. The plate is now tied on Metal5 bridges from the vss strap at the right edge, outside the MIM.
+
+**Load mirror halves cost loop gain.** With XMldc and XMloc each split into two 4u/1u halves for a common-centroid row, the loop's DC gain, in a scratch copy of the loop bench on the extracted block, fell from 45.0 to 42.9 dB at typ and to 41.1 dB at fast, close to the 40 dB row. Schematic scratch decks split one pair at a time: the 4u/1u halves gave 42.2 dB at typ, the 2u/4u input halves 45.0 dB and the 1u/8u XMld and XMlo halves 45.7 dB. XMldc and XMloc are now whole and sit side by side in the middle of the XMld and XMlo halves (ld lo ldc loc lo ld), which gives 45.7, 45.6 and 42.6 dB at typ, slow and fast.
+
+**Bitline bench without an operating point at slow.** With the final layout the bitline bench read 4.98 mV at slow against 3.67 mV before. The channel's operating point had failed gmin and source stepping in all three channel runs at slow, and ngspice's transient fallback ended with the cascode gate near 10 mV, because 11 nA of pre-bias charges the 6.3 pF gate in about 230 us. The 100% run then started with the bitline 430 mV low and was still recovering when the bench began to judge it. A scratch operating point of the same deck converged with more Newton iterations, and the bench now sets itl1=1000. It then reads 3.67 mV at slow (`signoff sim signoff/ifcounter.toml bitline --corner slow`), and typ and fast, which had converged, are unchanged.
+
+**Loop bench on the schematic.** The loop bench breaks the loop at the cascode gate inside the block and includes the schematic of ifc_input_ota and ifc_input_stage, so loop_phase_margin and loop_dc_gain are judged on the schematic. The scratch copy in the table moves the OTA's output drains off the gate net of the extracted block under test and loads the OTA with a second extracted block whose own OTA has no tail current. It gives 0.6 to 0.8 degrees less phase margin than the schematic (64.2, 66.0 and 62.0 degrees), mostly from the 36 fF of wiring on bl.
+
 ## Linearity model
 
 These figures come from the model bench at typ, with ifc_core and ifc_ical extracted and ifc_input and ifc_bias as schematics.
