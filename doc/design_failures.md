@@ -220,7 +220,7 @@ The block is drawn by `make layout` from layout/ifc_input.tcl and measures 68.8 
 
 **Bitline bench without an operating point at slow.** With the final layout the bitline bench read 4.98 mV at slow against 3.67 mV before. The channel's operating point had failed gmin and source stepping in all three channel runs at slow, and ngspice's transient fallback ended with the cascode gate near 10 mV, because 11 nA of pre-bias charges the 6.3 pF gate in about 230 us. The 100% run then started with the bitline 430 mV low and was still recovering when the bench began to judge it. A scratch operating point of the same deck converged with more Newton iterations, and the bench now sets itl1=1000. It then reads 3.67 mV at slow (`signoff sim signoff/ifcounter.toml bitline --corner slow`), and typ and fast, which had converged, are unchanged.
 
-**Loop bench on the schematic.** The loop bench breaks the loop at the cascode gate inside the block and includes the schematic of ifc_input_ota and ifc_input_stage, so loop_phase_margin and loop_dc_gain are judged on the schematic. The scratch copy in the table moves the OTA's output drains off the gate net of the extracted block under test and loads the OTA with a second extracted block whose own OTA has no tail current. It gives 0.6 to 0.8 degrees less phase margin than the schematic (64.2, 66.0 and 62.0 degrees), mostly from the 36 fF of wiring on bl.
+**Loop bench on the schematic.** The loop bench breaks the loop at the cascode gate inside the block and includes the schematic of ifc_input_ota and ifc_input_stage, so loop_phase_margin and loop_dc_gain are judged on the schematic. The scratch copy in the table moves the OTA's output drains off the gate net of the extracted block under test and loads the OTA with a second extracted block whose own OTA has no tail current. It gives 0.6 to 0.8 degrees less phase margin than the schematic (64.2, 66.0 and 62.0 degrees). The extracted block carries 36 fF of wiring on bl, which the schematic leaves out.
 
 ## Linearity model
 
