@@ -68,7 +68,9 @@ set rows {
     }}
 }
 
-# Ports on their lanes at the block's edge, and the net that feeds the capacitor's top plate
+# Ports on their lanes at the block's edge, vint and bl on the right towards
+# the core and the mirror, the bias inputs on the left towards ifc_bias. The
+# plate net feeds the capacitor's top plate.
 set lane_ports {vint {a right} bl {a right} i_kp {a left} tail_ota {b left} vbl {b left} ana_en {b left}}
 set plate_net {gate b}
 
