@@ -27,7 +27,7 @@ Xbias_s vdd_st 0 vbn_s ana_en_s tail_ota_s tail_cmp_s i_inv_s i_dly_s i_kp_s ifc
 Vcmp_sink_s tail_cmp_s 0 0.6
 Vinv_sink_s i_inv_s 0 0.6
 Vdly_sink_s i_dly_s 0 0.6
-Xin_s vdd_st 0 bl_s vint_s vbl_st ana_en_s tail_ota_s i_kp_s ifc_input
+Xin_s vdd_st 0 bl_s vint_s vbl_st ana_en_s tail_ota_s i_kp_s bl_s ifc_input
 Cbl_s bl_s 0 500f
 Icol_s bl_s 0 {i_fs/2}
 

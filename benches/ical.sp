@@ -28,7 +28,7 @@ Vint_src vint 0 {v_int}
 * blocks under test
 Xical vdd 0 ibias vbn vbl bl cal nref nref ifc_ical
 Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
-Xinput vdd 0 bl vint vbl ana_en tail_ota i_kp ifc_input
+Xinput vdd 0 bl vint vbl ana_en tail_ota i_kp bl ifc_input
 
 * comparator tail and one-shot sink held at their working levels
 Vcmp_load tail_cmp 0 0.9

@@ -23,7 +23,7 @@ Vr_level vr_level 0 {v_r}
 Cbl bl 0 500f
 Icol bl 0 {i_fs}
 
-Xdut vdd 0 bl vint vbl ana_en tail_ota i_kp ifc_input
+Xdut vdd 0 bl vint vbl ana_en tail_ota i_kp bl ifc_input
 
 .control
 set num_threads=1

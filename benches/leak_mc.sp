@@ -26,7 +26,7 @@ Cbl bl 0 500f
 .include cells/ifc_integrator.spice
 Xical vdd 0 ibias vbn vbl bl cal nref nref ifc_ical
 Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
-Xinput vdd 0 bl vint vbl ana_en tail_ota i_kp ifc_input
+Xinput vdd 0 bl vint vbl ana_en tail_ota i_kp bl ifc_input
 Xint vdd 0 vint vr rst_gate ifc_integrator
 
 * reset switch off, its gate at vdd as between resets

@@ -1,6 +1,5 @@
-* Bitline loop gain, broken at the cascode gate
+* Bitline loop gain, opened between bl and the OTA's input
 
-.include cells/ifc_input.spice
 .include cells/ifc_ical.spice
 .include cells/ifc_bias.spice
 
@@ -19,32 +18,23 @@ Cibias ibias 0 0.5p
 Xical vdd 0 ibias vbn vbl bl_cal 0 nref nref ifc_ical
 Vcal_sink bl_cal 0 {v_bl}
 Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
-Xbias_load vdd 0 vbn ana_en tail_spare tail_cmp_spare i_inv_spare i_dly_spare i_kp_load ifc_bias
 
 * loads of the unused bias outputs
 Vcmp_sink tail_cmp 0 0.6
 Vinv_sink i_inv 0 0.6
 Vdly_sink i_dly 0 0.6
-Vspare_sink tail_spare 0 0.6
-Vcmp_spare tail_cmp_spare 0 0.6
-Vinv_spare i_inv_spare 0 0.6
-Vdly_spare i_dly_spare 0 0.6
 
 * loop under test
-* The gate node is driven through Cinj. The OTA drives a copy of the stage, so that it sees the
-* gate's own load, and Lbrk closes the loop at DC only.
-Xota vdd 0 vbl bl ota_out tail_ota ifc_input_ota
-Xstage vdd 0 bl vint vbl gate ana_en i_kp ifc_input_stage
-Xload vdd 0 bl_load vint vbl ota_out ana_en i_kp_load ifc_input_stage
-Lbrk ota_out gate 1e12
-Cinj gate inj 1
-Vinj inj 0 dc 0 ac 1
+* The loop opens between the block's bl and bl_sense pins, which the channel joins. Vz injects
+* a voltage in series and Iz a current into bl, one at a time, and the two ratios are combined
+* by Middlebrook's rule, so the OTA input's load on bl needs no copy.
+Xinput vdd 0 bl vint vbl ana_en tail_ota i_kp bl_sense ifc_input
+Vz bl_sense bl dc 0 ac 1
+Iz 0 bl dc 0 ac 0
 
-* bitlines
+* bitline
 Cbl bl 0 500f
-Cbl_load bl_load 0 500f
 Icol bl 0 {i_fs/50}
-Icol_load bl_load 0 {i_fs/50}
 
 .control
 set num_threads=1
@@ -54,11 +44,26 @@ let i_full = @ibias[dc]
 foreach pct 2 5 10 20 50 100
   let i_col = $pct/100*i_full
   alter icol dc = i_col
-  alter icol_load dc = i_col
+
+  * voltage ratio, Vz alone
+  alter vz ac = 1
+  alter iz ac = 0
   ac dec 20 1 1g
-  let gain_db = db(-v(ota_out)/v(gate))
-  let phase_deg = 180/pi*cph(-v(ota_out)/v(gate))
-  wrdata loop_{$pct}.dat gain_db phase_deg
+  let tv = -v(bl)/v(bl_sense)
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  set voltage_plot = $curplot
+
+  * current ratio, Iz alone, into bl and on through Vz into the OTA's input
+  alter vz ac = 0
+  alter iz ac = 1
+  ac dec 20 1 1g
+  let ti = (1 + i(vz))/(-i(vz))
+  let ti_re = real(ti)
+  let ti_im = imag(ti)
+  let tv_re = {$voltage_plot}.tv_re
+  let tv_im = {$voltage_plot}.tv_im
+  wrdata loop_{$pct}.dat tv_re tv_im ti_re ti_im
 end
 .endc
 

@@ -6,7 +6,7 @@ Xical vdd vss ibias vbn vbl bl cal nref nref ifc_ical
 Xbias vdd vss vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
 
 * input stage and core
-Xinput vdd vss bl vint vbl ana_en tail_ota i_kp ifc_input
+Xinput vdd vss bl vint vbl ana_en tail_ota i_kp bl ifc_input
 Xcore vdd vss vint vref vr ana_en tail_cmp i_inv i_dly fire ifc_core
 
 * reference decoupling

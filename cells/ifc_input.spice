@@ -61,7 +61,9 @@ XMsn gate en_b pre vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMsp gate ana_en pre vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes the upper end of the gate range at slow
 .ends ifc_input_stage
 
-.subckt ifc_input vdd vss bl vint vbl ana_en tail_ota i_kp
-Xota vdd vss vbl bl gate tail_ota ifc_input_ota
+* The OTA's bitline input (bl_sense) leaves the block apart from bl, and the level above joins them.
+* That is the loop's only break point outside the drawn block, where the loop bench opens it.
+.subckt ifc_input vdd vss bl vint vbl ana_en tail_ota i_kp bl_sense
+Xota vdd vss vbl bl_sense gate tail_ota ifc_input_ota
 Xstage vdd vss bl vint vbl gate ana_en i_kp ifc_input_stage
 .ends ifc_input

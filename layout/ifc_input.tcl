@@ -42,12 +42,12 @@ set rows {
     }}
     ota_p {type p rail vdd channel b wire 2 units {
         XMinp.1  sg13_lv_pmos {w 2 l 4 nf 1}     0 {tail_ota pd_mid}  vbl
-        XMinn.1  sg13_lv_pmos {w 2 l 4 nf 1}     0 {tail_ota pn_mid}  bl
-        XMinn.2  sg13_lv_pmos {w 2 l 4 nf 1}     0 {tail_ota pn_mid}  bl
+        XMinn.1  sg13_lv_pmos {w 2 l 4 nf 1}     0 {tail_ota pn_mid}  bl_sense
+        XMinn.2  sg13_lv_pmos {w 2 l 4 nf 1}     0 {tail_ota pn_mid}  bl_sense
         XMinp.2  sg13_lv_pmos {w 2 l 4 nf 1}     0 {tail_ota pd_mid}  vbl
         XMinpc.1 sg13_lv_pmos {w 8 l 1 nf 1}     0 {pd_mid dm}    vbl
-        XMinnc.1 sg13_lv_pmos {w 8 l 1 nf 1}     0 {pn_mid gate}  bl
-        XMinnc.2 sg13_lv_pmos {w 8 l 1 nf 1}     0 {pn_mid gate}  bl
+        XMinnc.1 sg13_lv_pmos {w 8 l 1 nf 1}     0 {pn_mid gate}  bl_sense
+        XMinnc.2 sg13_lv_pmos {w 8 l 1 nf 1}     0 {pn_mid gate}  bl_sense
         XMinpc.2 sg13_lv_pmos {w 8 l 1 nf 1}     0 {pd_mid dm}    vbl
         XMsp     sg13_lv_pmos {w 1 l 0.13 nf 1}  0 {pre gate}     ana_en
         XMeip    sg13_lv_pmos {w 0.5 l 0.13 nf 1} 0 {vdd en_b}    ana_en
@@ -68,10 +68,10 @@ set rows {
     }}
 }
 
-# Ports on their lanes at the block's edge, vint and bl on the right towards
-# the core and the mirror, the bias inputs on the left towards ifc_bias. The
+# Ports on their lanes at the block's edge, vint, bl and the OTA's bl_sense on
+# the right towards the core and the mirror, the bias inputs on the left towards ifc_bias. The
 # plate net feeds the capacitor's top plate.
-set lane_ports {vint {a right} bl {a right} i_kp {a left} tail_ota {b left} vbl {b left} ana_en {b left}}
+set lane_ports {vint {a right} bl {a right} bl_sense {b right} i_kp {a left} tail_ota {b left} vbl {b left} ana_en {b left}}
 set plate_net {gate b}
 
 # Geometry, um

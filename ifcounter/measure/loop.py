@@ -42,12 +42,30 @@ def loop_figures(curves):
     }
 
 
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from the voltage and current injection ratios at one break point.
+
+    1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti), which holds whatever the load on each side of the break.
+    """
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def curve(table):
+    """(frequency, gain_db, phase_deg) of the loop gain from one level's injection table."""
+    voltage_ratio = table["tv_re"] + 1j * table["tv_im"]
+    current_ratio = table["ti_re"] + 1j * table["ti_im"]
+    gain = middlebrook(voltage_ratio, current_ratio)
+    if np.any(gain == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+    return table["frequency"], 20 * np.log10(np.abs(gain)), np.degrees(np.unwrap(np.angle(gain)))
+
+
 def main():
     folder = run_folder()
     curves = {}
     for level in LEVELS_PCT:
-        table = read_table(folder / f"loop_{level}.dat", ["frequency", "gain_db", "phase_deg"])
-        curves[level] = (table["frequency"], table["gain_db"], table["phase_deg"])
+        table = read_table(folder / f"loop_{level}.dat", ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"])
+        curves[level] = curve(table)
     report(loop_figures(curves))
 
 

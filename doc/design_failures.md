@@ -238,6 +238,8 @@ The block is drawn by `make layout` from layout/ifc_input.tcl and measures 68.8 
 
 **Loop bench on the schematic.** The loop bench breaks the loop at the cascode gate inside the block and includes the schematic of ifc_input_ota and ifc_input_stage, so loop_phase_margin and loop_dc_gain are judged on the schematic. The scratch copy in the table moves the OTA's output drains off the gate net of the extracted block under test and loads the OTA with a second extracted block whose own OTA has no tail current. It gives 0.6 to 0.8 degrees less phase margin than the schematic (64.2, 66.0 and 62.0 degrees). The extracted block carries 36 fF of wiring on bl, which the schematic leaves out.
 
+**Loop bench on the schematic.** The loop bench first broke the bitline loop at the cascode gate, which lies inside the block, so it could only include the schematic of ifc_input. The OTA's bitline input now leaves the block on its own pin (bl_sense), apart from bl, and the channel joins the two. The bench opens the loop between those pins around the extracted block, with a voltage and a current injected one at a time and combined by Middlebrook's rule, because the OTA's input gates load bl by about a third of the bitline's own 500 fF and a voltage injection alone would misread the gain near crossover. It reads 63.2, 65.0 and 61.0 degrees and 45.7, 45.6 and 42.6 dB at typ, slow and fast (`signoff sim signoff/ifcounter.toml loop --corner CORNER`, extracted ifc_input, ifc_core and ifc_ical with the schematic of ifc_bias), against 64.2, 66.1 and 62.0 degrees on the schematic.
+
 ## Linearity model
 
 These figures come from the model bench at typ, with ifc_core and ifc_ical extracted and ifc_input and ifc_bias as schematics.
