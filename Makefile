@@ -68,12 +68,18 @@ build/layout/ifc_core.gds: layout/ifc_core.tcl
 	$(MAGIC) layout/ifc_core.tcl > build/layout_ifc_core.log 2>&1 || { cat build/layout_ifc_core.log; exit 1; }
 	grep "^ifc_core:" build/layout_ifc_core.log
 
-layout: build/layout/ifc_ical.gds build/layout/ifc_core.gds
+build/layout/ifc_bias.gds: layout/ifc_bias.tcl
+	mkdir -p build
+	$(MAGIC) layout/ifc_bias.tcl > build/layout_ifc_bias.log 2>&1 || { cat build/layout_ifc_bias.log; exit 1; }
+	grep "^ifc_bias:" build/layout_ifc_bias.log
+
+layout: build/layout/ifc_ical.gds build/layout/ifc_core.gds build/layout/ifc_bias.gds
 
 # Pictures of the drawn blocks
-layout-plot: build/layout/ifc_ical.gds build/layout/ifc_core.gds
+layout-plot: build/layout/ifc_ical.gds build/layout/ifc_core.gds build/layout/ifc_bias.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_ical.gds doc/plots/ifc_ical_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_core.gds doc/plots/ifc_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_bias.gds doc/plots/ifc_bias_layout.png
 
 # Recorded runs outside CI, see doc/recorded_runs.md
 records: startup-long ical-samples crossings bitline-step
