@@ -198,6 +198,34 @@ The extracted wiring of the final layout is still above the estimates in the cel
 
 **Plate tie shorted to a top plate.** The first tie from the vdd strap up to the bottom plate of the inverter load's cap_cmim ran on Metal5 across the stack that feeds its top plate, and LVS found vdd shorted to i_inv. An extraction of that layout in Magic ran for minutes without an end and was stopped. The tie is now placed at least 2 um from the stack, and clear of every wire that rises from the PMOS row.
 
+## Layout of ifc_bias
+
+The block is drawn by `make layout` from layout/ifc_bias.tcl and measures 120.8 um x 81.7 um. Its own configuration, signoff/ifc_bias.toml, judges each bias branch against its design current on the bias_branches bench, with ifc_bias enabled on the vbn of the I_cal mirror's schematic and each output held at its level in the running channel. Unless a note names another run, its figures come from `signoff sim signoff/ifc_bias.toml bias_branches --corner typ,slow,fast`, on the schematic where it says so and on the extracted block otherwise, and from scratch decks that put single devices on the real vbn.
+
+**Branches off by up to 13%.** The first run of the bias_branches bench, on the schematic as it stood when the block was drawn, read the comparator tail 9.8% low at slow and the keeper 13.4% high at fast. Four causes were found in scratch decks:
+
+- Narrow devices on vbn do not track the 4 um I_cal units. At the I_cal units' current density a 2 um wide stack of 6.25 um segments gave 17%, 23% and 11% less than a 4 um stack of 10 um segments (typ, slow, fast), and the keeper's 1u/54u gave 14%, 22% and 6% less. Every device on vbn is now 4.6 um (4.5 um for the two sinks) wide, and the keeper is ten reference units in series.
+- Segments shorter than 10 um drift against the I_cal units' 10 um segments. With units of 8.6 um segments the OTA tail read -3.7%, -6.1% and -1.3%, and with 10 um segments -14.9%, -16.1% and -13.6% before their width was set, so its spread over the corners fell from 4.8% to 2.4%. Every segment on vbn is now 10 um long.
+- The reference leg's drain sat at vbp, which follows vdd from 0.63 to 1.02 V over the corners, and a stack of two 10 um segments moves by about 1% per 100 mV of drain voltage. With 8.6 um segments the OTA tail spread over the corners by 6.9% without a cascode and by 4.8% with one. A cascode (XMcas) now holds the reference's drain at a unit diode's Vgs, 0.33 to 0.34 V at every corner, with its gate from a replica and a 0.3u/20u PMOS whose gate is on vss, so that the bias cannot rest at zero current.
+- The comparator tail has only 0.14 V across it at slow. A 10u/1u finger then gives 4.8% less than the diode and a stack of two 10u/1u segments 3.0% less, so every PMOS of the mirror is now such a stack.
+
+| Branch error | typ | slow | fast |
+|---|---|---|---|
+| First run, schematic: tail_ota, tail_cmp, i_inv, i_dly, i_kp | -3.5, -4.6, -3.3, -3.4, +2.5% | -6.8, -9.8, -6.2, -6.0, -6.9% | -1.0, -2.2, -0.2, -0.5, +13.4% |
+| Drawn block, extracted: tail_ota, tail_cmp, i_inv, i_dly, i_kp | -0.3, -0.8, +0.3, +0.2, -0.9% | -1.1, -3.1, -0.8, -0.7, -0.5% | +0.5, +0.3, +1.5, +1.2, -1.3% |
+
+The row's limit of 4% comes from the dead time. In a scratch copy of the core_deadtime bench at slow on the extracted core, 10% less comparator tail current added 0.55 ns, 10% less delay current 0.22 ns, and 10% less inverter load current saved 0.35 ns, against 7.11 ns with the design currents.
+
+**Inner diffusion under Metal1's minimum area.** The 0.3 um inner diffusion of the two-segment XMcsrc failed Magic's M1.d. The script now widens the metal of every inner diffusion of a small stack.
+
+**Long device tapped at one end.** KLayout's deck refused the 21 um XMcsrc in its own n-well with a tap on its left only (LU.a, no P+ diffusion more than 20 um from an n-tap). A device longer than 10 um now gets a second tap on its right.
+
+**Enable beside vbp.** In the first extraction the ana_en track ran beside vbp for the whole block width with 7.8 fF between them. The tracks are now ordered so that vss and vdd lie between the enable nets and the bias nets.
+
+**Heavier vbn.** The bias now puts about 1,900 um2 of gate on vbn, against about 300 um2 before, mostly in the keeper. With the extracted block the I_cal loop's phase margin at fast went from 54.0 to 55.9 degrees and its crossover from 45.7 to 35.8 kHz (ical_loop bench), the first firing from a supply ramp at slow from 6.03 to 7.87 us (powerup bench), and the calibration window error from +0.0021%, -0.0037% and -0.0022% to -0.0038%, -0.0116% and -0.0086% at typ, slow and fast (startup bench), all with `signoff sim signoff/ifcounter.toml BENCH --corner CORNER`. A bank with eight ifc_bias on one vbn will carry this load eight times.
+
+**Leakage rose as the keeper fell.** The leak bench at fast read 0.201 nA (0.664 nA at 1.08 V) with the extracted block and 0.201 nA (0.665 nA) with its schematic, against 0.137 nA (0.581 nA) with the earlier bias schematic, whose keeper drew 113 nA at fast against 99 nA now. A scratch schematic with nine keeper units in series (110 nA) read 0.140 nA (0.604 nA). The keeper's net current into vint is negative there and cancels part of the reset switch's leakage, about 5 pA for each nA of keeper current, so a keeper nearer its design value leaves more of that leakage.
+
 ## Linearity model
 
 These figures come from the model bench at typ, with ifc_core and ifc_ical extracted and ifc_input and ifc_bias as schematics.
