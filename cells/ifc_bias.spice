@@ -40,7 +40,7 @@ XMp0b vbp vbp vdd vdd ifc_bias_punit $ PMOS diode, half of it
 
 * reference cascode
 * The cascode holds nref at the unit diode's Vgs, so the reference no longer follows vdd
-* through vbp. Without it the PMOS outputs moved by 6% over the corners.
+* through vbp. Without it the PMOS outputs spread by another 2% over the corners.
 XMcas vbp vcas nref vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode at 2 uA, Vds at least 0.25 V at slow
 XMcrep vcas vcas ncas vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ replica of the cascode at a quarter of its W/L
 XMcdio ncas ncas vss vss ifc_bias_unit $ unit diode, sets nref near vbn

@@ -212,7 +212,7 @@ The block is drawn by `make layout` from layout/ifc_bias.tcl and measures 120.8 
 | Branch error | typ | slow | fast |
 |---|---|---|---|
 | First run, schematic: tail_ota, tail_cmp, i_inv, i_dly, i_kp | -3.5, -4.6, -3.3, -3.4, +2.5% | -6.8, -9.8, -6.2, -6.0, -6.9% | -1.0, -2.2, -0.2, -0.5, +13.4% |
-| Drawn block, extracted: tail_ota, tail_cmp, i_inv, i_dly, i_kp | -0.3, -0.8, +0.3, +0.2, -0.9% | -1.1, -3.1, -0.8, -0.7, -0.5% | +0.5, +0.3, +1.5, +1.2, -1.3% |
+| Drawn block, extracted: tail_ota, tail_cmp, i_inv, i_dly, i_kp | -0.3, -0.9, +0.3, +0.1, -0.9% | -1.1, -3.3, -0.8, -0.7, -0.5% | +0.5, +0.3, +1.5, +1.2, -1.3% |
 
 The row's limit of 4% comes from the dead time. In a scratch copy of the core_deadtime bench at slow on the extracted core, 10% less comparator tail current added 0.55 ns, 10% less delay current 0.22 ns, and 10% less inverter load current saved 0.35 ns, against 7.11 ns with the design currents.
 
