@@ -73,13 +73,33 @@ build/layout/ifc_input.gds: layout/ifc_input.tcl
 	$(MAGIC) layout/ifc_input.tcl > build/layout_ifc_input.log 2>&1 || { cat build/layout_ifc_input.log; exit 1; }
 	grep "^ifc_input:" build/layout_ifc_input.log
 
-layout: build/layout/ifc_ical.gds build/layout/ifc_core.gds build/layout/ifc_input.gds
+build/layout/ifc_bias.gds: layout/ifc_bias.tcl
+	mkdir -p build
+	$(MAGIC) layout/ifc_bias.tcl > build/layout_ifc_bias.log 2>&1 || { cat build/layout_ifc_bias.log; exit 1; }
+	grep "^ifc_bias:" build/layout_ifc_bias.log
+
+# Channel top, placing the drawn blocks
+BLOCKS := build/layout/ifc_ical.gds build/layout/ifc_core.gds build/layout/ifc_input.gds build/layout/ifc_bias.gds
+
+build/layout/ifc_channel.gds: layout/ifc_channel.tcl layout/fix_resistors.py $(BLOCKS)
+	$(MAGIC) layout/ifc_channel.tcl > build/layout_ifc_channel.log 2>&1 || { cat build/layout_ifc_channel.log; exit 1; }
+	grep "^ifc_channel:" build/layout_ifc_channel.log
+	$(PYTHON_EXE) layout/fix_resistors.py $@
+
+# Netlist of the channel for LVS, without the wire capacitances that the models configuration simulates
+build/cells/ifc_channel.spice: cells/ifc_channel.spice
+	mkdir -p build/cells
+	sed '/^Cw_/d' $< > $@
+
+layout: $(BLOCKS) build/layout/ifc_channel.gds build/cells/ifc_channel.spice
 
 # Pictures of the drawn blocks
-layout-plot: build/layout/ifc_ical.gds build/layout/ifc_core.gds build/layout/ifc_input.gds
+layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_ical.gds doc/plots/ifc_ical_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_core.gds doc/plots/ifc_core_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_input.gds doc/plots/ifc_input_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_bias.gds doc/plots/ifc_bias_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_channel.gds doc/plots/ifc_channel_layout.png
 
 # Recorded runs outside CI, see doc/recorded_runs.md
 records: startup-long ical-samples crossings bitline-step
