@@ -236,9 +236,9 @@ The block is drawn by `make layout` from layout/ifc_input.tcl and measures 68.8 
 
 **Bitline bench without an operating point at slow.** With the final layout the bitline bench read 4.98 mV at slow against 3.67 mV before. The channel's operating point had failed gmin and source stepping in all three channel runs at slow, and ngspice's transient fallback ended with the cascode gate near 10 mV, because 11 nA of pre-bias charges the 6.3 pF gate in about 230 us. The 100% run then started with the bitline 430 mV low and was still recovering when the bench began to judge it. A scratch operating point of the same deck converged with more Newton iterations, and the bench now sets itl1=1000. It then reads 3.67 mV at slow (`signoff sim signoff/ifcounter.toml bitline --corner slow`), and typ and fast, which had converged, are unchanged.
 
-**Loop bench on the schematic.** The loop bench breaks the loop at the cascode gate inside the block and includes the schematic of ifc_input_ota and ifc_input_stage, so loop_phase_margin and loop_dc_gain are judged on the schematic. The scratch copy in the table moves the OTA's output drains off the gate net of the extracted block under test and loads the OTA with a second extracted block whose own OTA has no tail current. It gives 0.6 to 0.8 degrees less phase margin than the schematic (64.2, 66.0 and 62.0 degrees). The extracted block carries 36 fF of wiring on bl, which the schematic leaves out.
+**Loop bench in a scratch copy.** The loop bench first broke the loop at the cascode gate inside the block and included the schematic of ifc_input_ota and ifc_input_stage, so loop_phase_margin and loop_dc_gain were judged on the schematic. The scratch copy in the table moved the OTA's output drains off the gate net of the extracted block under test and loaded the OTA with a second extracted block whose own OTA has no tail current. It gave 0.6 to 0.8 degrees less phase margin than the schematic (64.2, 66.0 and 62.0 degrees). The extracted block carries 36 fF of wiring on bl, which the schematic leaves out.
 
-**Loop bench on the schematic.** The loop bench first broke the bitline loop at the cascode gate, which lies inside the block, so it could only include the schematic of ifc_input. The OTA's bitline input now leaves the block on its own pin (bl_sense), apart from bl, and the channel joins the two. The bench opens the loop between those pins around the extracted block, with a voltage and a current injected one at a time and combined by Middlebrook's rule, because the OTA's input gates load bl by about a third of the bitline's own 500 fF and a voltage injection alone would misread the gain near crossover. It reads 63.2, 65.0 and 61.0 degrees and 45.7, 45.6 and 42.6 dB at typ, slow and fast (`signoff sim signoff/ifcounter.toml loop --corner CORNER`, extracted ifc_input, ifc_core and ifc_ical with the schematic of ifc_bias), against 64.2, 66.1 and 62.0 degrees on the schematic.
+**Loop bench on the drawn block.** The OTA's bitline input now leaves the block on its own pin (bl_sense), apart from bl, and the channel joins the two. The bench opens the loop between those pins around the extracted block, with a voltage and a current injected one at a time and combined by Middlebrook's rule, because the OTA's input gates load bl by about a third of the bitline's own 500 fF and a voltage injection alone would misread the gain near crossover. It reads 63.2, 65.0 and 61.0 degrees and 45.7, 45.6 and 42.6 dB at typ, slow and fast (`signoff sim signoff/ifcounter.toml loop --corner CORNER`, extracted ifc_input, ifc_core and ifc_ical with the schematic of ifc_bias), against 64.2, 66.1 and 62.0 degrees on the schematic.
 
 ## Layout of ifc_bias
 
