@@ -38,9 +38,9 @@ Vcmp_load tail_cmp 0 0.9
 Vinv_load i_inv 0 {vdd - 0.4}
 Vdly_load i_dly 0 {vdd - 0.4}
 
-* wire estimates, as in the channel
-Cw_vbn vbn 0 20f
-Cw_bl bl 0 15f
+* top wiring, as in the channel
+Cw_vbn vbn 0 1.8f
+Cw_bl bl 0 35.6f
 
 * integrating node held from vref + 30 mV to vr
 * A DC sweep gives the settled current at every level at once, free of the bitline

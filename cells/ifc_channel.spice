@@ -17,10 +17,24 @@ XRvbl vbl vbl_decap vss rppd w=1u l=2.5u  $ about 1 kOhm, half the source impeda
 XCvbl vbl_decap vss cap_cmim w=30u l=30u  $ 1.4 pF against OTA and amplifier kickback
 XCvref vref vss cap_cmim w=30u l=30u  $ 1.4 pF, 3 ns with the 2 kOhm source against comparator kickback
 
-* wire estimates
-Cw_vbn vbn vss 20f  $ vbn runs from ifc_ical across ifc_bias, about 200 um beside the 220 um mirror block
-Cw_bl bl vss 15f  $ bitline between ifc_ical's output and the input stage, about 150 um
-Cw_tail_cmp tail_cmp vss 3f  $ bias line from ifc_bias to ifc_core, about 30 um
-Cw_i_inv i_inv vss 3f  $ bias line from ifc_bias to ifc_core, about 30 um
-Cw_i_dly i_dly vss 3f  $ bias line from ifc_bias to ifc_core, about 30 um
+* wire capacitance of the drawn top
+* Each value is the top cell's own wiring on that net, to ground and to every other net, from
+* Magic's extraction (capacitance only) of the channel drawn by layout/ifc_channel.tcl. The blocks'
+* own wiring comes with their extracted netlists.
+Cw_vbn vbn vss 1.8f  $ strap straight across from the mirror to the bias block, 16 um of metal3
+Cw_nref nref vss 0.95f  $ jumper at the mirror's edge that joins the amplifier's input to nref
+Cw_bl bl vss 35.6f  $ mirror's edge to the left trunk, under the input stage and up beside it to its bl and bl_sense pins
+Cw_vint vint vss 1.8f  $ input stage's edge straight across to the core's lane, 11 um of metal3 and 13 um of metal4
+Cw_tail_ota tail_ota vss 16.0f  $ bias block's top edge, along the track under the input stage, up the left trunk
+Cw_i_kp i_kp vss 15.7f  $ the same route as tail_ota, to the top of the input stage's left edge
+Cw_tail_cmp tail_cmp vss 23.2f  $ bias block's right edge, up the right trunk, over the blocks and down into the core
+Cw_i_inv i_inv vss 24.2f  $ the same route as tail_cmp
+Cw_i_dly i_dly vss 21.8f  $ the same route as tail_cmp
+Cw_ana_en ana_en vss 54.1f  $ bottom pin up the left trunk to the input stage, over the blocks to the core and down the right trunk to the bias block
+Cw_vref vref vss 31.3f  $ right pin to the core's lane and down the right trunk to the decoupling capacitor
+Cw_vbl vbl vss 26.4f  $ bottom pin up the left trunk to the mirror, the input stage and the series resistor
+Cw_ibias ibias vss 15.6f  $ bottom pin up the left trunk to the mirror
+Cw_cal cal vss 18.9f  $ bottom pin up the left trunk to the mirror
+Cw_fire fire vss 7.8f  $ core's lane up to its track and out to the right pin
+Cw_vr vr vss 7.1f  $ core's vr stack up to its track and out to the right pin
 .ends ifc_channel

@@ -120,9 +120,9 @@ Vcmp_load tail_cmp 0 0.9
 Vinv_load i_inv 0 {{vdd - 0.4}}
 Vdly_load i_dly 0 {{vdd - 0.4}}
 
-* wire estimates, as in the channel
-Cw_vbn vbn 0 20f
-Cw_bl bl 0 15f
+* top wiring, as in the channel
+Cw_vbn vbn 0 1.8f
+Cw_bl bl 0 35.6f
 
 {CONTROL_HEAD}
 save v(vint) i(vint)
