@@ -63,17 +63,17 @@ build/layout/ifc_ical.gds: layout/ifc_ical.tcl layout/fix_resistors.py
 	grep "^ifc_ical:" build/layout_ifc_ical.log
 	$(PYTHON_EXE) layout/fix_resistors.py $@
 
-build/layout/ifc_core.gds: layout/ifc_core.tcl
+build/layout/ifc_core.gds: layout/ifc_core.tcl layout/draw.tcl layout/finish.tcl
 	mkdir -p build
 	$(MAGIC) layout/ifc_core.tcl > build/layout_ifc_core.log 2>&1 || { cat build/layout_ifc_core.log; exit 1; }
 	grep "^ifc_core:" build/layout_ifc_core.log
 
-build/layout/ifc_input.gds: layout/ifc_input.tcl
+build/layout/ifc_input.gds: layout/ifc_input.tcl layout/draw.tcl layout/finish.tcl
 	mkdir -p build
 	$(MAGIC) layout/ifc_input.tcl > build/layout_ifc_input.log 2>&1 || { cat build/layout_ifc_input.log; exit 1; }
 	grep "^ifc_input:" build/layout_ifc_input.log
 
-build/layout/ifc_bias.gds: layout/ifc_bias.tcl
+build/layout/ifc_bias.gds: layout/ifc_bias.tcl layout/draw.tcl layout/finish.tcl
 	mkdir -p build
 	$(MAGIC) layout/ifc_bias.tcl > build/layout_ifc_bias.log 2>&1 || { cat build/layout_ifc_bias.log; exit 1; }
 	grep "^ifc_bias:" build/layout_ifc_bias.log
@@ -81,7 +81,7 @@ build/layout/ifc_bias.gds: layout/ifc_bias.tcl
 # Channel top, placing the drawn blocks
 BLOCKS := build/layout/ifc_ical.gds build/layout/ifc_core.gds build/layout/ifc_input.gds build/layout/ifc_bias.gds
 
-build/layout/ifc_channel.gds: layout/ifc_channel.tcl layout/fix_resistors.py $(BLOCKS)
+build/layout/ifc_channel.gds: layout/ifc_channel.tcl layout/draw.tcl layout/finish.tcl layout/fix_resistors.py $(BLOCKS)
 	$(MAGIC) layout/ifc_channel.tcl > build/layout_ifc_channel.log 2>&1 || { cat build/layout_ifc_channel.log; exit 1; }
 	grep "^ifc_channel:" build/layout_ifc_channel.log
 	$(PYTHON_EXE) layout/fix_resistors.py $@
@@ -99,7 +99,7 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_core.gds doc/plots/ifc_core_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_input.gds doc/plots/ifc_input_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_bias.gds doc/plots/ifc_bias_layout.png
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_channel.gds doc/plots/ifc_channel_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_channel.gds doc/plots/ifc_channel_layout.png 1000 760
 
 # Recorded runs outside CI, see doc/recorded_runs.md
 records: startup-long ical-samples crossings bitline-step

@@ -15,7 +15,7 @@ Cibias ibias 0 0.5p
 * vbn from the real mirror, idle with its output steered away from the bitline
 Vcal_src cal 0 0
 Vbl_hold bl vbl 0
-Xical vdd 0 ibias vbn vbl bl cal ifc_ical
+Xical vdd 0 ibias vbn vbl bl cal nref nref ifc_ical
 
 * enabled, 100 Ohm source impedance
 Ven_src en_s 0 {vdd}

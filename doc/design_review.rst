@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification before design work began, and again later by a second reader of the plan. The figures in those two tables are hand calculations on the plan, not simulations. The first channel on transistors was then reviewed as netlists, decks and waveforms. In the third table V1 and V2 were simulated on a copy of that channel, and V3 to V6 are hand estimates from the netlists and the kit's model cards. Each row gives a case that failed on the plan, its severity, the change that fixed it, and the bench or test that covers it. A cover marked *pending* is listed in ``signoff/pending`` until it exists.
+The architecture was reviewed against the specification before design work began, and again later by a second reader of the plan. The figures in those two tables are hand calculations on the plan, not simulations. The first channel on transistors was then reviewed as netlists, decks and waveforms. In the third table V1 and V2 were simulated on a copy of that channel, and V3 to V6 are hand estimates from the netlists and the kit's model cards. The fourth table comes from a review of the signed-off channel. Each row gives a case that failed on the plan, its severity, the change that fixed it, and the bench or test that covers it. A cover marked *pending* is listed in ``signoff/pending`` until it exists.
 
 First review
 ------------
@@ -136,3 +136,38 @@ Review of the first channel
      - low
      - tcnt is brought out of d_cosim and compared with 255 settled periods of I_cal, from a run past the end of CAL.
      - ``make startup-long`` at slow and fast, recorded in the recorded runs.
+
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel, with ifc_core and ifc_ical drawn, was read again with many columns side by side in mind. W3 and W4 were simulated on a copy of that revision, and W1 and W2 are hand estimates from the netlists and the run's currents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - W1
+     - The references carry DC current that nothing stated. vr supplies the column current (about 0.4 pC each firing), so columns sharing one vr behind 200 Ohm move its level with each other's data, and 64 of them shift a full-scale code from 255 to about 249. vbl takes about 0.16 uA from each channel's replicas.
+     - high
+     - The datasheet gives the DC load of vr and vbl (1.003 uA and 0.156 uA at full scale, power bench at typ) and the largest source impedance of vr for N channels that keeps a full-scale column within 0.5 LSB, about 980 Ohm / (N - 1). A bank isolates each column's vr.
+     - Datasheet, loads on the references. ``power`` bench prints vr_load_ua and vbl_sink_ua at every run.
+   * - W2
+     - The datasheet offered tcnt to a bank that shares one controller, but a column counted over another's T_cnt keeps its own comparator offset (4 to 6 LSB at one sigma at full scale), and two channels on one ibias split it by about 3%.
+     - high
+     - The datasheet says that T_cnt belongs to its own column and that every channel needs its own ibias, and gives the area of each drawn block and of the drawn channel.
+     - Datasheet, loads on the references and layout.
+   * - W3
+     - The leak_mc bench at fast with vdd at 1.08 V read up to 1.015 nA over 30 samples, over the 1 nA row, because the reset switch's gate is only 0.16 V above vr there and its off-current adds to the keeper's spread.
+     - high
+     - The reset switch's body moved from vr to vdd, which nearly halves its off-current at 1.08 V, and it was widened from 21 um to 23 um to keep its on-resistance. The worst sample is 0.76 nA.
+     - ``leak_mc`` at fast and 1.08 V with 30 samples (leakage_mismatch_low_supply row, every sample at most 1 nA).
+   * - W4
+     - The dead time had been shown at nominal devices only, with 0.41 ns of margin at slow.
+     - medium
+     - The core_deadtime bench now finds the static trip on the core under test, so that it holds under mismatch. Over 30 samples at slow the extracted core reads 6.85 to 7.51 ns (mean plus three sigma 7.62 ns), so the one-shot and the comparator were left as they are.
+     - ``core_deadtime`` at slow with 30 samples on the extracted core (core_dead_time_mismatch row of the ifc_core configuration).

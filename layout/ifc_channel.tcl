@@ -1,6 +1,7 @@
 # Channel top layout
 
 source [file join [file dirname [file normalize [info script]]] finish.tcl]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Work in a folder of its own, beside the drawn blocks that it places
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -31,61 +32,12 @@ load ifc_channel -silent
 drc off
 snap internal
 
-# Drawing helpers, all in um
-proc um {value} {format %.3fum $value}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc patch {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# Via from metal lower to the one above, each metal enclosing it
-proc via {lower x y {lower_size {0.38 0.38}} {upper_size {0.38 0.38}}} {
-    patch metal$lower $x $y {*}$lower_size
-    patch metal[expr {$lower + 1}] $x $y {*}$upper_size
-    patch via$lower $x $y 0.29 0.29
-}
-
-# Stack of vias from metal lo up to metal hi
-proc stack {x y lo hi} {
-    for {set m $lo} {$m < $hi} {incr m} {
-        if {$m == 5} {
-            patch metal5 $x $y 1.5 1.5
-            patch via5 $x $y 0.62 0.62
-            patch metal6 $x $y 2.0 2.0
-        } elseif {$m == 4 && $hi > 4} {
-            via 4 $x $y {0.52 0.52} {1.5 1.5}
-        } else {
-            via $m $x $y {0.52 0.52} {0.52 0.52}
-        }
-    }
-}
-
 # Horizontal wire on metal3 and vertical wire on metal4, width w
 proc hwire {y x1 x2 {w 0.3}} {rect metal3 $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]}
 proc vwire {x y1 y2 {w 0.3}} {rect metal4 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2}
 
 # Junction of a metal3 track and a metal4 trunk
-proc junction {x y} {via 3 $x $y}
-
-proc label_port {name layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-proc bounds {name} {
-    select cell $name
-    set b [box values]
-    select clear
-    return [lmap value $b {expr {$value}}]
-}
+proc junction {x y} {via 3 $x $y {0.38 0.38} {0.38 0.38}}
 
 # Place a block with its lower left corner at x y, mirrored left to right if asked
 proc place_block {name cell x y {mirror 0}} {
@@ -99,15 +51,6 @@ proc place_block {name cell x y {mirror 0}} {
         select clear
     }
     return [bounds $name]
-}
-
-# Centre of a port label of a placed block. A missing label leaves the box where it was.
-proc pin {name label} {
-    box -1000um -1000um -1000um -1000um
-    findlabel $name/$label
-    lassign [box values] x1 y1 x2 y2
-    if {$x1 < -900 || $x2 - $x1 > 0.05} {error "no label $label in $name"}
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
 # Any Tcl error must fail the make target, which Magic's own exit status would hide
