@@ -20,11 +20,11 @@ which is the self-resetting spiking pixel of Bermak, "VLSI Implementation of a N
 
 | Block | File | Contents |
 |---|---|---|
-| ifc_input | cells/ifc_input.spice | Self-cascoded NMOS cascode in weak inversion (40u/1u in four fingers over 10u/4u) with a gain of 130 or more (bitline bench, schematic), composite PMOS-input five-transistor OTA on its gate, 6.3 pF compensation, keeper pair at about 11 nA (design value), gate pre-bias while ana_en is low |
-| ifc_core | cells/ifc_core.spice | ifc_integrator (0.73 pF cap_cmim, 21u/0.18u PMOS reset switch from vr, vr decoupling), ifc_comparator (PMOS-input five-transistor preamp at 25 uA and an inverter with a 4 uA current-source load on its own decoupled bias), ifc_oneshot (set-dominant latch, current-starved delay of about 2.7 ns at slow on its own bias, reset and fire buffers) |
-| ifc_ical | cells/ifc_ical.spice | Long-channel NMOS mirror of 4 diode and 4 output units with end dummies, each unit 4u/100u as ten 4u/10u segments on one gate, an amplifier that holds the diode's drain at the output's drain voltage, cal switch, and a steering switch into a follower node held near vbl while cal is low |
-| ifc_bias | cells/ifc_bias.spice | Mirrors from vbn for the OTA tail (1 uA), the comparator tail (25 uA), the comparator's inverter load (i_inv, 1 uA), the one-shot's delay (i_dly, 1 uA) and the keeper reference (100 nA), each long device a stack of 10 um segments like the I_cal units. ana_en switches the output branches and never vbn |
-| ifc_channel | cells/ifc_channel.spice | The blocks above, with 1.4 pF decoupling on vref and, behind about 1 kOhm, on vbl |
+| ifc_input | cells/ifc_input.spice | Self-cascoded NMOS cascode in weak inversion (40u/1u in four fingers over 10u/4u) with a gain of 130 or more, composite PMOS-input five-transistor OTA on its gate whose bitline input leaves the block on its own pin (bl_sense), 6.3 pF compensation, keeper pair at about 11 nA (design value), gate pre-bias while ana_en is low |
+| ifc_core | cells/ifc_core.spice | ifc_integrator (0.73 pF cap_cmim, 23u/0.18u PMOS reset switch from vr with its body on vdd, vr decoupling), ifc_comparator (PMOS-input five-transistor preamp at 25 uA and an inverter with a 4 uA current-source load on its own decoupled bias), ifc_oneshot (set-dominant latch, current-starved delay of about 2.7 ns at slow on its own bias, reset and fire buffers) |
+| ifc_ical | cells/ifc_ical.spice | Long-channel NMOS mirror of 4 diode and 4 output units with end dummies, each unit 4u/100u as ten 4u/10u segments on one gate, an amplifier that holds the diode's drain at the output's drain voltage, cal switch, and a steering switch into a follower node held near vbl while cal is low, and the amplifier's input on its own pin (sense), which the channel joins to nref |
+| ifc_bias | cells/ifc_bias.spice | A 2 uA reference leg from vbn with its own cascode, and equal mirror units (4.6u/30u NMOS from vbn, 10u/2u PMOS) for the OTA tail (1 uA), the comparator tail (25 uA), the comparator's inverter load (i_inv, 1 uA), the one-shot's delay (i_dly, 1 uA) and the keeper reference (100 nA, ten units in series). ana_en switches the output branches and never vbn |
+| ifc_channel | cells/ifc_channel.spice | The blocks above, with 1.4 pF decoupling on vref and, behind about 1 kOhm, on vbl, and the wire capacitance of the drawn top on every net between blocks |
 | ifc_ctrl | rtl/ifc_ctrl.sv | Controller, and sim/cosim/ifc_ctrl_cosim.v, its wrapper for ngspice's d_cosim |
 
 ## Ports of ifc_channel
@@ -67,36 +67,49 @@ The array must keep its column current off while column_enable is low. busy is h
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ifcounter.toml`, run by .ci/run on a clean clone with an empty HOME (24 minutes on 8 cores, in a clone of revision cdeacfa, with the same figures as a clean run of 2cfed55). Revision aaa148a was the last change to circuits, benches or logic, and later revisions change only documents and plots. In that run ifc_core and ifc_ical are their extracted layouts (capacitance only), and ifc_input and ifc_bias are schematics with estimated wire loads. signoff labels such runs schematic because not every block is drawn. The Source column names the drawn block that a row rests on, or says schematic where the row rests on ifc_input or ifc_bias. Every row of the specification is met, and `signoff run` ends in SIGNOFF PASS for every configuration, with the three planted faults caught. The datasheet (doc/datasheet.md) holds the same figures with the curves.
+Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (CI_RUN). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined by cells/ifc_channel.spice with the wire capacitance of the drawn top. Every row of the specification is met, and `signoff run` ends in SIGNOFF PASS for every configuration, with the four planted faults caught. The datasheet (doc/datasheet.md) holds the same figures with the curves.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| INL, best-fit from code transitions, 2% to 95% full scale | at most 1.5 LSB | 0.47 LSB | 0.54 LSB | 0.54 LSB | model |
-| INL stretch | at most 0.75 LSB | 0.47 LSB | 0.54 LSB | 0.54 LSB | model |
-| Model period at 50% full scale against the transistors | within 1% | +0.14% | +0.07% | +0.12% | model and extracted core and mirror |
+| INL, best-fit from code transitions, 2% to 95% full scale | at most 1.5 LSB | 0.43 LSB | 0.50 LSB | 0.51 LSB | model |
+| INL stretch | at most 0.75 LSB | 0.43 LSB | 0.50 LSB | 0.51 LSB | model |
+| Model period at 50% full scale against the transistors | within 1% | +0.03% | +0.01% | -0.01% | model and extracted |
 | First code of a 1 uA input after calibration | 252 to 255 | 255 | 255 | 255 | model with the controller's RTL |
-| First conversion ends, from enable | at most 300 us | 224.4 us | 244.0 us | 205.7 us | model with the controller's RTL |
-| Firing period at 50% full scale | 720 to 880 ns at typ, 640 to 960 ns | 837.8 ns | 911.5 ns | 766.2 ns | extracted core and mirror |
-| Dead time, comparator delay plus reset, at full scale | at most 8 ns | 6.04 ns | 7.59 ns | 5.57 ns | extracted core (4.98, 6.20 and 4.64 ns on the schematic) |
-| Dead time stretch | at most 5 ns at slow | | 7.59 ns, missed | | extracted core |
-| First firing after enable, with ifc_ctrl in d_cosim | at most 20 us | 0.64 us | 0.64 us | 0.66 us | extracted core and mirror, and logic |
-| Residual gain error from the I_cal mirror, 3 sigma of 30 samples | within 1% | -0.56% to +0.42% | | | extracted mirror, schematic keeper |
-| Bitline deviation, 2% to 100% full scale | at most 5 mV | 3.10 mV | 3.66 mV | 2.93 mV | schematic |
-| Loop phase margin, 2% to 100% full scale | at least 55 degrees | 64.2 | 66.1 | 62.0 | schematic |
-| Net integrating-node leakage at zero input | at most 1 nA at fast | | | 0.14 nA (0.58 nA at 1.08 V) | extracted core, schematic keeper |
-| Analog power at full scale | at most 90 uW at typ | 39.4 uW | | | extracted core and mirror |
+| First conversion ends, from enable | at most 300 us | 226.1 us | 245.7 us | 207.6 us | model with the controller's RTL |
+| Firing period at 50% full scale | 720 to 880 ns at typ, 640 to 960 ns | 845.1 ns | 918.5 ns | 773.7 ns | extracted |
+| Firing period at 50% full scale, whole channel drawn | 720 to 880 ns at typ, 640 to 960 ns | 845.0 ns | 918.4 ns | 773.6 ns | extracted channel |
+| Dead time, comparator delay plus reset, at full scale | at most 8 ns | 6.06 ns | 7.51 ns | 5.68 ns | extracted |
+| Dead time stretch | at most 5 ns at slow | | 7.51 ns, missed | | extracted |
+| First firing after enable, with ifc_ctrl in d_cosim | at most 20 us | 0.72 us | 0.72 us | 0.73 us | extracted, and logic |
+| Residual gain error from the I_cal mirror, 3 sigma of 30 samples | within 1% | -0.58% to +0.46% | | | extracted |
+| Bitline deviation, 2% to 100% full scale | at most 5 mV | 3.25 mV | 3.76 mV | 3.08 mV | extracted |
+| Loop phase margin, 2% to 100% full scale | at least 55 degrees | 62.5 | 64.7 | 59.9 | extracted |
+| Net integrating-node leakage at zero input | at most 1 nA at fast | | | 0.25 nA (0.41 nA at 1.08 V) | extracted |
+| Analog power at full scale | at most 90 uW at typ | 41.1 uW | | | extracted |
 | Controller bench failures, and unknown outputs after reset | 0 | 0 of 17, 0 | | | RTL in Verilator and Icarus |
 | Setup and hold slack of the routed controller, slow and fast Liberty, 5% derate | at least 0 | 3.71 ns, 0.13 ns | | | routed layout |
 | Violations after routing | 0 | 0 | | | routed layout |
-| Cascode own gain (project row) | at least 100 | 165 | 132 | 177 | schematic |
-| Bitline loop DC gain (project row) | at least 40 dB | 45.0 dB | 44.1 dB | 42.5 dB | schematic |
-| Calibration window error from start-up (project row) | within 0.02% | +0.0021% | -0.0037% | -0.0022% | extracted core and mirror, and logic |
-| I_cal diode amplifier phase margin (project row) | at least 45 degrees | 60.2 | 62.7 | 54.0 | schematic (53.1 at fast extracted, in a scratch run) |
-| Runs that complete and fire once a period, 2% to 100% full scale (project rows) | every run | 11 of 11 | 11 of 11 | 11 of 11 | extracted core and mirror |
-| First firing from a supply ramp (project row) | at most 20 us | 4.64 us | 6.03 us | 4.48 us | extracted core and mirror |
-| Leakage, worst of 30 mismatch samples (project row) | at most 1 nA at fast | | | 0.61 nA | schematic keeper and integrator |
+| Cascode own gain (project row) | at least 100 | 165 | 131 | 177 | extracted |
+| Bitline loop DC gain (project row) | at least 40 dB | 45.6 dB | 45.4 dB | 42.3 dB | extracted |
+| Calibration window error from start-up (project row) | within 0.02% | -0.0039% | -0.0117% | -0.0088% | extracted, and logic |
+| I_cal diode amplifier phase margin (project row) | at least 45 degrees | 63.1 | 63.7 | 55.1 | extracted |
+| Runs that complete and fire once a period, 2% to 100% full scale (project rows) | every run | 11 of 11 | 11 of 11 | 11 of 11 | extracted |
+| First firing from a supply ramp (project row) | at most 20 us | 6.00 us | 7.90 us | 5.49 us | extracted |
+| Leakage, worst of 30 mismatch samples (project row) | at most 1 nA at fast | | | 0.37 nA | extracted input stage and bias, schematic integrator |
+| Leakage at 1.08 V, worst of 30 mismatch samples (project row) | at most 1 nA at fast | | | 0.52 nA | extracted input stage and bias, schematic integrator |
 
-In the same CI run the drawn blocks pass their own configurations. ifc_core has no KLayout DRC error, matches its schematic in LVS and has a dead time of 5.69, 7.11 and 5.31 ns alone at typ, slow and fast (core_deadtime bench, extracted). ifc_ical passes DRC and LVS with a mirror error of +0.018%, +0.003% and +0.016% (ical_mirror bench, extracted). The runs too long for CI (300 mismatch samples, the crossings of the specification's ranges, the calibration past CAL and the bitline's step response) are in doc/recorded_runs.md.
+The drawn blocks pass their own configurations in the same run, each with KLayout's DRC deck, LVS by Magic and netgen, its LEF abstract and one row on the block alone (extracted).
+
+| Configuration | Row | typ | slow | fast |
+|---|---|---|---|---|
+| ifc_core | Dead time of the core alone (core_deadtime), at most 8 ns | 5.69 ns | 7.11 ns | 5.31 ns |
+| ifc_core | The same over 30 mismatch samples, each at most 8 ns | | 6.85 to 7.51 ns | |
+| ifc_input | Cascode own gain of the stage alone (input_stage), at least 100 | 165 | 131 | 177 |
+| ifc_ical | Mirror error of I_cal (ical_mirror), within 0.1% | +0.018% | +0.003% | +0.016% |
+| ifc_bias | Worst bias branch against its design current (bias_branches), within 4% | -0.87% | -3.26% | +1.45% |
+| ifc_channel | Firing period at 50% of full scale, whole channel extracted (channel) | 845.0 ns | 918.4 ns | 773.6 ns |
+
+The leak_mc bench includes ifc_integrator as a schematic, because it is a part of ifc_core and the extracted core has no separate integrator. The runs too long for CI (300 mismatch samples, the crossings of the specification's ranges, the calibration past CAL and the bitline's step response) are in doc/recorded_runs.md, with the revision of the circuits that each one was made on.
 
 ![Channel at half of full scale, typical corner](doc/plots/channel_typ.png)
 
@@ -124,15 +137,17 @@ Each transistor bench is a plain ngspice deck in benches/, with its figures comp
 |---|---|---|
 | channel | Channel at 50% of full scale for 12 us | period_half_ns |
 | deadtime | Channel at full and half scale, and a spare core on a slow ramp for the comparator's static trip | dead_ns (comparator delay from the static trip plus reset, at full scale), dead_law_ns = 2 T(I_fs) - T(I_fs/2), comp_delay_ns, reset_ns, trip_mv, node error at the end of the reset at both currents |
-| power | Channel at full scale, power delivered by every source over whole periods | power_uw |
+| power | Channel at full scale, power delivered by every source over whole periods | power_uw, vr_load_ua and vbl_sink_ua (the DC loads of the references) |
 | startup | Channel with ifc_ctrl in d_cosim from the OFF state, en at 1 us, for 40 us so that the I_cal loop has settled by the last ten periods | first_fire_us, cal_period_spread_pct (first four counted periods), cal_window_error_pct (error of the counted periods within the run against the mean of the last ten) |
 | bitline | ifc_input static sweep at vint = vref, mid and vr, and the free-running channel at 2%, 50% and 100% | bl_dev_mv, bl_static_mv, bl_ripple_mv, cascode gain |
-| loop | Loop broken at the cascode gate, 2% to 100% of full scale | pm_deg, unity-gain frequency, DC loop gain |
+| loop | ifc_input with the loop opened between its bl and bl_sense pins, a voltage and a current injected in turn and combined by Middlebrook's rule, 2% to 100% of full scale | pm_deg, unity-gain frequency, DC loop gain |
 | leak | Channel at zero input, vint held on six settled levels from vref + 30 mV to vr | leak_na |
 | ical | ifc_ical and ifc_input with its keeper, vint held at mid swing, 30 seeded samples | gain_error_pct |
-| ical_loop | I_cal diode amplifier with its loop broken at the amplifier input, cal high and low, real loads on vbn and nref | pm_deg, gm_db, ugf_khz, dc_gain_db |
-| core_deadtime | ifc_core alone from bench sources at full scale, with a spare core on a slow ramp for the static trip, in the configuration of the drawn core | dead_ns, comp_delay_ns, reset_ns, trip_mv, period_ns |
+| ical_loop | ifc_ical with its loop opened between its nref and sense pins, cal high and low, real loads on vbn and nref | pm_deg, gm_db, ugf_khz, dc_gain_db |
+| core_deadtime | ifc_core alone from bench sources, first with its own node forced along a slow ramp of 80 mV around vref for the static trip, then at full scale, in the configuration of the drawn core | dead_ns, comp_delay_ns, reset_ns, trip_mv, period_ns, reset_error_mv |
 | ical_mirror | ifc_ical alone with bl held at vbl and cal high, in the configuration of the drawn mirror | error_pct (I_cal against the current into ibias) |
+| input_stage | ifc_input alone from bench sources, vint held at vref, mid swing and vr, at 2%, 50% and 100% of full scale, in the configuration of the drawn input stage | cascode_gain |
+| bias_branches | ifc_bias alone on the vbn of the I_cal mirror's schematic, each output held at its level in the channel, in the configuration of the drawn bias block | error_pct (worst branch against its design current) and each branch's error |
 | sweep | Channel at 2%, 5%, 10%, 20%, 35%, 50%, 65%, 80%, 90%, 95% and 100% of full scale, one run for each fraction (row parameter frac), about six periods after 4 us | completed, pulse_faults (firings whose window holds other than one fire pulse, and resets shorter than 1.5 ns), period_ns, reset_ns |
 | powerup | Channel from a supply ramp of 1 us with every node at 0 V, enabled and calibrating from 2 us | first_fire_us, early_fires, vbn_mv |
 | leak_mc | ifc_input with its keeper, ifc_integrator and the bias, vint swept from vref + 30 mV to vr, 30 seeded samples at fast | leak_na |
@@ -142,16 +157,25 @@ Each transistor bench is a plain ngspice deck in benches/, with its figures comp
 
 ## Layout
 
-ifc_core and ifc_ical are drawn by Magic Tcl scripts in layout/ that place the PDK's device generators and draw their own wires. `make layout` writes build/layout/ifc_core.gds and build/layout/ifc_ical.gds and fails on any error of Magic's own DRC. Each drawn block has its own configuration of kind analog (signoff/ifc_core.toml, signoff/ifc_ical.toml), which runs the KLayout DRC deck of the PDK, LVS by Magic and netgen, and one row on the block alone. In signoff/ifcounter.toml both blocks have their layout key, so every channel bench simulates their extracted netlists (capacitance only) beside the schematics of ifc_input and ifc_bias.
+Every analog block is drawn by a Magic Tcl script in layout/ that places the PDK's device generators and draws its own wires, with the drawing helpers of layout/draw.tcl. `make layout` writes each block's GDS and LEF abstract into build/layout and fails on any error of Magic's own DRC. layout/ifc_channel.tcl then reads the four blocks' GDS as they are, places them with the decoupling capacitors and draws the straps between them, with no router. Each drawn block and the channel have their own configuration of kind analog (signoff/ifc_core.toml, signoff/ifc_ical.toml, signoff/ifc_input.toml, signoff/ifc_bias.toml, signoff/ifc_channel.toml), which runs the KLayout DRC deck of the PDK, LVS by Magic and netgen, the LEF check and one row on that block alone. The channel's LVS takes cells/ifc_channel.spice without its wire capacitances (build/cells/ifc_channel.spice, written by `make layout`). In signoff/ifcounter.toml the four blocks have their layout key, so every channel bench simulates their extracted netlists, and cells/ifc_channel.spice adds the capacitance of the top's straps from an extraction of the drawn channel.
 
 | Block | Size | Placement |
 |---|---|---|
-| ifc_core | 74.1 um x 62.2 um | Comparator input pair and mirror common-centroid, reset switch beside the integrating capacitor, one-shot as a ring around its latch |
+| ifc_core | 72.1 um x 62.2 um | Comparator input pair and mirror common-centroid, reset switch at the end of the vdd well beside the integrating capacitor, one-shot as a ring around its latch |
 | ifc_ical | 189.1 um x 219.9 um | Diode and output units in two rows D O O D and O D D O with a dummy unit at each row end, the zero capacitor as four plates |
+| ifc_input | 68.8 um x 66.2 um | Input pair common-centroid, keeper return, its copy and the replica feed interleaved, keeper sink and diode alternating, pre-bias replica beside the cascode, compensation capacitor over the devices |
+| ifc_bias | 120.8 um x 81.7 um | NMOS mirror units in one row with the keeper's units on both sides of the reference and the two sinks between its halves, PMOS outputs around their diode |
+| ifc_channel | 366.2 um x 276.7 um | The mirror at the left, the bias block beside it with vbn level with the mirror's, the input stage above it and the core mirrored to face the input stage, trunks of Metal4 and tracks of Metal3 between them |
+
+![Layout of the channel](doc/plots/ifc_channel_layout.png)
 
 ![Layout of ifc_core](doc/plots/ifc_core_layout.png)
 
 ![Layout of ifc_ical](doc/plots/ifc_ical_layout.png)
+
+![Layout of ifc_input](doc/plots/ifc_input_layout.png)
+
+![Layout of ifc_bias](doc/plots/ifc_bias_layout.png)
 
 ## Recorded runs
 
