@@ -62,7 +62,7 @@ ifc_input holds the bitline at vbl with a regulated cascode and passes the colum
 | Full-scale input | ibias | 1 uA |
 | Input range | column current | 0 to 1 uA, saturating at code 255 |
 | vbl, vref | source impedance at most 2 kOhm | 0.25 V, 0.42 V |
-| vr | source impedance at most 200 Ohm | 0.92 V |
+| vr | source impedance at most 200 Ohm, never above vdd | 0.92 V |
 | ibias source | | 1 GOhm and 0.5 pF beside the pin |
 | Bitline | | 500 fF |
 | Clock | | 100 MHz |
@@ -117,37 +117,38 @@ The first conversion after enable is predicted by the model bench, in the CI run
 
 | Event, from enable | typ | slow | fast |
 |---|---|---|---|
-| First firing (transistors) | 0.64 us | 0.64 us | 0.66 us |
-| End of CAL, column_enable rises | 114.7 us | 124.7 us | 105.1 us |
-| T_cnt | 10,771 cycles | 11,723 cycles | 9,862 cycles |
-| First done (model with the logic) | 224.4 us | 244.0 us | 205.7 us |
+| First firing (transistors) | 0.72 us | 0.72 us | 0.73 us |
+| End of CAL, column_enable rises | 115.6 us | 125.7 us | 106.1 us |
+| T_cnt | 10,852 cycles | 11,805 cycles | 9,950 cycles |
+| First done (model with the logic) | 226.1 us | 245.7 us | 207.6 us |
 | First code of a 1 uA input | 255 | 255 | 255 |
 
 ![First conversion after enable](plots/first_conversion.png)
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/ifcounter.toml`, run by .ci/run on a clean clone at revision aaa148a, the last change to circuits, benches or logic. Later revisions change only documents and plots. The Source column says what the figure rests on:
+Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone (CI_RUN). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined as in cells/ifc_channel.spice with the wire capacitance of the drawn top. The Source column says what the figure rests on:
 
-- *model*: the linearity model, fitted at that corner on runs of the extracted ifc_core and ifc_ical with the schematics of ifc_input and ifc_bias.
-- *extracted*: transistor runs whose figure rests on the drawn blocks, ifc_core and ifc_ical, extracted from their layouts (capacitance only), with ifc_input and ifc_bias as schematics with estimated wire loads beside them. signoff labels these runs schematic, because not every block is drawn.
-- *schematic*: transistor runs whose figure rests on ifc_input or ifc_bias, which are not drawn.
+- *model*: the linearity model, fitted at that corner on runs of the extracted blocks.
+- *extracted*: transistor runs of the extracted blocks.
+- *extracted channel*: the whole channel drawn and extracted as one layout.
 - *RTL* and *routed*: the controller's RTL in Verilator and Icarus, and its routed layout in OpenSTA.
 
 | Parameter | Condition | Limit | typ | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| INL | best-fit from code transitions, 2% to 95% of full scale, after calibration | at most 1.5 LSB (stretch 0.75 LSB) | 0.47 LSB | 0.54 LSB | 0.54 LSB | model | model |
-| Model against transistors | firing period at 50% of full scale | within 1% | +0.14% | +0.07% | +0.12% | model and extracted | model |
+| INL | best-fit from code transitions, 2% to 95% of full scale, after calibration | at most 1.5 LSB (stretch 0.75 LSB) | 0.43 LSB | 0.50 LSB | 0.51 LSB | model | model |
+| Model against transistors | firing period at 50% of full scale | within 1% | +0.03% | +0.01% | -0.01% | model and extracted | model |
 | First code | 1 uA input, first conversion after calibration | 252 to 255 | 255 | 255 | 255 | model with RTL | model |
-| First conversion time | from enable to the first done | at most 300 us | 224.4 us | 244.0 us | 205.7 us | model with RTL | model |
-| First firing | from enable | at most 20 us | 0.64 us | 0.64 us | 0.66 us | extracted with RTL | startup |
-| Firing period | 50% of full scale | 720 to 880 ns at typ, 640 to 960 ns | 837.8 ns | 911.5 ns | 766.2 ns | extracted | channel |
-| Dead time | comparator delay plus reset, full scale | at most 8 ns (stretch 5 ns at slow) | 6.04 ns | 7.59 ns | 5.57 ns | extracted | deadtime |
-| Residual gain error | I_cal mismatch, 3 sigma of 30 samples at typ | within 1% | -0.56% to +0.42% | | | extracted | ical |
-| Bitline deviation | from its 50% value, 2% to 100% of full scale | at most 5 mV | 3.10 mV | 3.66 mV | 2.93 mV | schematic | bitline |
-| Bitline loop phase margin | 2% to 100% of full scale | at least 55 degrees | 64.2 | 66.1 | 62.0 | schematic | loop |
-| Net node leakage | zero input, 85 C | at most 1 nA at fast | | | 0.14 nA | schematic | leak |
-| Analog power | full scale | at most 90 uW at typ | 39.4 uW | | | extracted | power |
+| First conversion time | from enable to the first done | at most 300 us | 226.1 us | 245.7 us | 207.6 us | model with RTL | model |
+| First firing | from enable | at most 20 us | 0.72 us | 0.72 us | 0.73 us | extracted with RTL | startup |
+| Firing period | 50% of full scale | 720 to 880 ns at typ, 640 to 960 ns | 845.1 ns | 918.5 ns | 773.7 ns | extracted | channel |
+| Firing period | 50% of full scale | 720 to 880 ns at typ, 640 to 960 ns | 845.0 ns | 918.4 ns | 773.6 ns | extracted channel | channel |
+| Dead time | comparator delay plus reset, full scale | at most 8 ns (stretch 5 ns at slow) | 6.06 ns | 7.51 ns | 5.68 ns | extracted | deadtime |
+| Residual gain error | I_cal mismatch, 3 sigma of 30 samples at typ | within 1% | -0.58% to +0.46% | | | extracted | ical |
+| Bitline deviation | from its 50% value, 2% to 100% of full scale | at most 5 mV | 3.25 mV | 3.76 mV | 3.08 mV | extracted | bitline |
+| Bitline loop phase margin | 2% to 100% of full scale | at least 55 degrees | 62.5 | 64.7 | 59.9 | extracted | loop |
+| Net node leakage | zero input, 85 C | at most 1 nA at fast | | | 0.25 nA | extracted | leak |
+| Analog power | full scale | at most 90 uW at typ | 41.1 uW | | | extracted | power |
 | Controller bench | self-checking checks that fail | 0 | 0 of 17 | | | RTL | logic |
 | Controller reset | output bits unknown after reset | 0 | 0 | | | RTL | logic |
 | Setup slack | worst of slow and fast Liberty, 5% derate | at least 0 | 3.71 ns | | | routed | flow |
@@ -158,35 +159,38 @@ The project holds these further rows from its design review:
 
 | Parameter | Condition | Limit | typ | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Cascode own gain | | at least 100 | 165 | 132 | 177 | schematic | bitline |
-| Bitline loop DC gain | | at least 40 dB | 45.0 dB | 44.1 dB | 42.5 dB | schematic | loop |
-| Calibration window error | counted window against settled periods | within 0.02% | +0.0021% | -0.0037% | -0.0022% | extracted with RTL | startup |
-| I_cal amplifier phase margin | | at least 45 degrees | 60.2 | 62.7 | 54.0 | schematic | ical_loop |
-| Net node leakage at low supply | zero input, 85 C, 1.08 V | at most 1 nA | | | 0.58 nA | schematic | leak |
-| Net node leakage under mismatch | worst of 30 samples | at most 1 nA | | | 0.61 nA | schematic | leak_mc |
+| Cascode own gain | | at least 100 | 165 | 131 | 177 | extracted | bitline |
+| Bitline loop DC gain | | at least 40 dB | 45.6 dB | 45.4 dB | 42.3 dB | extracted | loop |
+| Calibration window error | counted window against settled periods | within 0.02% | -0.0039% | -0.0117% | -0.0088% | extracted with RTL | startup |
+| I_cal amplifier phase margin | | at least 45 degrees | 63.1 | 63.7 | 55.1 | extracted | ical_loop |
+| Net node leakage at low supply | zero input, 85 C, 1.08 V | at most 1 nA | | | 0.41 nA | extracted | leak |
+| Net node leakage under mismatch | worst of 30 samples | at most 1 nA | | | 0.37 nA | extracted, integrator schematic | leak_mc |
+| Net node leakage under mismatch at low supply | worst of 30 samples, 1.08 V | at most 1 nA | | | 0.52 nA | extracted, integrator schematic | leak_mc |
 | Channel runs that complete and fire once a period | 11 inputs from 2% to 100% of full scale | every run | 11 of 11 | 11 of 11 | 11 of 11 | extracted | sweep |
-| First firing from a supply ramp | every node at 0 V | at most 20 us | 4.64 us | 6.03 us | 4.48 us | extracted | powerup |
+| First firing from a supply ramp | every node at 0 V | at most 20 us | 6.00 us | 7.90 us | 5.49 us | extracted | powerup |
+| Dead time of ifc_core alone under mismatch | worst of 30 samples | at most 8 ns | | 7.51 ns | | extracted | core_deadtime |
+| Worst bias branch against its design current | ifc_bias alone | within 4% | -0.87% | -3.26% | +1.45% | extracted | bias_branches |
 
 The model bench also prints what it fitted. These are the terms behind the INL:
 
 | Model parameter | typ | slow | fast |
 |---|---|---|---|
-| Node capacitance (core and input stage) | 0.802 pF | 0.875 pF | 0.728 pF |
-| Charge per firing | 0.416 pC | 0.452 pC | 0.381 pC |
-| Comparator delay at full scale, at 2% | 3.47 ns, 3.19 ns | 4.09 ns, 4.36 ns | 3.30 ns, 3.08 ns |
-| Reset width | 2.48 ns | 3.30 ns | 2.22 ns |
-| Net node leakage, worst level | 0.17 nA | 0.17 nA | 0.16 nA |
-| I_cal | 0.9996 uA | 0.9994 uA | 0.9995 uA |
-| kT/C noise per reset | 72 uV | 66 uV | 82 uV |
-| Comparator jitter per firing (estimate from .noise) | 188 ps | 167 ps | 192 ps |
+| Node capacitance (core and input stage) | 0.807 pF | 0.881 pF | 0.733 pF |
+| Charge per firing | 0.419 pC | 0.455 pC | 0.384 pC |
+| Comparator delay at full scale, at 2% | 3.37 ns, 3.04 ns | 4.04 ns, 3.64 ns | 3.21 ns, 2.77 ns |
+| Reset width | 2.60 ns | 3.36 ns | 2.39 ns |
+| Net node leakage, worst level | 0.18 nA | 0.22 nA | 0.25 nA |
+| I_cal | 0.9995 uA | 0.9994 uA | 0.9989 uA |
+| kT/C noise per reset | 72 uV | 65 uV | 82 uV |
+| Comparator jitter per firing (estimate from .noise) | 191 ps | 203 ps | 194 ps |
 
-The comparator noise is an estimate from a `.noise` run at the static trip, because ngspice has no periodic noise analysis and its devices are silent in a transient. kT/C noise and jitter add to each period independently. With the figures fitted at fast (192 ps of jitter, and 82 uV of kT/C noise, or about 60 ps of period at full scale, at each firing), the end of 255 periods moves by about 3.2 ns rms against a 383 ns period, which is 0.008 LSB by hand calculation, so noise is left out of the INL figure.
+The comparator noise is an estimate from a `.noise` run at the static trip, because ngspice has no periodic noise analysis and its devices are silent in a transient. kT/C noise and jitter add to each period independently. With the figures fitted at fast (194 ps of jitter, and 82 uV of kT/C noise, or about 60 ps of period at full scale, at each firing), the end of 255 periods moves by about 3.2 ns rms against a 383 ns period, which is 0.008 LSB by hand calculation, so noise is left out of the INL figure.
 
 ## Typical performance
 
 The curves are drawn by `make datasheet-plots` (ifcounter/datasheet.py) from the tables of the same signoff run, and from `make bitline-step` for the bitline's step response.
 
-The model's transfer curve after calibration is straight to within 0.54 LSB at every corner. The bow comes from the dead time and from the comparator delay, which grows as the input slope falls. It is the same at slow and fast, because the larger dead time at slow comes with a larger charge per firing.
+The model's transfer curve after calibration is straight to within 0.51 LSB at every corner. The bow comes from the dead time and from the comparator delay, which grows as the input slope falls. It is the same at slow and fast, because the larger dead time at slow comes with a larger charge per firing.
 
 ![Transfer curve and INL, model](plots/transfer_inl.png)
 
@@ -207,25 +211,38 @@ The bitline's response to a step of the column current was taken at typ, slow an
 
 ## Layout
 
-ifc_core and ifc_ical are drawn in Magic from the PDK's device generators, pass the KLayout DRC deck and match their schematics in LVS. ifc_ctrl is placed and routed by the stock OpenROAD flow on sg13g2_stdcell. ifc_input and ifc_bias are not drawn yet.
+Every analog block is drawn in Magic from the PDK's device generators, passes the KLayout DRC deck and matches its schematic in LVS. The channel is drawn as one block that places the four and draws the straps between them. ifc_ctrl is placed and routed by the stock OpenROAD flow on sg13g2_stdcell. The areas are the blocks' bounding boxes, as signoff reports them.
 
-| Block | Size | Notes |
-|---|---|---|
-| ifc_core | 74.1 um x 62.2 um | Comparator input pair and mirror common-centroid, reset switch beside the integrating capacitor |
-| ifc_ical | 189.1 um x 219.9 um | Diode and output units in rows D O O D and O D D O, a dummy unit at each row end |
-| ifc_ctrl | 174 um x 174 um | 69 flip-flops, 43% utilisation after buffering |
+| Block | Size | Area | Notes |
+|---|---|---|---|
+| ifc_channel | 366.2 um x 276.7 um | 101,300 um2 | The four blocks below, the vref and vbl decoupling capacitors and the straps between them |
+| ifc_ical | 189.1 um x 219.9 um | 41,600 um2 | Diode and output units in rows D O O D and O D D O, a dummy unit at each row end |
+| ifc_bias | 120.8 um x 81.7 um | 9,870 um2 | Mirror units of the keeper and the sinks interleaved with the reference leg |
+| ifc_input | 68.8 um x 66.2 um | 4,550 um2 | Input pair common-centroid, keeper stacks interleaved, compensation capacitor over the devices |
+| ifc_core | 72.1 um x 62.2 um | 4,490 um2 | Comparator input pair and mirror common-centroid, reset switch beside the integrating capacitor |
+| ifc_ctrl | 174 um x 174 um | 30,300 um2 | 69 flip-flops, 43% utilisation after buffering |
+
+The I_cal mirror takes 41% of the channel's area, because its units are sized for the gain error row. The channel's own pins sit at its lower edge (vdd, vss, ibias, vbl, cal, bl, ana_en) and its right edge (vref, fire, vr).
+
+![Layout of the channel](plots/ifc_channel_layout.png)
 
 ![Layout of ifc_core](plots/ifc_core_layout.png)
 
 ![Layout of ifc_ical](plots/ifc_ical_layout.png)
 
+![Layout of ifc_input](plots/ifc_input_layout.png)
+
+![Layout of ifc_bias](plots/ifc_bias_layout.png)
+
 ![Routed ifc_ctrl](plots/ifc_ctrl_layout.png)
 
 ## Limitations
 
-- The dead time at slow is 7.59 ns with the extracted core. It meets the 8 ns row but misses the 5 ns stretch goal and the design review's 6 ns budget. The model shows what it costs, 0.54 LSB of INL at slow.
-- ifc_input and ifc_bias are schematics with estimated wire loads, so the bitline, loop and leakage figures rest on them until they are drawn. The I_cal amplifier's phase margin is judged on the schematic of ifc_ical (54.0 degrees at fast in CI, and 53.1 degrees in a scratch run of an earlier session on the extracted block).
+- The dead time at slow is 7.51 ns on the extracted blocks. It meets the 8 ns row but misses the 5 ns stretch goal and the design review's 6 ns budget. The model shows what it costs, 0.50 LSB of INL at slow.
+- The reset switch sits in the vdd well, so vr must never rise above vdd, also while the supply ramps.
+- The leak_mc bench takes the integrator as a schematic, because the extracted ifc_core has no separate integrator. The switch's drain and the integrating capacitor carry no wiring of their own there.
 - The first counted calibration periods spread by up to 0.25% at fast while the I_cal loop settles after enable (startup bench, extracted). The counted window itself is within 0.02% of settled periods.
 - At fast the cascode gate's pre-bias sits about 24 mV above its settled level while ana_en is low (schematic, scratch runs of an earlier session).
+- ifc_bias puts about 1,900 um2 of gate on vbn, most of it in the keeper's ten mirror units, beside the mirror's own 1,600 um2. It slows the I_cal loop's start: the first firing from a supply ramp takes 7.9 us at slow (powerup bench, extracted), inside the 20 us row.
 - The model leaves noise out of the INL, and its comparator noise is an estimate from `.noise`.
 - The first window opens 2 us after column_enable rises. The bitline is then still about 15 mV low after a step from zero to 50% of full scale, which loses about 0.04 LSB in that window only (a hand estimate from the bitline step record).
