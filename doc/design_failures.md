@@ -268,6 +268,22 @@ The row's limit of 4% comes from the dead time. In a scratch copy of the core_de
 
 **Leakage rose as the keeper fell.** The leak bench at fast read 0.201 nA (0.664 nA at 1.08 V) with the extracted block and 0.201 nA (0.665 nA) with its schematic, against 0.137 nA (0.581 nA) with the earlier bias schematic, whose keeper drew 113 nA at fast against 99 nA now. A scratch schematic with nine keeper units in series (110 nA) read 0.140 nA (0.604 nA). The keeper's net current into vint is negative there and cancels part of the reset switch's leakage, about 5 pA for each nA of keeper current, so a keeper nearer its design value leaves more of that leakage.
 
+## Layout of ifc_channel
+
+The channel is drawn by `make layout` from layout/ifc_channel.tcl, which reads the four blocks' GDS read-only and places them. It measures 366.2 um x 276.7 um. The notes below come from `make layout` (Magic's own DRC), `signoff extract signoff/ifc_channel.toml ifc_channel` and `signoff run signoff/ifc_channel.toml`.
+
+**Wire capacitors in the channel's LVS.** signoff's LVS refuses a schematic with ideal elements, and cells/ifc_channel.spice carries the top's wire capacitance as plain capacitors for the channel benches of the models configuration. The channel's configuration takes the netlist without them, which `make layout` writes to build/cells/ifc_channel.spice. Its own benches simulate the extracted top, wiring included.
+
+**Loops that could not be opened outside a block.** Both the bitline loop and the I_cal loop closed inside their blocks, so their benches could only include schematics. ifc_input brings the OTA's bitline input out as bl_sense and ifc_ical brings its amplifier's input out as sense, and the top joins each to its net right at the block's edge (0.95 fF on nref, extracted).
+
+**Via over the resistor's contact.** A via stack placed on the end of XRvbl overlapped the generator's contact in its own cell, which Magic's DRC refuses. Each end is now taken 1.2 um out on Metal1 to a stack beyond the cell.
+
+**Narrow TopMetal1 at a plate strap.** The strap to the vref capacitor's top plate met its riser edge to edge and left a notch 0.64 um wide (TM1.a). The horizontal strap now spans the riser.
+
+**Open top plate.** The first LVS found XCvbl's top plate apart from the resistor, because the Metal3 from the resistor ended on the plate's stack, which starts at Metal4. A Via3 now joins them.
+
+**rppd without EXTBlock.** Magic writes rppd, like rhigh, without EXTBlock, so LVS saw no resistor. layout/fix_resistors.py, which mended rhigh in ifc_ical, now adds EXTBlock to rppd as well and leaves a resistor read back from a mended block alone.
+
 ## Linearity model
 
 These figures come from the model bench at typ, with ifc_core and ifc_ical extracted and ifc_input and ifc_bias as schematics.
