@@ -67,7 +67,7 @@ The array must keep its column current off while column_enable is low. busy is h
 
 ## Results
 
-Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (CI_RUN). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined by cells/ifc_channel.spice with the wire capacitance of the drawn top. Every row of the specification is met, and `signoff run` ends in SIGNOFF PASS for every configuration, with the four planted faults caught. The datasheet (doc/datasheet.md) holds the same figures with the curves.
+Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (CI_RUN). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined by cells/ifc_channel.spice with the wire capacitance of the drawn top. Every row of the specification is met, and `signoff run` ends in SIGNOFF PASS for every configuration, with the five planted faults caught. The datasheet (doc/datasheet.md) holds the same figures with the curves.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|

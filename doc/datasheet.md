@@ -243,6 +243,6 @@ The I_cal mirror takes 41% of the channel's area, because its units are sized fo
 - The leak_mc bench takes the integrator as a schematic, because the extracted ifc_core has no separate integrator. The switch's drain and the integrating capacitor carry no wiring of their own there.
 - The first counted calibration periods spread by up to 0.25% at fast while the I_cal loop settles after enable (startup bench, extracted). The counted window itself is within 0.02% of settled periods.
 - At fast the cascode gate's pre-bias sits about 24 mV above its settled level while ana_en is low (schematic, scratch runs of an earlier session).
-- ifc_bias puts about 1,900 um2 of gate on vbn, most of it in the keeper's ten mirror units, beside the mirror's own 1,600 um2. It slows the I_cal loop's start: the first firing from a supply ramp takes 7.9 us at slow (powerup bench, extracted), inside the 20 us row.
+- ifc_bias puts about 1,900 um2 of gate on vbn, most of it in the keeper's ten mirror units, beside the mirror's own 1,600 um2. It slows the I_cal loop: the first firing from a supply ramp takes 7.9 us at slow (powerup bench, extracted), inside the 20 us row, and the loop's phase margin with slow transistors and best-case passives is 45.2 degrees against its 45-degree row (`make crossings`, recorded runs).
 - The model leaves noise out of the INL, and its comparator noise is an estimate from `.noise`.
 - The first window opens 2 us after column_enable rises. The bitline is then still about 15 mV low after a step from zero to 50% of full scale, which loses about 0.04 LSB in that window only (a hand estimate from the bitline step record).

@@ -18,16 +18,18 @@ Every band lies inside the row's 1% at every corner. signoff labels these runs s
 
 `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the three sign-off corners leave out: fast transistors and 85 C at the lowest supply of 1.08 V (fast_low), slow transistors at 1.08 V and 0 C with the best-case resistors and capacitors (slow_bcs), and fast transistors at 1.32 V and 85 C with the worst-case ones (fast_wcs). The slow corner itself is slow and cold, and is run by CI. The limits are the rows' own.
 
-| Bench (figure) | Limit | fast_low | slow_bcs | fast_wcs |
-|---|---|---|---|---|
-| channel (period at 50% full scale) | 640 to 960 ns | 763.1 ns | 766.6 ns | 909.5 ns |
-| deadtime (dead time at full scale) | at most 8 ns | 5.68 ns | 7.15 ns | 5.92 ns |
-| loop (phase margin, DC loop gain) | at least 55 degrees, 40 dB | 62.2, 42.7 dB | 62.4, 44.1 dB | 65.8, 42.5 dB |
-| ical_loop (phase margin) | at least 45 degrees | 53.8 | 48.5 | 59.8 |
-| leak (net node leakage at zero input) | at most 1 nA | 0.58 nA | 0.15 nA | 0.16 nA |
-| powerup (first firing after enable) | at most 20 us | 5.46 us | 6.17 us | 4.10 us |
+The table holds two runs: the earlier one with ifc_core and ifc_ical drawn and ifc_input and ifc_bias as schematics, and one on the circuits of revision c525d75 (`make crossings`) with every block extracted and the channel's top wiring in cells/ifc_channel.spice.
 
-Every block works and meets its rows at every crossing. The I_cal loop's phase margin is lowest with slow transistors and best-case passives, 3.5 degrees above its row, because the loop's zero moves up with the smaller resistor and capacitor while the units' f_T falls. The fast_low leakage is also held by CI as the leakage_low_supply row.
+| Bench (figure) | Limit | fast_low | slow_bcs | fast_wcs | fast_low, every block drawn | slow_bcs, every block drawn | fast_wcs, every block drawn |
+|---|---|---|---|---|---|---|---|
+| channel (period at 50% full scale) | 640 to 960 ns | 763.1 ns | 766.6 ns | 909.5 ns | 771.0 ns | 773.8 ns | 917.1 ns |
+| deadtime (dead time at full scale) | at most 8 ns | 5.68 ns | 7.15 ns | 5.92 ns | 5.71 ns | 7.08 ns | 6.05 ns |
+| loop (phase margin, DC loop gain) | at least 55 degrees, 40 dB | 62.2, 42.7 dB | 62.4, 44.1 dB | 65.8, 42.5 dB | 59.9, 42.4 dB | 61.0, 45.4 dB | 63.8, 42.3 dB |
+| ical_loop (phase margin) | at least 45 degrees | 53.8 | 48.5 | 59.8 | 54.8 | 45.2 | 65.5 |
+| leak (net node leakage at zero input) | at most 1 nA | 0.58 nA | 0.15 nA | 0.16 nA | 0.41 nA | 0.18 nA | 0.26 nA |
+| powerup (first firing after enable) | at most 20 us | 5.46 us | 6.17 us | 4.10 us | 6.83 us | 8.06 us | 5.07 us |
+
+Every block works and meets its rows at every crossing. The I_cal loop's phase margin is lowest with slow transistors and best-case passives, because the loop's zero moves up with the smaller resistor and capacitor while the units' f_T falls. With every block drawn it is only 0.2 degrees above its row there, and its crossover falls from 39 kHz at slow to 22 kHz, because the rebuilt ifc_bias puts about 1,900 um2 of gate on vbn, 1,380 um2 of it in the keeper's ten mirror units. The margin holds, but any further load on vbn must come with a smaller keeper. The fast_low leakage is also held by CI as the leakage_low_supply row.
 
 ## Calibration window past the end of CAL
 
