@@ -35,9 +35,15 @@ pytest: setup cosim
 	$(PYTHON) -m pytest -v tests
 
 # Every configuration, then the open items
-signoff: setup cosim layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+# Each configuration as a target of its own, so that make -j runs them side by side
+RUNS := $(CONFIGS:signoff/%.toml=run-%)
+
+signoff: $(RUNS)
 	@echo "== signoff/pending"; cat signoff/pending
+
+run-%: setup cosim layout
+	@echo "== signoff run signoff/$*.toml"
+	signoff run signoff/$*.toml
 
 test: lint pytest signoff
 

@@ -64,9 +64,13 @@ alter vint_s dc = $&v_high
 dc icol_s $&i_low $&i_full $&i_step
 wrdata static_vr.dat v(bl_s) v(vint_s) v(xin_s.gate)
 
-* run the channel at 2%, 50% and 100%, powered again
+* run the channel at 2%, 50% and 100%, powered again, with the static stage powered down
+* to keep its Newton iterations out of the transients
 alter vdd dc = $&v_supply
 alter ibias dc = $&i_bias
+alter vdd_st dc = 0
+alter ibias_s dc = 0
+alter icol_s dc = 0
 * The 2% run stops after its second firing, since its period is about 20 us.
 delete all
 save v(bl) v(fire)
@@ -78,12 +82,12 @@ wrdata ripple_2.dat v(bl) v(fire)
 let i_run = 0.5*i_full
 alterparam i_col = $&i_run
 reset
-tran 0.5n 10u
+tran 0.5n 7.5u 0 1n
 wrdata ripple_50.dat v(bl) v(fire)
 let i_run = i_full
 alterparam i_col = $&i_run
 reset
-tran 0.5n 8u
+tran 0.5n 6.5u 0 1n
 wrdata ripple_100.dat v(bl) v(fire)
 .endc
 

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -37,6 +38,8 @@ TIMELINE_END_NS = 400e3
 FIRST_INPUT = 1e-6
 SWEEP_FRACTIONS = [0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9, 0.95, 1.0, 1.1, 1.2]
 MARGIN = 1.3
+# Three simulations at a time, each ngspice on one thread
+WORKERS = 3
 TROUBLE = re.compile(r"\berror\b|\baborted\b|too small", re.IGNORECASE)
 
 
@@ -318,21 +321,36 @@ def main():
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", corner.folder / ".spiceinit")
     say(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C")
 
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        figures_of_corner(corner, pool)
+    say("done")
+
+
+def figures_of_corner(corner, pool):
+    # Start the two long channel runs beside the block runs, which need none of their results
+    channel_job = pool.submit(run_channel, corner)
+    startup_job = pool.submit(run_startup, corner)
+
     # Block runs
-    i_cal = run_ical(corner)
-    figure("i_cal_ua", i_cal * 1e6)
+    ical_job = pool.submit(run_ical, corner)
+    leak_job = pool.submit(run_leak, corner)
     trip = run_trip(corner)
+    core_jobs = [pool.submit(run_core, corner, fraction, False, trip) for fraction in CORE_PLAIN]
+    core_jobs += [pool.submit(run_core, corner, fraction, True, trip) for fraction in CORE_BOOSTED]
+    noise_job = pool.submit(run_noise, corner, trip)
+    i_cal = ical_job.result()
+    figure("i_cal_ua", i_cal * 1e6)
     figure("trip_mv", (trip - corner.v_ref) * 1e3)
-    leak = run_leak(corner)
+    leak = leak_job.result()
     figure("leak_na", float(np.max(np.abs(leak["leaks"]))) * 1e9)
     figure("leak_low_na", leak["leaks"][0] * 1e9)
     figure("leak_high_na", leak["leaks"][-1] * 1e9)
-    cores = [run_core(corner, fraction, False, trip) for fraction in CORE_PLAIN]
-    cores += [run_core(corner, fraction, True, trip) for fraction in CORE_BOOSTED]
+    cores = [job.result() for job in core_jobs]
     core_charge, delay, width = fit_core(corner, trip, cores)
     figure("core_capacitance_pf", core_charge["capacitance"] * 1e12)
-    inputs = [run_input(corner, fraction, core_charge, trip, width) for fraction in INPUT_FRACTIONS]
-    noise, gain = run_noise(corner, trip)
+    input_jobs = [pool.submit(run_input, corner, fraction, core_charge, trip, width) for fraction in INPUT_FRACTIONS]
+    inputs = [job.result() for job in input_jobs]
+    noise, gain = noise_job.result()
 
     # Fit this corner
     parameters, charge = assemble(corner, trip, leak, inputs, noise, core_charge, delay, width)
@@ -361,7 +379,7 @@ def main():
           "since ngspice has no periodic noise analysis", flush=True)
 
     # Period against the transistors
-    channel_period = run_channel(corner)
+    channel_period = channel_job.result()
     model_period = parameters.period(CHANNEL_FRACTION * full)
     error = 100 * (model_period / channel_period - 1)
     figure("period_channel_ns", channel_period * 1e9)
@@ -386,7 +404,7 @@ def main():
                for fraction in SWEEP_FRACTIONS])
 
     # First conversion from enable
-    edges, enable = run_startup(corner)
+    edges, enable = startup_job.result()
     figure("first_fire_us", (edges[0] - enable) * 1e6)
     trace, fires, done = first_conversion(corner, parameters, i_cal, edges, enable)
     figure("tcnt_rtl", trace.changes["tcnt"][-1][1])
@@ -394,7 +412,6 @@ def main():
     figure("first_done_us", (done[0] - T_ENABLE_NS) / 1e3)
     write_csv(corner.folder / "timeline.csv", ["time_us", "event"],
               [(f"{time:.4f}", event) for time, event in timeline_rows(trace, fires, done, len(edges))])
-    say("done")
 
 
 if __name__ == "__main__":
