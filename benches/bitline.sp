@@ -77,7 +77,7 @@ save v(bl) v(fire)
 let i_run = 0.02*i_full
 alterparam i_col = $&i_run
 reset
-tran 2n 52u
+tran 2n 52u 0 5n
 wrdata ripple_2.dat v(bl) v(fire)
 let i_run = 0.5*i_full
 alterparam i_col = $&i_run

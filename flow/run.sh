@@ -21,7 +21,9 @@ esac
 echo "flow: ifc_ctrl into $work"
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work"/make_*.log
 
-# Run the stages up to the finished design
+# Run the stages up to the finished design, as a make of its own. The flags of a calling
+# make -j -O reach the stock flow through the environment and stopped it after its floorplan.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 cd "$work"
 for stage in synth floorplan place cts route finish; do
   echo "flow: $stage"
