@@ -67,7 +67,7 @@ The array must keep its column current off while column_enable is low. busy is h
 
 ## Results
 
-Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (CI_RUN). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined by cells/ifc_channel.spice with the wire capacitance of the drawn top. Every row of the specification is met, and `signoff run` ends in SIGNOFF PASS for every configuration, with the five planted faults caught. The datasheet (doc/datasheet.md) holds the same figures with the curves.
+Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (at revision 997ff3e on 2026-12-23, 26 minutes on 8 cores). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined by cells/ifc_channel.spice with the wire capacitance of the drawn top. Every row of the specification is met, and `signoff run` ends in SIGNOFF PASS for every configuration, with the five planted faults caught. The datasheet (doc/datasheet.md) holds the same figures with the curves.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The leak_mc bench includes ifc_integrator as a schematic, because it is a part o
 
 ![Channel at half of full scale, typical corner](doc/plots/channel_typ.png)
 
-The plot was drawn by `make channel` from the channel bench at typ, with ifc_core and ifc_ical extracted, at revision 5789794, whose channel figures are those of the table. After enable the bitline dips by about 100 mV under the column-current step and recovers in about 5 us, because the regulation loop is kept slow for its phase margin at 2% of full scale.
+The plot was drawn by `python -m ifcounter.plot channel` (the plotting step of `make channel`) from the channel bench at typ of that same CI run, with every block extracted, so its period is the table's 845.1 ns. After enable the bitline dips by about 100 mV under the column-current step and recovers in about 5 us, because the regulation loop is kept slow for its phase margin at 2% of full scale.
 
 ## Running it
 

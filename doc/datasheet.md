@@ -127,7 +127,7 @@ The first conversion after enable is predicted by the model bench, in the CI run
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone (CI_RUN). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined as in cells/ifc_channel.spice with the wire capacitance of the drawn top. The Source column says what the figure rests on:
+Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (at revision 997ff3e on 2026-12-23, 26 minutes on 8 cores). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined as in cells/ifc_channel.spice with the wire capacitance of the drawn top. The Source column says what the figure rests on:
 
 - *model*: the linearity model, fitted at that corner on runs of the extracted blocks.
 - *extracted*: transistor runs of the extracted blocks.

@@ -301,3 +301,7 @@ These figures come from the model bench at typ, with ifc_core and ifc_ical extra
 These cases come from the logic bench (`make logic`), which runs ifc_ctrl's RTL in Verilator.
 
 **WAKE held after a stall.** The WAKE timeout ran only until the first firing, so a channel that fired a few times and then stopped (a bias that collapses after enable, or an I_cal path that opens) left the controller in WAKE for ever, with busy high and no cal_error. The timeout now restarts at every firing in WAKE, and the wake_stall check of the logic bench feeds five firings and then none, and requires cal_error 2,001 cycles after the last one was seen.
+
+## Controller flow in CI
+
+**Flow stopped after the floorplan under a parallel make.** Once .ci/run ran the configurations side by side with `make -j 8 -O test`, the flow bench stopped after its floorplan stage, so setup_slack, hold_slack and route_violations had no value and the CI run failed after 39 minutes. The flow bench inherited MAKEFLAGS, MFLAGS and MAKELEVEL from the calling make, and the stock flow's own make then took its jobs and output grouping from the outer one. flow/run.sh now unsets the three before it calls the stock flow; `make -j 4 -O flow` then runs to the end in about 2 minutes, and the next clean-clone CI run (revision 997ff3e) gave the three figures (3.71 ns, 0.13 ns, 0 violations) and passed in 26 minutes.
