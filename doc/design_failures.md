@@ -302,6 +302,8 @@ These cases come from the logic bench (`make logic`), which runs ifc_ctrl's RTL 
 
 **WAKE held after a stall.** The WAKE timeout ran only until the first firing, so a channel that fired a few times and then stopped (a bias that collapses after enable, or an I_cal path that opens) left the controller in WAKE for ever, with busy high and no cal_error. The timeout now restarts at every firing in WAKE, and the wake_stall check of the logic bench feeds five firings and then none, and requires cal_error 2,001 cycles after the last one was seen.
 
-## Controller flow in CI
+## Sign-off in CI
+
+**Sign-off past 30 minutes.** With every block drawn, .ci/run ran the six configurations one after another, and the model bench ran its block and channel simulations one at a time, each ngspice on one thread, so each corner of the model bench was one long serial job and the times of the six configurations added up. The configurations are now targets of their own in the Makefile, run side by side by `make -j 8 -O test`, and the model bench runs three simulations at a time. The CI run of revision 8a865bf, which had this, still took 39 minutes (its flow also stopped early, below). The bitline bench's steady runs at 50% and 100% of full scale now stop at 7.5 and 6.5 us, with the static stage powered down during them, and the sweep lets its time step grow to 0.1 ns divided by the fraction (5 ns at 2%) where the ramp is slowest. No row was dropped, and the bitline and sweep figures of the clean-clone CI run at revision 997ff3e equal those of the table before the change (3.25, 3.76 and 3.08 mV; 11 of 11 runs at each corner). That run took 26 minutes, 22 of them in the rows of the ifcounter configuration.
 
 **Flow stopped after the floorplan under a parallel make.** Once .ci/run ran the configurations side by side with `make -j 8 -O test`, the flow bench stopped after its floorplan stage, so setup_slack, hold_slack and route_violations had no value and the CI run failed after 39 minutes. The flow bench inherited MAKEFLAGS, MFLAGS and MAKELEVEL from the calling make, and the stock flow's own make then took its jobs and output grouping from the outer one. flow/run.sh now unsets the three before it calls the stock flow; `make -j 4 -O flow` then runs to the end in about 2 minutes, and the next clean-clone CI run (revision 997ff3e) gave the three figures (3.71 ns, 0.13 ns, 0 violations) and passed in 26 minutes.
