@@ -82,12 +82,12 @@ wrdata ripple_2.dat v(bl) v(fire)
 let i_run = 0.5*i_full
 alterparam i_col = $&i_run
 reset
-tran 0.5n 7.5u 0 1n
+tran 0.5n 7.5u 0 5n
 wrdata ripple_50.dat v(bl) v(fire)
 let i_run = i_full
 alterparam i_col = $&i_run
 reset
-tran 0.5n 6.5u 0 1n
+tran 0.5n 6.5u 0 5n
 wrdata ripple_100.dat v(bl) v(fire)
 .endc
 

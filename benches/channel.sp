@@ -9,7 +9,8 @@ Channel at half of full scale
 .control
 set num_threads=1
 save v(fire) v(vdd) v(xdut.vint) v(bl)
-tran 0.1n 12u 0 1n
+* Allow 5 ns steps on the ramps. The resets still force their own small steps.
+tran 0.1n 12u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat v(fire) v(vdd) v(xdut.vint) v(bl)

@@ -53,13 +53,13 @@ set wr_vecnames
 save v(force) v(vint) v(vr) v(xdut.rst_gate) v(vdd) v(fire) v(vref)
 
 * find the static trip on the forced ramp
-tran 20p 6.93u 0 0.5n
+tran 20p 6.93u 0 2n
 wrdata core_trip.dat v(force) v(fire) v(vref) v(vdd)
 
 * release the node and run at full scale
 alterparam trip_run = 0
 reset
-tran 20p 2.6u 0 0.5n
+tran 20p 2.6u 0 2n
 wrdata core_full.dat v(vint) v(vr) v(xdut.rst_gate) v(vdd)
 .endc
 .end

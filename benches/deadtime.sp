@@ -34,14 +34,14 @@ set wr_vecnames
 
 * run at full scale with the trip ramp
 save v(xdut.vint) v(vr) v(xdut.xcore.rst_gate) v(vdd) v(vint_t) v(fire_t) v(vref_t) v(vdd_t)
-tran 20p 6.5u 0 0.5n
+tran 20p 6.5u 0 2n
 wrdata deadtime_full.dat v(xdut.vint) v(vr) v(xdut.xcore.rst_gate) v(vdd)
 wrdata deadtime_trip.dat v(vint_t) v(fire_t) v(vref_t) v(vdd_t)
 
 * run again at half scale
 alterparam scale_col = 0.5
 reset
-tran 20p 9u 0 0.5n
+tran 20p 9u 0 2n
 wrdata deadtime_half.dat v(xdut.vint) v(vr) v(xdut.xcore.rst_gate) v(vdd)
 .endc
 .end

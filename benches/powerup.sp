@@ -30,7 +30,7 @@ Xdut vdd 0 bl ibias vbl vref vr ana_en cal fire ifc_channel
 Cfire fire 0 5f
 
 * every node starts at 0 V
-.tran 0.1n {t_stop} 0 2n uic
+.tran 0.1n {t_stop} 0 5n uic
 
 .control
 set num_threads=1

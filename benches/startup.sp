@@ -9,7 +9,7 @@ Channel start-up with the controller
 .control
 set num_threads=1
 save v(fire) v(vdd) v(en) v(ana_en) v(cal) v(cal_error)
-tran 0.1n 40u 0 1n
+tran 0.1n 40u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(fire) v(vdd) v(en) v(ana_en) v(cal) v(cal_error)

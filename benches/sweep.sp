@@ -9,9 +9,7 @@ Channel over the input range
 * Run to about six periods of the slow corner after 4 us of bitline settling
 .param t_stop = {4u + 6 * 0.45u / fraction}
 .include benches/lib/harness.inc
-* Let the step grow to 5 ns on the slowest ramps only, where a 2 ns limit made the 2% run the longest of CI
-.param t_max = {max(2n, 0.1n / fraction)}
-.tran 0.1n {t_stop} 0 {t_max}
+.tran 0.1n {t_stop} 0 5n
 
 .control
 set num_threads=1

@@ -38,8 +38,8 @@ TIMELINE_END_NS = 400e3
 FIRST_INPUT = 1e-6
 SWEEP_FRACTIONS = [0.01, 0.02, 0.05, 0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9, 0.95, 1.0, 1.1, 1.2]
 MARGIN = 1.3
-# Three simulations at a time, each ngspice on one thread
-WORKERS = 3
+# Four simulations at a time, each ngspice on one thread
+WORKERS = 4
 TROUBLE = re.compile(r"\berror\b|\baborted\b|too small", re.IGNORECASE)
 
 

@@ -227,7 +227,7 @@ def channel_deck(title, header, netlist, fraction, stop, table):
         "benches/lib/harness.inc") + f"""
 {CONTROL_HEAD}
 save v(fire) v(vdd)
-tran 0.1n {stop:.6e} 0 1n
+tran 0.1n {stop:.6e} 0 5n
 wrdata {table} v(fire) v(vdd)
 .endc
 .end
@@ -244,7 +244,7 @@ def startup_deck(title, header, netlist, stop, table):
 """ + bench_file("benches/lib/controller.inc") + f"""
 {CONTROL_HEAD}
 save v(fire) v(vdd) v(en) v(cal)
-tran 0.1n {stop:.6e} 0 1n
+tran 0.1n {stop:.6e} 0 2n
 wrdata {table} v(fire) v(vdd) v(en) v(cal)
 .endc
 .end

@@ -304,6 +304,21 @@ These cases come from the logic bench (`make logic`), which runs ifc_ctrl's RTL 
 
 ## Sign-off in CI
 
-**Sign-off past 30 minutes.** With every block drawn, .ci/run ran the six configurations one after another, and the model bench ran its block and channel simulations one at a time, each ngspice on one thread, so each corner of the model bench was one long serial job and the times of the six configurations added up. The configurations are now targets of their own in the Makefile, run side by side by `make -j 8 -O test`, and the model bench runs three simulations at a time. The CI run of revision 8a865bf, which had this, still took 39 minutes (its flow also stopped early, below). The bitline bench's steady runs at 50% and 100% of full scale now stop at 7.5 and 6.5 us, with the static stage powered down during them, and the sweep lets its time step grow to 0.1 ns divided by the fraction (5 ns at 2%) where the ramp is slowest. No row was dropped, and the bitline and sweep figures of the clean-clone CI run at revision 997ff3e equal those of the table before the change (3.25, 3.76 and 3.08 mV; 11 of 11 runs at each corner). That run took 26 minutes, 22 of them in the rows of the ifcounter configuration.
+**Sign-off past 30 minutes.** With every block drawn, .ci/run ran the six configurations one after another, and the model bench ran its block and channel simulations one at a time, each ngspice on one thread, so each corner of the model bench was one long serial job and the times of the six configurations added up. The configurations are now targets of their own in the Makefile, run side by side by `make -j 8 -O test`, and the model bench runs four simulations at a time. The CI run of revision 8a865bf, which ran them side by side, still took 39 minutes (its flow also stopped early, below). The bitline bench's steady runs at 50% and 100% of full scale were shortened to 7.5 and 6.5 us, with the static stage powered down during them. The clean-clone run at revision 997ff3e then passed in 26 minutes, but the same work took 31 minutes at revision 3f06fd1, so the margin was too thin.
+
+Most transient benches held their largest time step at 0.5 to 2 ns through the whole run, although the ramps between resets are straight lines and the resets, the comparator's regeneration and the one-shot force small steps by themselves. The largest step is now 5 ns in the channel, sweep, bitline and powerup benches and in the model's channel run, and 2 ns in the deadtime and core_deadtime benches, the startup bench and the model's start-up run. Each change was run alone on the same machine against the unchanged bench (signoff sim, CPU seconds at typ unless named):
+
+| Bench | Before | After | Figure before | Figure after |
+|---|---|---|---|---|
+| channel | 95 s | 52 s | 845.115 ns | 845.114 ns |
+| startup | 546 s | 425 s | -0.00390% | -0.00389% |
+| sweep, 5%, 50% and 100% | 278 s | 176 s | 3 of 3 complete, 0 pulse faults | the same |
+| bitline | 386 s | 269 s | 3.2528 mV | 3.2528 mV |
+| deadtime | 434 s | 214 s | 6.0646 ns | 6.0642 ns |
+| core_deadtime, typ and slow with their mismatch samples | 891 s | 363 s | 7.5078 ns worst sample | 7.5073 ns worst sample |
+| powerup, slow | 144 s | 112 s | 7.9042 us | 7.9043 us |
+| model, wall time of one corner | 120 s | 90 s | 0.0258% agreement | 0.0259% agreement |
+
+No row was dropped.
 
 **Flow stopped after the floorplan under a parallel make.** Once .ci/run ran the configurations side by side with `make -j 8 -O test`, the flow bench stopped after its floorplan stage, so setup_slack, hold_slack and route_violations had no value and the CI run failed after 39 minutes. The flow bench inherited MAKEFLAGS, MFLAGS and MAKELEVEL from the calling make, and the stock flow's own make then took its jobs and output grouping from the outer one. flow/run.sh now unsets the three before it calls the stock flow; `make -j 4 -O flow` then runs to the end in about 2 minutes, and the next clean-clone CI run (revision 997ff3e) gave the three figures (3.71 ns, 0.13 ns, 0 violations) and passed in 26 minutes.
