@@ -109,7 +109,7 @@ Review of the first channel
    * - V1
      - The dead time read 7.81 ns at slow on the schematic, while the one-shot's inner nets (dly, rst, dly_x) had no wire estimate. With 4 fF more on them the reset grew from 3.41 to 4.10 ns and the dead time reached 8.32 ns, over the 8 ns row before any layout.
      - high
-     - Wire estimates on every net of the comparator and the one-shot. The reset pulse is 2.7 ns at slow, sized to the switch's settling (about 0.4 ns there), the inverter load has its own decoupled bias and the input pair is 0.2 um long. The deadtime bench gives 6.20 ns at slow on the schematic and 7.51 ns with every block extracted (CI run at revision 997ff3e).
+     - Wire estimates on every net of the comparator and the one-shot. The reset pulse is 2.7 ns at slow, sized to the switch's settling (about 0.4 ns there), the inverter load has its own decoupled bias and the input pair is 0.2 um long. The deadtime bench gives 6.20 ns at slow on the schematic and 7.50 ns with every block extracted (CI run at revision 734ec94).
      - ``deadtime`` bench at every corner on the extracted ``ifc_core`` (dead_time row), and the ``ifc_core`` configuration of kind analog.
    * - V2
      - The channel stopped with 'timestep too small' at some inputs, for example 90% of full scale at typ and 65% at fast. The stop came as vint crossed vref while the one-shot's latch regenerated, and the message named vbl.
@@ -169,5 +169,5 @@ The signed-off channel, with ifc_core and ifc_ical drawn, was read again with ma
    * - W4
      - The dead time had been shown at nominal devices only, with 0.41 ns of margin at slow.
      - medium
-     - The core_deadtime bench now finds the static trip on the core under test, so that it holds under mismatch. Over 30 samples at slow the extracted core reads 6.85 to 7.51 ns (mean plus three sigma 7.62 ns), so the one-shot and the comparator were left as they are.
+     - The core_deadtime bench now finds the static trip on the core under test, so that it holds under mismatch. Over 30 samples at slow the extracted core reads 6.85 to 7.51 ns (mean plus three sigma 7.62 ns, ifc_core configuration in the CI run at revision 734ec94), so the one-shot and the comparator were left as they are.
      - ``core_deadtime`` at slow with 30 samples on the extracted core (core_dead_time_mismatch row of the ifc_core configuration).

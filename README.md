@@ -67,7 +67,7 @@ The array must keep its column current off while column_enable is low. busy is h
 
 ## Results
 
-Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (at revision 997ff3e on 2026-12-23, 26 minutes on 8 cores). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined by cells/ifc_channel.spice with the wire capacitance of the drawn top. Every row of the specification is met, and `signoff run` ends in SIGNOFF PASS for every configuration, with the five planted faults caught. The datasheet (doc/datasheet.md) holds the same figures with the curves.
+Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (at revision 734ec94 on 2026-12-23, 21 minutes on 8 cores). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined by cells/ifc_channel.spice with the wire capacitance of the drawn top. Every row of the specification is met, and `signoff run` ends in SIGNOFF PASS for every configuration, with the five planted faults caught. The datasheet (doc/datasheet.md) holds the same figures with the curves.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -78,8 +78,8 @@ Every figure below comes from `signoff run` on the configurations in signoff/, r
 | First conversion ends, from enable | at most 300 us | 226.1 us | 245.7 us | 207.6 us | model with the controller's RTL |
 | Firing period at 50% full scale | 720 to 880 ns at typ, 640 to 960 ns | 845.1 ns | 918.5 ns | 773.7 ns | extracted |
 | Firing period at 50% full scale, whole channel drawn | 720 to 880 ns at typ, 640 to 960 ns | 845.0 ns | 918.4 ns | 773.6 ns | extracted channel |
-| Dead time, comparator delay plus reset, at full scale | at most 8 ns | 6.06 ns | 7.51 ns | 5.68 ns | extracted |
-| Dead time stretch | at most 5 ns at slow | | 7.51 ns, missed | | extracted |
+| Dead time, comparator delay plus reset, at full scale | at most 8 ns | 6.06 ns | 7.50 ns | 5.68 ns | extracted |
+| Dead time stretch | at most 5 ns at slow | | 7.50 ns, missed | | extracted |
 | First firing after enable, with ifc_ctrl in d_cosim | at most 20 us | 0.72 us | 0.72 us | 0.73 us | extracted, and logic |
 | Residual gain error from the I_cal mirror, 3 sigma of 30 samples | within 1% | -0.58% to +0.46% | | | extracted |
 | Bitline deviation, 2% to 100% full scale | at most 5 mV | 3.25 mV | 3.76 mV | 3.08 mV | extracted |

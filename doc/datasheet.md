@@ -127,7 +127,7 @@ The first conversion after enable is predicted by the model bench, in the CI run
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (at revision 997ff3e on 2026-12-23, 26 minutes on 8 cores). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined as in cells/ifc_channel.spice with the wire capacitance of the drawn top. The Source column says what the figure rests on:
+Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (at revision 734ec94 on 2026-12-23, 21 minutes on 8 cores). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined as in cells/ifc_channel.spice with the wire capacitance of the drawn top. The Source column says what the figure rests on:
 
 - *model*: the linearity model, fitted at that corner on runs of the extracted blocks.
 - *extracted*: transistor runs of the extracted blocks.
@@ -143,7 +143,7 @@ Every figure below comes from `signoff run` on the configurations in signoff/, r
 | First firing | from enable | at most 20 us | 0.72 us | 0.72 us | 0.73 us | extracted with RTL | startup |
 | Firing period | 50% of full scale | 720 to 880 ns at typ, 640 to 960 ns | 845.1 ns | 918.5 ns | 773.7 ns | extracted | channel |
 | Firing period | 50% of full scale | 720 to 880 ns at typ, 640 to 960 ns | 845.0 ns | 918.4 ns | 773.6 ns | extracted channel | channel |
-| Dead time | comparator delay plus reset, full scale | at most 8 ns (stretch 5 ns at slow) | 6.06 ns | 7.51 ns | 5.68 ns | extracted | deadtime |
+| Dead time | comparator delay plus reset, full scale | at most 8 ns (stretch 5 ns at slow) | 6.06 ns | 7.50 ns | 5.68 ns | extracted | deadtime |
 | Residual gain error | I_cal mismatch, 3 sigma of 30 samples at typ | within 1% | -0.58% to +0.46% | | | extracted | ical |
 | Bitline deviation | from its 50% value, 2% to 100% of full scale | at most 5 mV | 3.25 mV | 3.76 mV | 3.08 mV | extracted | bitline |
 | Bitline loop phase margin | 2% to 100% of full scale | at least 55 degrees | 62.5 | 64.7 | 59.9 | extracted | loop |
@@ -238,7 +238,7 @@ The I_cal mirror takes 41% of the channel's area, because its units are sized fo
 
 ## Limitations
 
-- The dead time at slow is 7.51 ns on the extracted blocks. It meets the 8 ns row but misses the 5 ns stretch goal and the design review's 6 ns budget. The model shows what it costs, 0.50 LSB of INL at slow.
+- The dead time at slow is 7.50 ns on the extracted blocks. It meets the 8 ns row but misses the 5 ns stretch goal and the design review's 6 ns budget. The model shows what it costs, 0.50 LSB of INL at slow.
 - The reset switch sits in the vdd well, so vr must never rise above vdd, also while the supply ramps.
 - The leak_mc bench takes the integrator as a schematic, because the extracted ifc_core has no separate integrator. The switch's drain and the integrating capacitor carry no wiring of their own there.
 - The first counted calibration periods spread by up to 0.25% at fast while the I_cal loop settles after enable (startup bench, extracted). The counted window itself is within 0.02% of settled periods.

@@ -319,6 +319,6 @@ Most transient benches held their largest time step at 0.5 to 2 ns through the w
 | powerup, slow | 144 s | 112 s | 7.9042 us | 7.9043 us |
 | model, wall time of one corner | 120 s | 90 s | 0.0258% agreement | 0.0259% agreement |
 
-No row was dropped.
+No row was dropped. The next clean-clone CI run, at revision 734ec94, passed in 21 minutes (1,237 s), against 31 minutes for the same rows at revision 3f06fd1. Its figures agree with the earlier run's to the precision of the results tables, except the dead time at slow, which moved from 7.51 to 7.50 ns (7.5051 to 7.5049 ns).
 
 **Flow stopped after the floorplan under a parallel make.** Once .ci/run ran the configurations side by side with `make -j 8 -O test`, the flow bench stopped after its floorplan stage, so setup_slack, hold_slack and route_violations had no value and the CI run failed after 39 minutes. The flow bench inherited MAKEFLAGS, MFLAGS and MAKELEVEL from the calling make, and the stock flow's own make then took its jobs and output grouping from the outer one. flow/run.sh now unsets the three before it calls the stock flow; `make -j 4 -O flow` then runs to the end in about 2 minutes, and the next clean-clone CI run (revision 997ff3e) gave the three figures (3.71 ns, 0.13 ns, 0 violations) and passed in 26 minutes.
