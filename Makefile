@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ifc_ctrl_cosim.so
 CORNER ?= typ
 
-.PHONY: all setup cosim lint test pytest signoff channel bench logic layout layout-plot records startup-long ical-samples crossings bitline-step flow flow-plot datasheet-plots clean
+.PHONY: all setup cosim lint test pytest signoff channel bench logic layout top-wiring wiring-check layout-plot records startup-long ical-samples crossings bitline-step flow flow-plot datasheet-plots clean
 
 all: setup cosim
 
@@ -45,7 +45,7 @@ run-%: setup cosim layout
 	@echo "== signoff run signoff/$*.toml"
 	signoff run signoff/$*.toml
 
-test: lint pytest signoff
+test: lint pytest wiring-check signoff
 
 # Main job: channel at half of full scale
 channel: setup cosim layout
@@ -98,6 +98,13 @@ build/cells/ifc_channel.spice: cells/ifc_channel.spice
 	sed '/^Cw_/d' $< > $@
 
 layout: $(BLOCKS) build/layout/ifc_channel.gds build/cells/ifc_channel.spice
+
+# Wire capacitance of the drawn top, written into the channel's netlist, and its check against the layout
+top-wiring: setup layout
+	$(PYTHON) layout/top_wiring.py build/layout build/top_wiring cells/ifc_channel.spice
+
+wiring-check: setup layout
+	$(PYTHON) layout/top_wiring.py --check build/layout build/top_wiring_check cells/ifc_channel.spice
 
 # Pictures of the drawn blocks
 layout-plot: layout

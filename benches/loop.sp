@@ -15,8 +15,9 @@ Vint vint 0 {(v_ref + v_r)/2}
 Ibias vdd ibias {i_fs}
 Ribias ibias 0 1g
 Cibias ibias 0 0.5p
-Xical vdd 0 ibias vbn vbl bl_cal 0 nref nref ifc_ical
-Vcal_sink bl_cal 0 {v_bl}
+Vcal_src cal_s 0 0
+Rcal_src cal_s cal 100
+Xical vdd 0 ibias vbn vbl bl cal nref nref ifc_ical
 Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
 
 * loads of the unused bias outputs
@@ -32,8 +33,10 @@ Xinput vdd 0 bl vint vbl ana_en tail_ota i_kp bl_sense ifc_input
 Vz bl_sense bl dc 0 ac 1
 Iz 0 bl dc 0 ac 0
 
-* bitline
+* bitline, with the drawn top's wiring on it as in the channel
+* Cw_bl must equal the channel's own Cw_bl, which a test compares.
 Cbl bl 0 500f
+Cw_bl bl 0 33.20f
 Icol bl 0 {i_fs/50}
 
 .control

@@ -18,23 +18,24 @@ XCvbl vbl_decap vss cap_cmim w=30u l=30u  $ 1.4 pF against OTA and amplifier kic
 XCvref vref vss cap_cmim w=30u l=30u  $ 1.4 pF, 3 ns with the 2 kOhm source against comparator kickback
 
 * wire capacitance of the drawn top
-* Each value is the top cell's own wiring on that net, to ground and to every other net, from
-* Magic's extraction (capacitance only) of the channel drawn by layout/ifc_channel.tcl. The blocks'
-* own wiring comes with their extracted netlists.
-Cw_vbn vbn vss 1.8f  $ strap straight across from the mirror to the bias block, 16 um of metal3
-Cw_nref nref vss 0.95f  $ jumper at the mirror's edge that joins the amplifier's input to nref
-Cw_bl bl vss 35.6f  $ mirror's edge to the left trunk, under the input stage and up beside it to its bl and bl_sense pins
-Cw_vint vint vss 1.8f  $ input stage's edge straight across to the core's lane, 11 um of metal3 and 13 um of metal4
-Cw_tail_ota tail_ota vss 16.0f  $ bias block's top edge, along the track under the input stage, up the left trunk
-Cw_i_kp i_kp vss 15.7f  $ the same route as tail_ota, to the top of the input stage's left edge
-Cw_tail_cmp tail_cmp vss 23.2f  $ bias block's right edge, up the right trunk, over the blocks and down into the core
-Cw_i_inv i_inv vss 24.2f  $ the same route as tail_cmp
-Cw_i_dly i_dly vss 21.8f  $ the same route as tail_cmp
-Cw_ana_en ana_en vss 54.1f  $ bottom pin up the left trunk to the input stage, over the blocks to the core and down the right trunk to the bias block
-Cw_vref vref vss 31.3f  $ right pin to the core's lane and down the right trunk to the decoupling capacitor
-Cw_vbl vbl vss 26.4f  $ bottom pin up the left trunk to the mirror, the input stage and the series resistor
-Cw_ibias ibias vss 15.6f  $ bottom pin up the left trunk to the mirror
-Cw_cal cal vss 18.9f  $ bottom pin up the left trunk to the mirror
-Cw_fire fire vss 7.8f  $ core's lane up to its track and out to the right pin
-Cw_vr vr vss 7.1f  $ core's vr stack up to its track and out to the right pin
+* Written by layout/top_wiring.py (make top-wiring), do not edit by hand. Each value is the
+* capacitance of the net in Magic's flat extraction (capacitance only) of the drawn channel, less
+* what the same extraction gives on the blocks' pins with each block alone, so it holds the top's
+* straps and their coupling to every other net. The blocks' own wiring comes with their netlists.
+Cw_ana_en ana_en vss 42.65f  $ 101.97 fF in the flat channel
+Cw_bl bl vss 33.20f  $ 82.12 fF in the flat channel
+Cw_cal cal vss 18.81f  $ 44.63 fF in the flat channel
+Cw_fire fire vss 7.08f  $ 9.06 fF in the flat channel
+Cw_i_dly i_dly vss 20.24f  $ 38.70 fF in the flat channel
+Cw_i_inv i_inv vss 23.23f  $ 47.02 fF in the flat channel
+Cw_i_kp i_kp vss 11.29f  $ 94.01 fF in the flat channel
+Cw_ibias ibias vss 15.47f  $ 38.89 fF in the flat channel
+Cw_nref nref vss 0.92f  $ 49.95 fF in the flat channel
+Cw_tail_cmp tail_cmp vss 19.42f  $ 54.98 fF in the flat channel
+Cw_tail_ota tail_ota vss 13.32f  $ 38.21 fF in the flat channel
+Cw_vbl vbl vss 24.55f  $ 106.54 fF in the flat channel
+Cw_vbn vbn vss 1.71f  $ 866.47 fF in the flat channel
+Cw_vint vint vss 2.15f  $ 30.34 fF in the flat channel
+Cw_vr vr vss 6.18f  $ 17.57 fF in the flat channel
+Cw_vref vref vss 33.74f  $ 36.85 fF in the flat channel
 .ends ifc_channel

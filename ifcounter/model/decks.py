@@ -1,8 +1,10 @@
 """Block decks of the model bench."""
 
+import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+CHANNEL = "cells/ifc_channel.spice"
 
 CONTROL_HEAD = """.control
 set num_threads=1
@@ -34,6 +36,15 @@ def bench_file(path, title=True):
         else:
             text.append(line.replace("$ROOT", str(ROOT)))
     return "\n".join(text) + "\n"
+
+
+def top_wiring(net, path=CHANNEL):
+    """The channel's wire capacitance on one net, as the Cw_ line of its netlist gives it."""
+    text = (ROOT / path).read_text()
+    match = re.search(rf"^Cw_{net}\s+{net}\s+vss\s+(\S+)", text, re.MULTILINE)
+    if not match:
+        raise ValueError(f"{path} has no wire capacitance on {net}")
+    return match.group(1)
 
 
 BIAS_ONLY = """
@@ -121,8 +132,8 @@ Vinv_load i_inv 0 {{vdd - 0.4}}
 Vdly_load i_dly 0 {{vdd - 0.4}}
 
 * top wiring, as in the channel
-Cw_vbn vbn 0 1.8f
-Cw_bl bl 0 35.6f
+Cw_vbn vbn 0 {top_wiring("vbn")}
+Cw_bl bl 0 {top_wiring("bl")}
 
 {CONTROL_HEAD}
 save v(vint) i(vint)

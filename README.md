@@ -123,9 +123,9 @@ Run the main job, the whole channel at half of full scale at the typical corner,
 
     make channel
 
-Pass the tests. This sets up a Python environment from requirements.txt, builds the controller for d_cosim, runs pytest and `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. -O keeps the output of each step together:
+Pass the tests. This sets up a Python environment from requirements.txt, builds the controller for d_cosim, runs pytest, checks that the wire capacitances in cells/ifc_channel.spice still match the drawn top, runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. -O keeps the output of each step together:
 
-    make -j 8 -O test
+    make -j $(nproc) -O test
 
 One bench at one corner while you work: `make bench BENCH=deadtime CORNER=slow`. `make logic` runs the controller's bench, `make flow` takes the controller through the OpenROAD flow into build/flow, and `make datasheet-plots` draws the datasheet's curves from the last `signoff run` and the bitline step record.
 
