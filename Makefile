@@ -63,7 +63,7 @@ logic: setup
 # Drawn blocks, written into build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-build/layout/ifc_ical.gds: layout/ifc_ical.tcl layout/fix_resistors.py
+build/layout/ifc_ical.gds: layout/ifc_ical.tcl layout/draw.tcl layout/finish.tcl layout/fix_resistors.py
 	mkdir -p build
 	$(MAGIC) layout/ifc_ical.tcl > build/layout_ifc_ical.log 2>&1 || { cat build/layout_ifc_ical.log; exit 1; }
 	grep "^ifc_ical:" build/layout_ifc_ical.log

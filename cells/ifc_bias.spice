@@ -1,6 +1,6 @@
 * Bias mirrors
 
-* NMOS mirror unit, 1 uA from vbn at the reference's drain level
+* NMOS mirror unit on vbn, 1 uA
 * 10 um segments like the I_cal units, because shorter segments drifted from them
 * by 3% over the corners, and 4.6 um wide, close to their 4 um width.
 .subckt ifc_bias_unit d g s b
@@ -9,12 +9,10 @@ XMs2 n1 g n2 b sg13_lv_nmos w=4.6u l=10u ng=1 as=0.83p ad=0.83p ps=0.36u pd=0.36
 XMs3 d g n2 b sg13_lv_nmos w=4.6u l=10u ng=1 as=0.83p ad=1.56p ps=0.36u pd=9.88u $ drain end, contacted
 .ends ifc_bias_unit
 
-* NMOS output sink, 1 uA from vbn
-* 2% narrower than the unit, because its drain sits 0.15 to 0.6 V above the reference's.
+* NMOS output sink, 1 uA from the local diode nbn
 .subckt ifc_bias_sink d g s b
-XMs1 s g n1 b sg13_lv_nmos w=4.5u l=10u ng=1 as=1.53p ad=0.81p ps=9.68u pd=0.36u $ source end, contacted
-XMs2 n1 g n2 b sg13_lv_nmos w=4.5u l=10u ng=1 as=0.81p ad=0.81p ps=0.36u pd=0.36u $ inner segment
-XMs3 d g n2 b sg13_lv_nmos w=4.5u l=10u ng=1 as=0.81p ad=1.53p ps=0.36u pd=9.68u $ drain end, contacted
+XMs1 d g s b sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same segment as the local diode, 0.5 uA
+XMs2 d g s b sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second segment beside it
 .ends ifc_bias_sink
 
 * PMOS mirror unit, 1 uA, 10u wide as two 1u segments
@@ -24,28 +22,33 @@ XMs1 n1 g s b sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=1.9p ps=20.68u pd=0.38u $ 
 XMs2 d g n1 b sg13_lv_pmos w=10u l=1u ng=1 as=1.9p ad=3.4p ps=0.38u pd=20.68u $ drain half
 .ends ifc_bias_punit
 
+* PMOS diode and feed unit, 1.5% narrower than the outputs
+* The comparator tail works at 0.14 V (slow) to 0.53 V (fast) against about 0.45 V on the
+* diode, so the narrower diode centres it between -2% at slow and +1.5% at fast.
+.subckt ifc_bias_pdiode d g s b
+XMs1 n1 g s b sg13_lv_pmos w=9.85u l=1u ng=1 as=3.35p ad=1.87p ps=20.38u pd=0.38u $ source half
+XMs2 d g n1 b sg13_lv_pmos w=9.85u l=1u ng=1 as=1.87p ad=3.35p ps=0.38u pd=20.38u $ drain half
+.ends ifc_bias_pdiode
+
 .subckt ifc_bias vdd vss vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp
 
 * enable inverse
 XMinvn en_b ana_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter
 XMinvp en_b ana_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum inverter
 
-* reference leg, 2 uA, always on
-* Every device on vbn keeps its drain voltage when ana_en moves. A switched leg on
-* vbn kicks the 50 pF node by several mV, and the I_cal loop takes tens of us to recover.
-XMnref1 nref vbn vss vss ifc_bias_unit $ half of the 2 uA reference
-XMnref2 nref vbn vss vss ifc_bias_unit $ half of the 2 uA reference
-XMp0a vbp vbp vdd vdd ifc_bias_punit $ PMOS diode, half of it
-XMp0b vbp vbp vdd vdd ifc_bias_punit $ PMOS diode, half of it
+* reference leg, 1 uA, always on
+* This is the only gate on vbn, so that eight columns add little to the I_cal loop.
+* Its drain is held by a cascode with its own bias, because ana_en kicks vbp and a
+* leg on vbn that moves its drain kicks the 50 pF node and the loop.
+XMref nref vbn vss vss ifc_bias_unit $ one unit from vbn
+XMp0 vbp vbp vdd vdd ifc_bias_pdiode $ PMOS diode
+XMcas vbp vcas nref vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode at 1 uA, twice the density of XMcrep so that nref sits near 0.3 V
 
-* reference cascode
-* The cascode holds nref at the unit diode's Vgs, so the reference no longer follows vdd
-* through vbp. Without it the PMOS outputs spread by another 2% over the corners.
-XMcas vbp vcas nref vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode at 2 uA, Vds at least 0.25 V at slow
-XMcrep vcas vcas ncas vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ replica of the cascode at a quarter of its W/L
-XMcdio ncas ncas vss vss ifc_bias_unit $ unit diode, sets nref near vbn
-XMcsrc1 vcas_1 vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.05p ps=1.28u pd=0.36u $ about 0.5 uA from vdd, 0.3u/20u as two segments, starts the cascode at power-up
+* cascode bias, always on from vdd, so that nothing in the block is self-biased
+XMcsrc1 vcas_1 vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.05p ps=1.28u pd=0.36u $ about 0.3 to 0.6 uA, 0.3u/20u as two segments
 XMcsrc2 vcas vss vcas_1 vdd sg13_lv_pmos w=0.3u l=10u ng=1 as=0.05p ad=0.1p ps=0.36u pd=1.28u $ segment of XMcsrc1, same width on one gate
+XMcrep vcas vcas ncas vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ replica of the cascode at half its W/L
+XMcdio ncas ncas vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one local segment, puts ncas near nbn
 
 * PMOS output gates, switched
 XMtgn vbpo ana_en vbp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ transmission gate, carries no DC current
@@ -82,34 +85,42 @@ XMcmp23 tail_cmp vbpo vdd vdd ifc_bias_punit $ PMOS unit of the tail
 XMcmp24 tail_cmp vbpo vdd vdd ifc_bias_punit $ PMOS unit of the tail
 XMcmp25 tail_cmp vbpo vdd vdd ifc_bias_punit $ PMOS unit of the tail
 
-* end dummies of the PMOS row
-XMpdum1 vdd vdd vdd vdd ifc_bias_punit $ end dummy
-XMpdum2 vdd vdd vdd vdd ifc_bias_punit $ end dummy
+* end dummies of the PMOS rows
+XMpdum1 vdd vbpo vdd vdd ifc_bias_punit $ end dummy, source and drain on vdd
+XMpdum2 vdd vbpo vdd vdd ifc_bias_punit $ end dummy
+XMpdum3 vdd vbpo vdd vdd ifc_bias_punit $ end dummy
+XMpdum4 vdd vbpo vdd vdd ifc_bias_punit $ end dummy
+
+* local NMOS diode, 1 uA from its own PMOS unit, always on
+* The diode stands under a replica of the sink switches, which gives their gates
+* vcasn, so that every sink and the diode work at the same drain voltage (nbn).
+XMfeed vcasn vbp vdd vdd ifc_bias_pdiode $ copy of the PMOS diode
+XMnrep vcasn vcasn nbn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ replica of the sink switches at their 1 uA
+XMnd1 nbn nbn vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ local diode segment, 0.5 uA, moderate inversion for its output resistance
+XMnd2 nbn nbn vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second diode segment
 
 * comparator inverter load sink, 1 uA, steered to vdd while disabled
-XMinv ninv vbn vss vss ifc_bias_sink $ 1 uA from vbn
-XMinvsw i_inv ana_en ninv vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ steering switch to the comparator
-XMinvdump vdd en_b ninv vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ steering switch to vdd, keeps ninv high
+XMinv ninv nbn vss vss ifc_bias_sink $ 1 uA from nbn
+XMinvsw i_inv vcasn ninv vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode to the comparator, cut off while XMinvdump lifts ninv
+XMinvdump vdd en_b ninv vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ steering switch to vdd, keeps the sink on
 
 * one-shot delay sink, 1 uA, its own branch so that the delay never moves the inverter load
-XMdly ndly vbn vss vss ifc_bias_sink $ 1 uA from vbn
-XMdlysw i_dly ana_en ndly vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ steering switch to the one-shot
-XMdlydump vdd en_b ndly vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ steering switch to vdd, keeps ndly high
+XMdly ndly nbn vss vss ifc_bias_sink $ 1 uA from nbn
+XMdlysw i_dly vcasn ndly vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode to the one-shot, cut off while XMdlydump lifts ndly
+XMdlydump vdd en_b ndly vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ steering switch to vdd, keeps the sink on
 
 * keeper sink, 100 nA, always on
-* Ten units in series give a tenth of the unit current at every corner.
-XMkp1 kp1 vbn vss vss ifc_bias_unit $ source end of the keeper stack
-XMkp2 kp2 vbn kp1 vss ifc_bias_unit $ keeper stack
-XMkp3 kp3 vbn kp2 vss ifc_bias_unit $ keeper stack
-XMkp4 kp4 vbn kp3 vss ifc_bias_unit $ keeper stack
-XMkp5 kp5 vbn kp4 vss ifc_bias_unit $ keeper stack
-XMkp6 kp6 vbn kp5 vss ifc_bias_unit $ keeper stack
-XMkp7 kp7 vbn kp6 vss ifc_bias_unit $ keeper stack
-XMkp8 kp8 vbn kp7 vss ifc_bias_unit $ keeper stack
-XMkp9 kp9 vbn kp8 vss ifc_bias_unit $ keeper stack
-XMkp10 i_kp vbn kp9 vss ifc_bias_unit $ drain end of the keeper stack
+* Five diode segments in series against two in parallel give a tenth. A narrower
+* segment drifts by 20% over the corners, so the keeper keeps the diode's width, 1.5%
+* wider, because the stack misses the drain-induced lowering of the diode's threshold.
+XMkp1 kp1 nbn vss vss sg13_lv_nmos w=2.03u l=10u ng=1 as=0.69p ad=0.69p ps=4.74u pd=4.74u $ source end of the keeper stack
+XMkp2 kp2 nbn kp1 vss sg13_lv_nmos w=2.03u l=10u ng=1 as=0.69p ad=0.69p ps=4.74u pd=4.74u $ keeper stack
+XMkp3 kp3 nbn kp2 vss sg13_lv_nmos w=2.03u l=10u ng=1 as=0.69p ad=0.69p ps=4.74u pd=4.74u $ keeper stack
+XMkp4 kp4 nbn kp3 vss sg13_lv_nmos w=2.03u l=10u ng=1 as=0.69p ad=0.69p ps=4.74u pd=4.74u $ keeper stack
+XMkp5 nkp nbn kp4 vss sg13_lv_nmos w=2.03u l=10u ng=1 as=0.69p ad=0.69p ps=4.74u pd=4.74u $ drain end of the keeper stack
+XMkpc i_kp vcasn nkp vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode, same device as the sink switches
 
-* end dummies of the NMOS array
-XMndum1 vss vss vss vss ifc_bias_unit $ end dummy
-XMndum2 vss vss vss vss ifc_bias_unit $ end dummy
+* end dummies of the NMOS segments
+XMndum1 vss vss vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ end dummy
+XMndum2 vss vss vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ end dummy
 .ends ifc_bias

@@ -26,418 +26,427 @@ proc place_copy {name def x y orient} {
     identify $name
 }
 
-# Net tracks on metal3 in two bands, one below the small devices and one below the PMOS row
-set track_pitch 1.2
+# Net tracks on metal3 in bands below each row. Nets listed together in
+# one entry share a track, each drawn only over the span of its own vias,
+# so their spans must not overlap.
+set track_pitch 0.8
 set bands [dict create]
+set spans [dict create]
+set landings [dict create]
 
 proc track_y {band net} {
     global bands track_pitch
-    set k [lsearch [dict get $bands $band nets] $net]
-    if {$k < 0} {error "no track for $net in band $band"}
-    return [expr {[dict get $bands $band y] + $k * $track_pitch}]
+    set k 0
+    foreach entry [dict get $bands $band nets] {
+        if {$net in $entry} {return [expr {[dict get $bands $band y] + $k * $track_pitch}]}
+        incr k
+    }
+    error "no track for $net in band $band"
+}
+
+proc band_top {band} {
+    global bands track_pitch
+    return [expr {[dict get $bands $band y] + ([llength [dict get $bands $band nets]] - 1) * $track_pitch}]
+}
+
+# Widen a net's span on its track to reach x
+proc reach {band net x} {
+    global spans
+    set key [list $band $net]
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] x1 x2
+        dict set spans $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set spans $key [list $x $x]
+    }
 }
 
 # Drop a pad down to its net track on metal2. A shift of 0.05 um moves the
 # 0.2 um wire to one edge of its via, which keeps a source or drain wire
 # 0.21 um clear of the gate via beside it.
+# A drop that lands within 0.6 um of another via on the same track joins
+# that via on metal2, since two cuts so close break the via spacing.
 proc drop {band x y net lo {shift 0}} {
+    global landings
     set ty [track_y $band $net]
     set wx [expr {$x + $shift}]
     stack $x $y $lo 2
     rect metal2 [expr {$wx - 0.1}] $ty [expr {$wx + 0.1}] $y
+    set key [list $band $net]
+    if {[dict exists $landings $key]} {
+        foreach other [dict get $landings $key] {
+            if {abs($other - $wx) < 0.6} {
+                rect metal2 [expr {min($wx, $other) - 0.1}] [expr {$ty - 0.15}] [expr {max($wx, $other) + 0.1}] [expr {$ty + 0.15}]
+                return
+            }
+        }
+    }
+    dict lappend landings $key $wx
     stack $wx $ty 2 3
+    reach $band $net $wx
+}
+
+# Vertical metal4 riser joining a net's tracks in several bands, or a track and a pad
+proc riser {net x y1 y2} {
+    rect metal4 [expr {$x - 0.3}] [expr {min($y1, $y2)}] [expr {$x + 0.3}] [expr {max($y1, $y2)}]
+}
+
+proc join_bands {net x args} {
+    set ys {}
+    foreach band $args {
+        set y [track_y $band $net]
+        stack $x $y 3 4
+        reach $band $net $x
+        lappend ys $y
+    }
+    riser $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
 
 # Any Tcl error must fail the make target, which Magic's own exit status would hide
 if {[catch {
 
-# NMOS array
-# Every column is a stack of three 10 um segments on one gate, turned so that
-# the drain faces up. The inner diffusions keep the generator's contacts and
-# stay unconnected. The keeper is ten such columns in series, five on each side
-# of the reference, so that it shares the reference's centroid, and the two
-# output sinks sit between the two reference columns.
-set unit_args {l 10 nf 3 m 1 guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0}
-set pitch 6.4
-set unit_h 31.44
-set gate_y 15.72
+# NMOS row
+# The reference unit on vbn stands at the left, three 10 um segments on one
+# gate, turned so that the drain faces up. Right of it the local mirror is a
+# row of single 2u/10u segments, drain up, between end dummies: the diode,
+# the two sinks and the five keeper segments are placed about one centre, and
+# the cascode's bias diode sits at the end next to a dummy.
 set rail_y -3.0
-set via_top [expr {$unit_h + 1.2}]
-set via_bottom -1.2
-set cross_y [expr {$unit_h + 2.2}]
-
+set local_pitch 3.6
+set unit_pitch 6.4
 set columns {
-    ndum1 unit dummy
-    kp1   unit {vss kp1 vbn}
-    kp2   unit {kp1 kp2 vbn}
-    kp3   unit {kp2 kp3 vbn}
-    kp4   unit {kp3 kp4 vbn}
-    kp5   unit {kp4 kp5 vbn}
-    nref1 unit {vss nref vbn}
-    inv   sink {vss ninv vbn}
-    dly   sink {vss ndly vbn}
-    nref2 unit {vss nref vbn}
-    kp6   unit {kp5 kp6 vbn}
-    kp7   unit {kp6 kp7 vbn}
-    kp8   unit {kp7 kp8 vbn}
-    kp9   unit {kp8 kp9 vbn}
-    kp10  unit {kp9 i_kp vbn}
-    cdio  unit {vss ncas ncas}
-    ndum2 unit dummy
+    ref   unit {vss nref vbn}
+    ndum1 seg  dummy
+    cdio  seg  {vss ncas ncas}
+    kp1   kseg {vss kp1 nbn}
+    inv1  sink {vss ninv nbn}
+    nd1   seg  {vss nbn nbn}
+    dly1  sink {vss ndly nbn}
+    kp2   kseg {kp1 kp2 nbn}
+    kp3   kseg {kp2 kp3 nbn}
+    kp4   kseg {kp3 kp4 nbn}
+    dly2  sink {vss ndly nbn}
+    nd2   seg  {vss nbn nbn}
+    inv2  sink {vss ninv nbn}
+    kp5   kseg {kp4 nkp nbn}
+    ndum2 seg  dummy
 }
 
 # Create each column cell once, then place turned copies
-foreach {kind w} {unit 4.6 sink 4.5} {
-    place ${kind}_proto sg13_lv_nmos 0 0 w $w {*}$unit_args
+foreach {kind w nf} {unit 4.6 3 seg 2.0 1 sink 2.0 1 kseg 2.03 1} {
+    place ${kind}_proto sg13_lv_nmos 0 0 w $w l 10 nf $nf m 1 guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0
     dict set protos $kind [instance list celldef ${kind}_proto]
     dict set widths $kind [expr {$w + 0.74}]
     select cell ${kind}_proto
     delete
 }
 
-set column 0
+set x 0.0
 set risers {}
-set vbn_right 0
+set gate_starts [dict create]
+set gate_ends [dict create]
 foreach {name kind nets} $columns {
     set w [dict get $widths $kind]
-    set xc [expr {($column + 0.5) * $pitch}]
-    set x0 [expr {$xc - $w / 2.0}]
+    set pitch [expr {$kind eq "unit" ? $unit_pitch : $local_pitch}]
+    set xc [expr {$x + $pitch / 2.0}]
+    set x0 [expr {round(($xc - $w / 2.0) / 0.005) * 0.005}]
+    set xc [expr {$x0 + $w / 2.0}]
     place_copy $name [dict get $protos $kind] $x0 0 90
-    lassign [pin $name D0] dx dy
-    if {abs($dy - ($unit_h - 0.15)) > 0.02} {error "$name drain is not at the top ($dx $dy)"}
+    lassign [bounds $name] - - - top
+    set drain [expr {$kind eq "unit" ? "D0" : "D"}]
+    lassign [pin $name $drain] dx dy
+    if {abs($dy - ($top - 0.15)) > 0.02} {error "$name drain is not at the top ($dx $dy, top $top)"}
     dict set centres $name $xc
-    dict set slots $name $column
-    incr column
+    dict set lefts $name $x
+    dict set heights $name $top
+    set x [expr {$x + $pitch}]
 
     if {$nets eq "dummy"} {
         # Tie drain, gate bars and source of a dummy to the rail
-        rect metal1 [expr {$x0 + 0.07}] [expr {$unit_h - 0.28}] [expr {$x0 + $w - 0.07}] [expr {$unit_h + 0.4}]
+        rect metal1 [expr {$x0 + 0.07}] [expr {$top - 0.28}] [expr {$x0 + $w - 0.07}] [expr {$top + 0.4}]
         rect metal1 [expr {$x0 + 0.07}] $rail_y [expr {$x0 + $w - 0.07}] 0.28
         continue
     }
     lassign $nets source drain gate
+    set via_top [expr {$top + 1.2}]
 
     # Source down to the rail, or to its own via for a keeper link
     if {$source eq "vss"} {
-        rect metal1 [expr {$xc - 1.5}] $rail_y [expr {$xc + 1.5}] 0.28
+        rect metal1 [expr {$xc - 0.7}] $rail_y [expr {$xc + 0.7}] 0.28
     } else {
-        rect metal1 [expr {$xc - 0.5}] [expr {$via_bottom - 0.3}] [expr {$xc + 0.5}] 0.28
-        stack $xc $via_bottom 1 2
+        rect metal1 [expr {$xc - 0.5}] -1.5 [expr {$xc + 0.5}] 0.28
+        stack $xc -1.2 1 2
     }
 
     # Drain stub
-    rect metal1 [expr {$xc - 0.5}] [expr {$unit_h - 0.28}] [expr {$xc + 0.5}] [expr {$via_top + 0.3}]
-    if {[string match kp? $drain]} {
+    rect metal1 [expr {$xc - 0.5}] [expr {$top - 0.28}] [expr {$xc + 0.5}] [expr {$via_top + 0.3}]
+    if {[string match kp? $drain] || $kind eq "unit"} {
         stack $xc $via_top 1 2
+        if {$kind eq "unit"} {lappend risers $drain $xc $via_top}
     } else {
         stack $xc $via_top 1 4
-        lappend risers $drain $xc
+        lappend risers $drain $xc $via_top
     }
 
-    # Gate bars onto the vbn strap, or onto the drain for the diode
-    if {$gate eq "vbn"} {
+    # Gate bars onto their strap, or onto the drain for the bias diode
+    set gate_y [expr {$kind eq "unit" ? 2.0 : $top / 2.0}]
+    if {$gate eq "ncas"} {
+        rect metal1 [expr {$x0 + 0.07}] [expr {$top - 0.28}] [expr {$x0 + $w - 0.07}] [expr {$top + 0.4}]
+    } else {
         stack [expr {$x0 + 0.15}] $gate_y 1 3
         stack [expr {$x0 + $w - 0.15}] $gate_y 1 3
-        set vbn_right [expr {$x0 + $w + 0.11}]
-    } else {
-        rect metal1 [expr {$x0 + 0.07}] [expr {$unit_h - 0.28}] [expr {$x0 + $w - 0.07}] [expr {$unit_h + 0.4}]
+        dict set gate_ends $gate [list $x0 [expr {$x0 + $w}] $gate_y]
+        if {![dict exists $gate_starts $gate]} {dict set gate_starts $gate $x0}
     }
 }
-set array_w [expr {$column * $pitch}]
+set array_w $x
+set seg_h [dict get $heights nd1]
+set via_top [expr {$seg_h + 1.2}]
+set cross_y [expr {$seg_h + 2.2}]
 
 # Keeper links, from each drain at the top down a gap to the next source.
-# The link across the middle runs on metal3 above the other drains.
-for {set k 1} {$k < 10} {incr k} {
+# A link that passes other columns runs on metal3 above their drains.
+for {set k 1} {$k < 5} {incr k} {
     set from [dict get $centres kp$k]
     set to [dict get $centres kp[expr {$k + 1}]]
-    if {$k == 5} {
-        set gap [expr {[dict get $slots kp6] * $pitch}]
+    set gap [dict get $lefts kp[expr {$k + 1}]]
+    if {$to - $from > $local_pitch + 0.1} {
         rect metal2 [expr {$from - 0.15}] $via_top [expr {$from + 0.15}] $cross_y
         stack $from $cross_y 2 3
         rect metal3 $from [expr {$cross_y - 0.15}] $gap [expr {$cross_y + 0.15}]
         stack $gap $cross_y 2 3
         set top $cross_y
     } else {
-        set gap [expr {([dict get $slots kp$k] + 1) * $pitch}]
         rect metal2 $from [expr {$via_top - 0.15}] $gap [expr {$via_top + 0.15}]
         set top $via_top
     }
-    rect metal2 [expr {$gap - 0.15}] $via_bottom [expr {$gap + 0.15}] $top
-    rect metal2 $gap [expr {$via_bottom - 0.15}] $to [expr {$via_bottom + 0.15}]
+    rect metal2 [expr {$gap - 0.15}] -1.2 [expr {$gap + 0.15}] $top
+    rect metal2 $gap -1.35 $to -1.05
 }
 
-# Block edges, with room for the risers at both ends
-set x_left -6.0
-set x_right [expr {$array_w + 6.0}]
+# Block edges
+set x_left -1.2
+set x_right [expr {$array_w + 1.2}]
 
-# vbn strap across the gate bars, out to the left edge
-rect metal3 $x_left [expr {$gate_y - 0.25}] $vbn_right [expr {$gate_y + 0.25}]
+# vbn strap from the reference's gate bars out to the left edge, nbn strap across the local row
+lassign [dict get $gate_ends vbn] - vbn_right vbn_y
+rect metal3 $x_left [expr {$vbn_y - 0.25}] [expr {$vbn_right + 0.11}] [expr {$vbn_y + 0.25}]
+lassign [dict get $gate_ends nbn] - nbn_right nbn_y
+rect metal3 [expr {[dict get $gate_starts nbn] - 0.11}] [expr {$nbn_y - 0.25}] [expr {$nbn_right + 0.11}] [expr {$nbn_y + 0.25}]
 
-# Substrate tie and vss rail under the array
+# Substrate tie and vss rail under the row
 rect metal1 $x_left [expr {$rail_y - 0.6}] $x_right [expr {$rail_y + 0.6}]
 rect psd -0.3 [expr {$rail_y - 0.7}] [expr {$array_w + 0.3}] [expr {$rail_y + 0.7}]
 rect psc -0.2 [expr {$rail_y - 0.6}] [expr {$array_w + 0.2}] [expr {$rail_y + 0.6}]
 
-# Small devices in one row above the first band, gates at the bottom
-dict set bands 1 [dict create y [expr {$cross_y + 1.4}] nets {nref ninv ndly ncas vcas vbp vbpo vss en_b ana_en vdd i_inv i_dly}]
-set row_y [expr {[track_y 1 i_dly] + 2.6}]
-set small {
+# Small devices in two rows, each above its band, gates at the bottom
+dict set bands 1 [dict create y [expr {$cross_y + 1.4}] nets {
+    vss {vbp i_kp} {nref i_inv} {vcas nkp} {ncas vdd} {en_b i_dly} nbn vcasn ninv ndly
+}]
+set row1 {
+    cas     sg13_lv_nmos {w 2 l 0.5 nf 1}    {S nref D vbp G vcas B vss}
+    crep    sg13_lv_nmos {w 2 l 1 nf 1}      {S vcas D ncas G vcas B vss}
+    nrep    sg13_lv_nmos {w 2 l 0.5 nf 1}    {S vcasn D nbn G vcasn B vss}
+    kpc     sg13_lv_nmos {w 2 l 0.5 nf 1}    {S nkp D i_kp G vcasn B vss}
+    invsw   sg13_lv_nmos {w 2 l 0.5 nf 1}    {S ninv D i_inv G vcasn B vss}
+    invdump sg13_lv_nmos {w 2 l 0.5 nf 1}    {S ninv D vdd G en_b B vss}
+    dlydump sg13_lv_nmos {w 2 l 0.5 nf 1}    {S ndly D vdd G en_b B vss}
+    dlysw   sg13_lv_nmos {w 2 l 0.5 nf 1}    {S ndly D i_dly G vcasn B vss}
+}
+dict set bands 2 [dict create y 0 nets {
+    vss en_b ana_en vdd vbpo vbp vcas
+}]
+set row2 {
     invn    sg13_lv_nmos {w 0.5 l 0.13 nf 1} {S vss D en_b G ana_en B vss}
     invp    sg13_lv_pmos {w 1 l 0.13 nf 1}   {S vdd D en_b G ana_en B vdd}
     pu      sg13_lv_pmos {w 0.5 l 0.13 nf 1} {S vdd D vbpo G ana_en B vdd}
     tgp     sg13_lv_pmos {w 1 l 0.13 nf 1}   {S vbp D vbpo G en_b B vdd}
     tgn     sg13_lv_nmos {w 1 l 0.13 nf 1}   {S vbp D vbpo G ana_en B vss}
-    cas     sg13_lv_nmos {w 4 l 1 nf 1}      {S nref D vbp G vcas B vss}
-    crep    sg13_lv_nmos {w 1 l 1 nf 1}      {S ncas D vcas G vcas B vss}
     csrc    sg13_lv_pmos {w 0.3 l 10 nf 2}   {left vdd right vcas G vss B vdd}
-    invsw   sg13_lv_nmos {w 2 l 0.5 nf 1}    {S ninv D i_inv G ana_en B vss}
-    invdump sg13_lv_nmos {w 2 l 0.5 nf 1}    {S ninv D vdd G en_b B vss}
-    dlysw   sg13_lv_nmos {w 2 l 0.5 nf 1}    {S ndly D i_dly G ana_en B vss}
-    dlydump sg13_lv_nmos {w 2 l 0.5 nf 1}    {S ndly D vdd G en_b B vss}
 }
 set made [dict create]
-set device_x 2.0
-set small_top 0
-foreach {name device size nets} $small {
-    # Reuse the cell of an equal device, since the generator names cells by their parameters
-    set key "$device $size"
-    set short [expr {[dict get $size l] < 0.3}]
-
-    # A wide PMOS gets the generator's n-well guard ring. A narrow or
-    # minimum-length one gets its gate pad on top only and its own n-well,
-    # since its short stripes leave no room for a via between two gate pads.
-    # A minimum-length NMOS also keeps the top pad only, so that its drain
-    # and source can be reached from below.
-    if {![string match *pmos $device]} {
-        set style bare
-        set options [list guard 0 topc 1 botc [expr {!$short}]]
-    } elseif {[dict get $size w] < 1 || $short} {
-        set style well
-        set options {guard 0 topc 1 botc 0}
-    } else {
-        set style ring
-        set options {guard 1 topc 1 botc 1}
+set row_start [expr {$unit_pitch + 2.0}]
+set rails [dict create]
+foreach {band row} [list 1 $row1 2 $row2] {
+    if {$band == 2} {dict set bands 2 y [expr {$small_top + 2.4}]}
+    set device_x [expr {$band == 1 ? $row_start : $unit_pitch + 0.4}]
+    set device_y [expr {[band_top $band] + 2.6}]
+    set small_top 0
+    foreach {name device size nets} $row {
+        lassign [place_small $name $device $size $nets $device_x $device_y [list drop $band] made] bx1 by1 bx2 by2
+        set device_x [expr {$bx2 + 4.0}]
+        set small_top [expr {max($small_top, $by2)}]
     }
-    if {[dict exists $made $key]} {
-        place_copy $name [dict get $made $key] $device_x $row_y 0
-    } else {
-        place $name $device $device_x $row_y {*}$size {*}$options conn_gates 1 viasrc 0 viadrn 0 viagate 0
-        dict set made $key [instance list celldef $name]
-    }
-    lassign [bounds $name] bx1 by1 bx2 by2
-    set xc [expr {($bx1 + $bx2) / 2.0}]
-    set yc [expr {($by1 + $by2) / 2.0}]
-
-    # Sources and drains, between the gate pads or below the single one.
-    # A finger stack is reached at its two ends only.
-    set nf [dict get $size nf]
-    if {$nf == 1} {
-        set ends [list S [pin $name S] D [pin $name D]]
-    } else {
-        lassign [pin $name D0] lx ly
-        lassign [pin $name S1] mx my
-        set ends [list left [list $lx $ly] right [list [expr {$lx + $nf * ($mx - $lx)}] $ly]]
-
-        # Widen the metal of a narrow inner diffusion, which alone is under Metal1's minimum area
-        for {set k 1} {$k < $nf} {incr k} {
-            patch metal1 [expr {$lx + $k * ($mx - $lx)}] $ly 0.6 0.2
-        }
-    }
-    foreach {end xy} $ends {
-        lassign $xy px py
-        set shift [expr {$px < $xc ? -0.05 : 0.05}]
-        if {$short} {
-            # Bring the contact strip out below the diffusion, with its via
-            # moved outwards, since the pads of two vias 0.51 um apart would touch
-            set vx [expr {$px + 2.0 * $shift}]
-            set vy [expr {$py - 0.45}]
-            rect metal1 [expr {min($px, $vx) - 0.13}] [expr {$vy - 0.26}] [expr {max($px, $vx) + 0.13}] [expr {$py + 0.08}]
-            drop 1 $vx $vy [dict get $nets $end] 1 $shift
-        } else {
-            drop 1 $px [expr {$py + ($style eq "well" ? -0.25 : 0.05)}] [dict get $nets $end] 1 $shift
-        }
-    }
-
-    # Gate from its lower pad, the mirror of the labelled upper one. The
-    # via goes 0.18 um inside a guard ring, or outside a bare pad. A
-    # minimum-length gate leaves from its top pad and turns right on
-    # Metal2, because the source and drain wires leave no room below it.
-    lassign [pin $name G] gx gy
-    if {$short} {
-        set gy [expr {$gy + 0.18}]
-        set jog_x [expr {$bx2 + 0.8}]
-        stack $gx $gy 1 2
-        rect metal2 $gx [expr {$gy - 0.15}] $jog_x [expr {$gy + 0.15}]
-        drop 1 $jog_x $gy [dict get $nets G] 2
-    } else {
-        switch $style {
-            ring {set gy [expr {$by1 + $by2 - $gy + 0.18}]}
-            bare {set gy [expr {$by1 + $by2 - $gy - 0.18}]}
-            well {set gy [expr {$gy + 0.18}]}
-        }
-        drop 1 $gx $gy [dict get $nets G] 1
-    }
-
-    if {$style eq "well"} {
-        # Own n-well with a tap to the left
-        rect nwell [expr {$bx1 - 2.3}] [expr {$by1 - 0.4}] [expr {$bx2 + 0.4}] [expr {$by2 + 0.4}]
-        rect nsd [expr {$bx1 - 2.0}] [expr {$yc - 0.5}] [expr {$bx1 - 1.0}] [expr {$yc + 0.5}]
-        rect metal1 [expr {$bx1 - 1.9}] [expr {$yc - 0.5}] [expr {$bx1 - 1.1}] [expr {$yc + 0.5}]
-        rect nsc [expr {$bx1 - 1.9}] [expr {$yc - 0.4}] [expr {$bx1 - 1.1}] [expr {$yc + 0.4}]
-        drop 1 [expr {$bx1 - 1.5}] $yc [dict get $nets B] 1
-        set by2 [expr {$by2 + 0.4}]
-
-        # A long device gets a second tap to the right, since no diffusion may lie 20 um from a tap (LU.a)
-        if {$bx2 - $bx1 > 10.0} {
-            rect nwell $bx2 [expr {$by1 - 0.4}] [expr {$bx2 + 2.3}] $by2
-            rect nsd [expr {$bx2 + 1.0}] [expr {$yc - 0.5}] [expr {$bx2 + 2.0}] [expr {$yc + 0.5}]
-            rect metal1 [expr {$bx2 + 1.1}] [expr {$yc - 0.5}] [expr {$bx2 + 1.9}] [expr {$yc + 0.5}]
-            rect nsc [expr {$bx2 + 1.1}] [expr {$yc - 0.4}] [expr {$bx2 + 1.9}] [expr {$yc + 0.4}]
-            drop 1 [expr {$bx2 + 1.5}] $yc [dict get $nets B] 1
-            set bx2 [expr {$bx2 + 2.5}]
-        }
-    } elseif {$style eq "ring"} {
-        # Tap the n-well guard ring outside its left side
-        set ring_x [expr {$bx1 + 0.38}]
-        rect metal1 [expr {$bx1 - 0.6}] [expr {$yc - 0.26}] [expr {$ring_x + 0.16}] [expr {$yc + 0.26}]
-        drop 1 [expr {$bx1 - 0.35}] $yc [dict get $nets B] 1
-    } else {
-        # Substrate tap to the left, since an NMOS guard ring leaves no room for the gate via
-        rect psd [expr {$bx1 - 2.0}] [expr {$yc - 0.45}] [expr {$bx1 - 1.1}] [expr {$yc + 0.45}]
-        rect metal1 [expr {$bx1 - 1.9}] [expr {$yc - 0.45}] [expr {$bx1 - 1.2}] [expr {$yc + 0.45}]
-        rect psc [expr {$bx1 - 1.9}] [expr {$yc - 0.35}] [expr {$bx1 - 1.2}] [expr {$yc + 0.35}]
-        drop 1 [expr {$bx1 - 1.55}] $yc [dict get $nets B] 1
-    }
-
-    set device_x [expr {$bx2 + 4.0}]
-    set small_top [expr {max($small_top, $by2)}]
+    if {$device_x - 4.0 > $x_right} {error "row $band reaches [format %.2f [expr {$device_x - 4.0}]] um, past the edge at $x_right um"}
 }
-if {$device_x > $array_w} {error "small devices reach [format %.2f $device_x] um, past the array's $array_w um"}
 
-# PMOS row
+# PMOS rows
 # Every unit is a stack of two 10u/1u fingers, with its inner diffusion left
-# unconnected, in cells that share their diffusion: diffusion 4k is vdd,
-# 4k + 2 the output, odd ones float. The diode sits on both sides of the OTA
-# unit in the middle, with the comparator's units on both sides of them.
-dict set bands 2 [dict create y [expr {$small_top + 2.4}] nets {vdd vbp vbpo tail_ota tail_cmp}]
-set p_y [expr {[track_y 2 tail_cmp] + 1.6}]
-set p_cells {
-    pdum1 2  vdd
-    cmpa  24 {vbpo tail_cmp}
-    p0a   2  {vbp vbp}
-    ota   2  {vbpo tail_ota}
-    p0b   2  {vbp vbp}
-    cmpb  26 {vbpo tail_cmp}
-    pdum2 2  vdd
+# unconnected, in cells that share their diffusion. The even diffusions of a
+# cell are listed, and each unit lies between two of them, so a unit with
+# both ends on vdd is a dummy. The diode and its copy sit in the middle of the
+# lower row, the OTA tail in the middle of the upper one, and the comparator's
+# units around them, with a dummy at each end.
+set p_rows {
+    3 {
+        cmpa vbpo 10   {vdd vdd tail_cmp vdd tail_cmp vdd tail_cmp vdd}
+        diode vbp 9.85 {vbp vdd vcasn}
+        cmpb vbpo 10   {vdd tail_cmp vdd tail_cmp vdd tail_cmp vdd vdd}
+    }
+    4 {
+        cmpc vbpo 10   {vdd vdd tail_cmp vdd tail_cmp vdd tail_cmp vdd}
+        ota  vbpo 10   {vdd tail_ota}
+        cmpd vbpo 10   {tail_cmp vdd tail_cmp vdd tail_cmp vdd tail_cmp vdd vdd}
+    }
 }
-set p_args {w 10 l 1 m 1 guard 0 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
+dict set bands 3 [dict create y [expr {$small_top + 2.4}] nets {vbp vcasn vbpo tail_cmp}]
+dict set bands 4 [dict create y 0 nets {vbpo tail_ota tail_cmp}]
 set p_gap 1.6
 set p_pitch 1.38
-set p_width 0
-foreach {name nf nets} $p_cells {
-    set p_width [expr {$p_width + $nf * $p_pitch + 0.92 + $p_gap}]
-}
-set x [expr {round(($array_w - $p_width + $p_gap) / 2.0 / 0.005) * 0.005}]
 set p_made [dict create]
-set p_rail [expr {$p_y + 10.68 + 0.9}]
-set p_x1 $x
-foreach {name nf nets} $p_cells {
-    if {[dict exists $p_made $nf]} {
-        place_copy $name [dict get $p_made $nf] $x $p_y 0
-    } else {
-        place $name sg13_lv_pmos $x $p_y nf $nf {*}$p_args
-        dict set p_made $nf [instance list celldef $name]
+foreach {band cells} $p_rows {
+    if {$band == 4} {dict set bands 4 y [expr {$p_rail + 1.6}]}
+    set p_y [expr {[band_top $band] + 1.6}]
+    set p_width 0
+    foreach {name gate w diffusions} $cells {
+        set p_width [expr {$p_width + 2 * ([llength $diffusions] - 1) * $p_pitch + 0.92 + $p_gap}]
     }
-    lassign [bounds $name] bx1 by1 bx2 by2
-    if {abs($by1 - $p_y) > 0.01 || abs($bx1 - $x) > 0.01} {error "$name is placed at $bx1 $by1"}
-    lassign [pin $name D0] sx sy
-    if {$nets eq "vdd"} {
-        set gate vdd
-        set output vdd
-    } else {
-        lassign $nets gate output
-    }
-
-    # Sources up to the rail, outputs down to their track, odd diffusions float
-    for {set k 0} {$k <= $nf} {incr k 2} {
-        set px [expr {$sx + $k * $p_pitch}]
-        if {$k % 4 == 0 || $output eq "vdd"} {
-            rect metal1 [expr {$px - 0.13}] $sy [expr {$px + 0.13}] $p_rail
+    set x [expr {round(($array_w - $p_width + $p_gap) / 2.0 / 0.005) * 0.005}]
+    set p_rail [expr {$p_y + 10.68 + 0.9}]
+    set p_x1 $x
+    foreach {name gate w diffusions} $cells {
+        set nf [expr {2 * ([llength $diffusions] - 1)}]
+        set key "$nf $w"
+        if {[dict exists $p_made $key]} {
+            place_copy $name [dict get $p_made $key] $x $p_y 0
         } else {
-            set vy [expr {$sy - 4.4}]
-            via 1 $px $vy {0.30 0.38}
-            rect metal2 [expr {$px - 0.1}] [track_y 2 $output] [expr {$px + 0.1}] $vy
-            stack $px [track_y 2 $output] 2 3
+            place $name sg13_lv_pmos $x $p_y w $w l 1 nf $nf m 1 guard 0 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+            dict set p_made $key [instance list celldef $name]
+        }
+        lassign [bounds $name] bx1 by1 bx2 by2
+        if {abs($by1 - $p_y) > 0.01 || abs($bx1 - $x) > 0.01} {error "$name is placed at $bx1 $by1"}
+        lassign [pin $name D0] sx sy
+
+        # vdd diffusions up to the rail, outputs down to their track, odd diffusions float
+        set k 0
+        foreach net $diffusions {
+            set px [expr {$sx + $k * $p_pitch}]
+            if {$net eq "vdd"} {
+                rect metal1 [expr {$px - 0.13}] $sy [expr {$px + 0.13}] $p_rail
+            } else {
+                set vy [expr {$sy - 4.4}]
+                via 1 $px $vy {0.30 0.38}
+                rect metal2 [expr {$px - 0.1}] [track_y $band $net] [expr {$px + 0.1}] $vy
+                stack $px [track_y $band $net] 2 3
+                reach $band $net $px
+            }
+            incr k 2
+        }
+
+        # Gate from the bottom bar, extended left of the first diffusion
+        lassign [pin $name G] gx gy
+        set vx [expr {$sx - 0.55}]
+        rect metal1 [expr {$vx - 0.15}] [expr {$gy - 0.08}] [expr {$gx + 0.15}] [expr {$gy + 0.08}]
+        via 1 $vx $gy {0.38 0.30}
+        rect metal2 [expr {$vx - 0.1}] [track_y $band $gate] [expr {$vx + 0.1}] $gy
+        stack $vx [track_y $band $gate] 2 3
+        reach $band $gate $vx
+
+        set x [expr {$bx2 + $p_gap}]
+    }
+    set p_x2 [expr {$x - $p_gap}]
+
+    # n-well, n-tap strip and the vdd rail above the row
+    set top_edge [expr {$p_rail + 0.85}]
+    rect nwell [expr {$p_x1 - 1.0}] [expr {$p_y + 0.06}] [expr {$p_x2 + 1.0}] $top_edge
+    rect nsd [expr {$p_x1 - 0.7}] [expr {$p_rail - 0.45}] [expr {$p_x2 + 0.7}] [expr {$p_rail + 0.45}]
+    rect nsc [expr {$p_x1 - 0.6}] [expr {$p_rail - 0.35}] [expr {$p_x2 + 0.6}] [expr {$p_rail + 0.35}]
+    rect metal1 $x_left [expr {$p_rail - 0.4}] $x_right [expr {$p_rail + 0.4}]
+    dict set rails $band $p_rail
+}
+
+# Nets between bands and rails, on metal4 risers over the devices, clear of the local drains
+foreach {net x bands_of_net} [list \
+    vbp 1.0 {1 2 3} vbpo 5.7 {2 3 4} tail_cmp [expr {$array_w - 1.0}] {3 4} \
+    vcasn 13.6 {1 3} vcas 16.6 {1 2} en_b 38.0 {1 2} vss 10.0 {1 2}] {
+    join_bands $net $x {*}$bands_of_net
+}
+stack 5.7 $rail_y 1 4
+stack 5.7 [track_y 1 vss] 3 4
+reach 1 vss 5.7
+riser vss 5.7 $rail_y [track_y 1 vss]
+set vdd_x [expr {$array_w + 0.4}]
+foreach band {1 2} {
+    stack $vdd_x [track_y $band vdd] 3 4
+    reach $band vdd $vdd_x
+}
+foreach band {3 4} {
+    stack $vdd_x [dict get $rails $band] 1 4
+}
+riser vdd $vdd_x [track_y 1 vdd] [dict get $rails 4]
+
+# Local drains up to their tracks on metal4, the reference's drain down to its track on metal2
+foreach {net x y} $risers {
+    if {$net eq "nref"} {
+        rect metal2 [expr {$x - 0.15}] [track_y 1 nref] [expr {$x + 0.15}] $y
+        stack $x [track_y 1 nref] 2 3
+        reach 1 nref $x
+        continue
+    }
+    if {$net eq "nbn"} {
+        # Join the diode's drain to the strap of the gates on the way up
+        stack $x $nbn_y 3 4
+        set y $nbn_y
+    }
+    riser $net $x $y [track_y 1 $net]
+    stack $x [track_y 1 $net] 3 4
+    reach 1 $net $x
+}
+
+# Ports on the tracks at the right edge, and i_kp and tail_ota up to the top edge on metal4
+set x_port [expr {$x_right - 0.3}]
+foreach {band net} {1 i_inv 1 i_dly 2 ana_en 4 tail_cmp} {
+    reach $band $net $x_right
+}
+set top_edge [expr {[dict get $rails 4] + 0.85}]
+foreach {band net x} {1 i_kp 30.0 4 tail_ota 33.0} {
+    stack $x [track_y $band $net] 3 4
+    reach $band $net $x
+    riser $net $x [track_y $band $net] $top_edge
+    dict set top_ports $net $x
+}
+
+# Net tracks over the span of their vias
+dict for {key span} $spans {
+    lassign $key band net
+    lassign $span x1 x2
+    set y [track_y $band $net]
+    rect metal3 [expr {$x1 - 0.3}] [expr {$y - 0.26}] [expr {$x2 + 0.3}] [expr {$y + 0.26}]
+}
+
+# Nets that share a track must not meet
+dict for {band spec} $bands {
+    foreach entry [dict get $spec nets] {
+        set taken {}
+        foreach net $entry {
+            if {![dict exists $spans [list $band $net]]} continue
+            lassign [dict get $spans [list $band $net]] x1 x2
+            foreach {a b other} $taken {
+                if {$x1 < $b + 1.0 && $a < $x2 + 1.0} {error "$net ([format %.2f $x1] to [format %.2f $x2]) and $other ([format %.2f $a] to [format %.2f $b]) meet on their track in band $band"}
+            }
+            lappend taken $x1 $x2 $net
         }
     }
-
-    # Gate from the bottom bar, extended left of the first diffusion
-    lassign [pin $name G] gx gy
-    set vx [expr {$sx - 0.55}]
-    rect metal1 [expr {$vx - 0.15}] [expr {$gy - 0.08}] [expr {$gx + 0.15}] [expr {$gy + 0.08}]
-    via 1 $vx $gy {0.38 0.30}
-    rect metal2 [expr {$vx - 0.1}] [track_y 2 $gate] [expr {$vx + 0.1}] $gy
-    stack $vx [track_y 2 $gate] 2 3
-
-    set x [expr {$bx2 + $p_gap}]
-}
-set p_x2 [expr {$x - $p_gap}]
-
-# n-well, n-tap strip and the vdd rail along the top edge
-set top_edge [expr {$p_rail + 0.85}]
-rect nwell [expr {$p_x1 - 1.0}] [expr {$p_y + 0.06}] [expr {$p_x2 + 1.0}] $top_edge
-rect nsd [expr {$p_x1 - 0.7}] [expr {$p_rail - 0.45}] [expr {$p_x2 + 0.7}] [expr {$p_rail + 0.45}]
-rect nsc [expr {$p_x1 - 0.6}] [expr {$p_rail - 0.35}] [expr {$p_x2 + 0.6}] [expr {$p_rail + 0.35}]
-rect metal1 $x_left [expr {$p_rail - 0.4}] $x_right [expr {$p_rail + 0.4}]
-
-# Net tracks across the block
-dict for {band spec} $bands {
-    foreach net [dict get $spec nets] {
-        set y [track_y $band $net]
-        rect metal3 $x_left [expr {$y - 0.25}] $x_right [expr {$y + 0.25}]
-    }
 }
 
-# Array drains up to their tracks on metal4
-foreach {net x} $risers {
-    if {$net eq "i_kp"} continue
-    set y [track_y 1 $net]
-    rect metal4 [expr {$x - 0.3}] $via_top [expr {$x + 0.3}] $y
-    stack $x $y 3 4
-}
-
-# Risers on metal4 at the block's ends: vss down to the rail, vbp and vbpo
-# between the bands, vdd up to the rail
-set vss_x [expr {$x_left + 1.0}]
-stack $vss_x $rail_y 1 4
-stack $vss_x [track_y 1 vss] 3 4
-rect metal4 [expr {$vss_x - 0.3}] $rail_y [expr {$vss_x + 0.3}] [track_y 1 vss]
-foreach {net x} [list vbp [expr {$x_left + 2.5}] vbpo [expr {$x_left + 4.0}]] {
-    stack $x [track_y 1 $net] 3 4
-    stack $x [track_y 2 $net] 3 4
-    rect metal4 [expr {$x - 0.3}] [track_y 1 $net] [expr {$x + 0.3}] [track_y 2 $net]
-}
-set vdd_x [expr {$x_right - 1.0}]
-stack $vdd_x [track_y 1 vdd] 3 4
-stack $vdd_x [track_y 2 vdd] 3 4
-stack $vdd_x $p_rail 1 4
-rect metal4 [expr {$vdd_x - 0.3}] [track_y 1 vdd] [expr {$vdd_x + 0.3}] $p_rail
-
-# i_kp straight up from the keeper's drain, tail_ota up from its track, both to the top edge
-set kp_x [dict get $centres kp10]
-rect metal4 [expr {$kp_x - 0.3}] $via_top [expr {$kp_x + 0.3}] $top_edge
-set ota_x [expr {$x_right - 2.5}]
-stack $ota_x [track_y 2 tail_ota] 3 4
-rect metal4 [expr {$ota_x - 0.3}] [track_y 2 tail_ota] [expr {$ota_x + 0.3}] $top_edge
-
-# Ports
-label_port vdd metal1 [expr {$x_right - 0.3}] $p_rail
+label_port vdd metal1 [expr {$x_right - 0.3}] [dict get $rails 4]
 label_port vss metal1 [expr {$x_right - 0.3}] $rail_y
-label_port vbn metal3 [expr {$x_left + 0.3}] $gate_y
-label_port tail_ota metal4 $ota_x [expr {$top_edge - 0.3}]
-label_port i_kp metal4 $kp_x [expr {$top_edge - 0.3}]
-foreach {band net} {1 ana_en 1 i_inv 1 i_dly 2 tail_cmp} {
-    label_port $net metal3 [expr {$x_right - 0.3}] [track_y $band $net]
+label_port vbn metal3 [expr {$x_left + 0.3}] $vbn_y
+foreach {band net} {1 i_inv 1 i_dly 2 ana_en 4 tail_cmp} {
+    label_port $net metal3 $x_port [track_y $band $net]
+}
+dict for {net x} $top_ports {
+    label_port $net metal4 $x [expr {$top_edge - 0.3}]
 }
 
 } message]} {

@@ -57,18 +57,12 @@ proc place_block {name cell x y {mirror 0}} {
 if {[catch {
 
 # Blocks
-# The mirror sits at the left. The bias block stands beside it with its vbn pin
-# level with the mirror's, the input stage above the bias block, and the core
-# right of the input stage, mirrored so that its lane ends face the input stage.
+# The mirror sits at the left. The bias block stands beside it below the
+# input stage, and the core right of the input stage, mirrored so that its
+# lane ends face the input stage.
 set gap_left 205.0
 set ical [place_block xical ifc_ical 0 0]
 set bias [place_block xbias ifc_bias $gap_left 111.0]
-lassign [pin xical vbn] - ical_vbn_y
-lassign [pin xbias vbn] - bias_vbn_y
-select cell xbias
-move to [um $gap_left] [um [expr {111.0 + round(($ical_vbn_y - $bias_vbn_y) / 0.005) * 0.005}]]
-select clear
-set bias [bounds xbias]
 set input_y [expr {[lindex $bias 3] + 7.4}]
 set input [place_block xinput ifc_input $gap_left $input_y]
 set core_x [expr {[lindex $input 2] + 6.2}]
@@ -119,10 +113,15 @@ junction [tx jumper] $sense_y
 # Join the amplifier's input to nref right at the mirror's edge, which keeps the loop's node small
 vwire [tx jumper] $nref_y $sense_y
 
-# vbn straight across to the bias block
+# vbn across to the bias block, down to its pin between the trunks and the block
 lassign [pin xical vbn] x1 y1
-lassign [pin xbias vbn] x2 -
-hwire $y1 [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 0.5
+lassign [pin xbias vbn] x2 y2
+set vbn_x [expr {[tx i_kp] + 1.6}]
+hwire $y1 [expr {$x1 - 0.2}] $vbn_x 0.5
+junction $vbn_x $y1
+vwire $vbn_x $y2 $y1 0.5
+junction $vbn_x $y2
+hwire $y2 $vbn_x [expr {$x2 + 0.2}] 0.5
 
 # Input stage's left pins out to their trunks
 foreach net {ana_en vbl tail_ota i_kp} {

@@ -1,6 +1,7 @@
 # I_cal mirror layout
 
 source [file join [file dirname [file normalize [info script]]] finish.tcl]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Work in a folder of its own, since the cells of another block's run would be read in place of new ones
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -267,101 +268,7 @@ foreach {band small} $rows_small {
     set device_y [dict get $bands $band row]
     set device_x 50.0
     foreach {name device size nets} $small {
-        # Reuse the cell of an equal device, since the generator names cells by their parameters
-        set key "$device $size"
-        set short [expr {[dict get $size l] < 0.3}]
-
-        # A PMOS gets the generator's n-well guard ring, except a narrow one whose
-        # short stripes leave no room for a via between two gate pads. That one
-        # gets its gate pad on top only and its own n-well, since the generator
-        # draws the ring too close when a pad is left out. A minimum-length NMOS
-        # also keeps the top pad only, so that its drain and source can be
-        # reached from below.
-        if {![string match *pmos $device]} {
-            set style bare
-            set options [list guard 0 topc 1 botc [expr {!$short}]]
-        } elseif {[dict get $size w] < 1} {
-            set style well
-            set options {guard 0 topc 1 botc 0}
-        } else {
-            set style ring
-            set options {guard 1 topc 1 botc 1}
-        }
-        if {[dict exists $made $key]} {
-            place_copy $name [dict get $made $key] $device_x $device_y 0
-        } else {
-            place $name $device $device_x $device_y {*}$size {*}$options conn_gates 1 viasrc 0 viadrn 0 viagate 0
-            dict set made $key [instance list celldef $name]
-        }
-        lassign [bounds $name] bx1 by1 bx2 by2
-        set xc [expr {($bx1 + $bx2) / 2.0}]
-        set yc [expr {($by1 + $by2) / 2.0}]
-
-        # Sources and drains, between the gate pads or below the single one.
-        # A finger stack is reached at its two ends only.
-        set nf [dict get $size nf]
-        if {$nf == 1} {
-            set ends [list S [pin $name S] D [pin $name D]]
-        } else {
-            lassign [pin $name D0] lx ly
-            lassign [pin $name S1] mx my
-            set ends [list left [list $lx $ly] right [list [expr {$lx + $nf * ($mx - $lx)}] $ly]]
-        }
-        foreach {end xy} $ends {
-            lassign $xy px py
-            set shift [expr {$px < $xc ? -0.05 : 0.05}]
-            if {$short} {
-                # Bring the contact strip out below the diffusion, with its via
-                # moved outwards, since the pads of two vias 0.51 um apart would touch
-                set vx [expr {$px + 2.0 * $shift}]
-                set vy [expr {$py - 0.45}]
-                rect metal1 [expr {min($px, $vx) - 0.13}] [expr {$vy - 0.26}] [expr {max($px, $vx) + 0.13}] [expr {$py + 0.08}]
-                drop $vx $vy [dict get $nets $end] 1 $shift
-            } else {
-                drop $px [expr {$py + ($style eq "well" ? -0.25 : 0.05)}] [dict get $nets $end] 1 $shift
-            }
-        }
-
-        # Gate from its lower pad, the mirror of the labelled upper one. The
-        # via goes 0.18 um inside a guard ring, or outside a bare pad. A
-        # minimum-length gate leaves from its top pad and turns right on
-        # Metal2, because the source and drain wires leave no room below it.
-        lassign [pin $name G] gx gy
-        if {$short} {
-            set gy [expr {$gy + 0.18}]
-            set jog_x [expr {$bx2 + 0.8}]
-            stack $gx $gy 1 2
-            rect metal2 $gx [expr {$gy - 0.15}] $jog_x [expr {$gy + 0.15}]
-            drop $jog_x $gy [dict get $nets G] 2
-        } else {
-            switch $style {
-                ring {set gy [expr {$by1 + $by2 - $gy + 0.18}]}
-                bare {set gy [expr {$by1 + $by2 - $gy - 0.18}]}
-                well {set gy [expr {$gy + 0.18}]}
-            }
-            drop $gx $gy [dict get $nets G] 1
-        }
-
-        if {$style eq "well"} {
-            # Own n-well with a tap to the left
-            rect nwell [expr {$bx1 - 2.3}] [expr {$by1 - 0.4}] [expr {$bx2 + 0.4}] [expr {$by2 + 0.4}]
-            rect nsd [expr {$bx1 - 2.0}] [expr {$yc - 0.5}] [expr {$bx1 - 1.0}] [expr {$yc + 0.5}]
-            rect metal1 [expr {$bx1 - 1.9}] [expr {$yc - 0.5}] [expr {$bx1 - 1.1}] [expr {$yc + 0.5}]
-            rect nsc [expr {$bx1 - 1.9}] [expr {$yc - 0.4}] [expr {$bx1 - 1.1}] [expr {$yc + 0.4}]
-            drop [expr {$bx1 - 1.5}] $yc [dict get $nets B] 1
-        } elseif {$style eq "ring"} {
-            # Tap the n-well guard ring outside its left side
-            set ring_x [expr {$bx1 + 0.38}]
-            rect metal1 [expr {$bx1 - 0.6}] [expr {$yc - 0.26}] [expr {$ring_x + 0.16}] [expr {$yc + 0.26}]
-            drop [expr {$bx1 - 0.35}] $yc [dict get $nets B] 1
-        } else {
-            # Substrate tap to the left, since an NMOS guard ring leaves no room for the gate via
-            rect psd [expr {$bx1 - 2.0}] [expr {$yc - 0.45}] [expr {$bx1 - 1.1}] [expr {$yc + 0.45}]
-            rect metal1 [expr {$bx1 - 1.9}] [expr {$yc - 0.45}] [expr {$bx1 - 1.2}] [expr {$yc + 0.45}]
-            rect psc [expr {$bx1 - 1.9}] [expr {$yc - 0.35}] [expr {$bx1 - 1.2}] [expr {$yc + 0.35}]
-            drop [expr {$bx1 - 1.55}] $yc [dict get $nets B] 1
-        }
-
+        lassign [place_small $name $device $size $nets $device_x $device_y drop made] bx1 by1 bx2 by2
         set device_x [expr {$bx2 + 4.0}]
         set device_right [expr {max($device_right, $bx2)}]
     }
