@@ -42,10 +42,10 @@ XMinvp en_b ana_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 * leg on vbn that moves its drain kicks the 50 pF node and the loop.
 XMref nref vbn vss vss ifc_bias_unit $ one unit from vbn
 XMp0 vbp vbp vdd vdd ifc_bias_pdiode $ PMOS diode
-XMcas vbp vcas nref vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode at 1 uA, twice the density of XMcrep so that nref sits near 0.3 V
+XMcas vbp vcas nref vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode at 1 uA and at the density of XMcrep, holds nref at 0.28 to 0.29 V
 
 * cascode bias, always on from vdd, so that nothing in the block is self-biased
-XMcsrc1 vcas_1 vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.05p ps=1.28u pd=0.36u $ about 0.3 to 0.6 uA, 0.3u/20u as two segments
+XMcsrc1 vcas_1 vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.05p ps=1.28u pd=0.36u $ 0.35 to 0.65 uA over the corners, 0.3u/20u as two segments
 XMcsrc2 vcas vss vcas_1 vdd sg13_lv_pmos w=0.3u l=10u ng=1 as=0.05p ad=0.1p ps=0.36u pd=1.28u $ segment of XMcsrc1, same width on one gate
 XMcrep vcas vcas ncas vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ replica of the cascode at half its W/L
 XMcdio ncas ncas vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one local segment, puts ncas near nbn

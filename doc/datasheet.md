@@ -215,14 +215,14 @@ Every analog block is drawn in Magic from the PDK's device generators, passes th
 
 | Block | Size | Area | Notes |
 |---|---|---|---|
-| ifc_channel | 366.2 um x 276.7 um | 101,300 um2 | The four blocks below, the vref and vbl decoupling capacitors and the straps between them |
+| ifc_channel | 366.2 um x 272.7 um | 99,900 um2 | The four blocks below, the vref and vbl decoupling capacitors and the straps between them |
 | ifc_ical | 189.1 um x 219.9 um | 41,600 um2 | Diode and output units in rows D O O D and O D D O, a dummy unit at each row end |
-| ifc_bias | 120.8 um x 81.7 um | 9,870 um2 | Mirror units of the keeper and the sinks interleaved with the reference leg |
+| ifc_bias | 59.5 um x 77.6 um | 4,620 um2 | One reference unit on vbn, the local diode's segments between those of the sinks and the keeper about one centre, the PMOS diode and the OTA tail in the middle of the comparator tail's two rows |
 | ifc_input | 68.8 um x 66.2 um | 4,550 um2 | Input pair common-centroid, keeper stacks interleaved, compensation capacitor over the devices |
 | ifc_core | 72.1 um x 62.2 um | 4,490 um2 | Comparator input pair and mirror common-centroid, reset switch beside the integrating capacitor |
 | ifc_ctrl | 174 um x 174 um | 30,300 um2 | 69 flip-flops, 43% utilisation after buffering |
 
-The I_cal mirror takes 41% of the channel's area, because its units are sized for the gain error row. The channel's own pins sit at its lower edge (vdd, vss, ibias, vbl, cal, bl, ana_en) and its right edge (vref, fire, vr).
+The I_cal mirror takes 42% of the channel's area, because its units are sized for the gain error row. The channel's own pins sit at its lower edge (vdd, vss, ibias, vbl, cal, bl, ana_en) and its right edge (vref, fire, vr).
 
 ![Layout of the channel](plots/ifc_channel_layout.png)
 
@@ -243,6 +243,7 @@ The I_cal mirror takes 41% of the channel's area, because its units are sized fo
 - The leak_mc bench takes the integrator as a schematic, because the extracted ifc_core has no separate integrator. The switch's drain and the integrating capacitor carry no wiring of their own there.
 - The first counted calibration periods spread by up to 0.25% at fast while the I_cal loop settles after enable (startup bench, extracted). The counted window itself is within 0.02% of settled periods.
 - At fast the cascode gate's pre-bias sits about 24 mV above its settled level while ana_en is low (schematic, scratch runs of an earlier session).
-- ifc_bias puts about 1,900 um2 of gate on vbn, most of it in the keeper's ten mirror units, beside the mirror's own 1,600 um2. It slows the I_cal loop: the first firing from a supply ramp takes 7.9 us at slow (powerup bench, extracted), inside the 20 us row, and the loop's phase margin with slow transistors and best-case passives is 45.2 degrees against its 45-degree row (`make crossings`, recorded runs).
+- ifc_bias puts one 4.6u/30u unit (138 um2) of gate on vbn beside the mirror's own 1,600 um2, and makes its branches from local diodes. The first firing from a supply ramp takes 6.7 us at slow (`signoff sim signoff/ifcounter.toml powerup --corner slow`, extracted), and the I_cal loop's phase margin is 47.5 degrees with slow transistors and best-case passives (`signoff sim sim/records.toml ical_loop --corner slow_bcs`, extracted). The local diode is fed from the PMOS diode, so i_inv, i_dly and the keeper dip for about 2 us after ana_en rises, while the 1 uA reference pulls the tails' gates down.
+- The branches of ifc_bias spread by 1.2% to 1.9% (one sigma, 30 mismatch samples at slow, extracted), about 0.07 ns of dead time.
 - The model leaves noise out of the INL, and its comparator noise is an estimate from `.noise`.
 - The first window opens 2 us after column_enable rises. The bitline is then still about 15 mV low after a step from zero to 50% of full scale, which loses about 0.04 LSB in that window only (a hand estimate from the bitline step record).

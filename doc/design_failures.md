@@ -284,6 +284,32 @@ The channel is drawn by `make layout` from layout/ifc_channel.tcl, which reads t
 
 **rppd without EXTBlock.** Magic writes rppd, like rhigh, without EXTBlock, so LVS saw no resistor. layout/fix_resistors.py, which mended rhigh in ifc_ical, now adds EXTBlock to rppd as well and leaves a resistor read back from a mended block alone.
 
+## Bias block for a bank
+
+ifc_bias now puts one 4.6u/30u unit on vbn and makes every branch from local diodes, so that eight columns can share the I_cal loop. The figures below come from scratch decks of ifc_bias on the schematic of ifc_ical at each corner, with each output held at its level in the channel, except where a note names a signoff run.
+
+**Narrow keeper drifted.** A keeper of one 0.46u/30u stack, a tenth of the diode's width, carried 74 to 107 nA over the corners, and one of 0.92u/60u 78 to 96 nA. The narrow-width shift of the threshold differs between the corners, while five 4.6 um units in series against two in parallel held 99.1 to 101.0 nA in the same deck. The keeper now keeps the diode's segment width, with five segments in series against the diode's two in parallel.
+
+**Sinks on a weak diode.** With a local diode of two 4.6u/10u segments and plain sinks, i_inv and i_dly read 10% to 24% high. The diode's drain sat at its own 0.18 to 0.29 V while the sinks' drains sat at 0.5 to 1.0 V, and 10 um segments lose that much to drain-induced barrier lowering. The sinks' switches are now cascodes whose gate is the drain of a replica switch (XMnrep) above the diode, so every sink sees the diode's drain voltage, and the segments are 2 um wide, which moves the diode towards moderate inversion. The sinks then read within 1.6% at every corner.
+
+**Keeper stack read low.** The five-segment keeper read 2.0%, 3.9% and 0.7% below the sinks at typ, slow and fast. The diode's segments gain current from the barrier lowering at their 0.3 V, and the inner segments of the stack, with almost no voltage across them, do not. The keeper's segments are 1.5% wider (2.03 um), which centres it at -2.9% to +1.9% on the extracted block (`signoff run signoff/ifc_bias.toml`).
+
+**Comparator tail low at slow.** With the same unit for the PMOS diode and the outputs, the comparator tail read 3.1% low at slow, where it has 0.14 V across it against the diode's 0.45 V. The PMOS diode and its copy that feeds the local NMOS diode are 1.5% narrower (9.85 um), which moves the tail to -2.4% at slow and +1.2% at fast on the extracted block (the same run).
+
+**Sinks and keeper dip at enable.** The local NMOS diode is fed from vbp, and when ana_en joins the output gates (about 4 pF at vdd) to vbp, the 1 uA reference needs 1 to 2 us to pull them down. The keeper then fell to a third of its current for about 0.3 us and was back within 2% after about 2 us, in a transient from a supply ramp at slow with enable toggled three times. The reference unit's drain moved by less than 2 mV, because its cascode takes its bias from an always-on source (XMcsrc) and not from vbp. This dip is not mended. It falls in the first firings after enable, which the controller discards.
+
+**Two vias on one track.** The drain and gate of a diode-connected 2u/0.5u device dropped to one track 0.3 um apart, and their Via2 cuts broke V2.b. A drop that lands within 0.6 um of another via of its net now joins that via on Metal2.
+
+**Notches between pads.** Two pads 0.55 um apart on one 0.4 um track left notches 0.06 um tall (M3.b). The tracks are now 0.52 um wide, as tall as the pads.
+
+**Crossover moved up.** With the lighter vbn the I_cal loop's crossover rose from 41.6 to 57.7 kHz at typ and from 28.9 to 41.0 kHz at slow, where the units' distributed channel adds more lag, so its phase margin fell from 63.1 to 58.4 degrees at typ, from 63.7 to 60.6 at slow, from 55.1 to 53.2 at fast, from 54.8 to 53.1 at fast_low and from 65.5 to 58.3 at fast_wcs. At slow_bcs, the lowest crossing, it rose from 45.2 to 47.5 degrees (ical_loop bench, `signoff sim signoff/ifcounter.toml ical_loop --corner CORNER` and `signoff sim sim/records.toml ical_loop --corner CORNER`, extracted blocks).
+
+**Spread of the branches doubled.** The local segments are much smaller than the I_cal units that the old sinks mirrored. In 30 mismatch samples at slow of the bias_branches bench on the extracted block (a scratch configuration with samples = 30), the standard deviations were 1.2% for the comparator tail, 1.6% for i_inv, 1.9% for i_dly and 1.7% for the keeper, against 0.6%, 0.4%, 0.3% and 0.2% for the old block. With the sensitivities of the branch_error row's reason, that is 0.073 ns of dead time at one sigma against 0.037 ns before, while the nominal dead time at slow fell from 7.50 to 7.37 ns (deadtime bench, extracted). This is not mended, because the area row leaves no room for four times the gate area.
+
+**Operating point lost in one sample.** In sample 13 of that run the bench's operating point put vbn at 559 mV instead of 416 mV, and the transient drifted down from there for the whole 4 us, so every branch read 2.9 times its design current. The other 29 samples started settled. The bench relies on the operating point to settle the I_cal loop, whose time constant is tens of microseconds.
+
+**Leakage figure moved by the settling.** The leak bench at fast read 0.308 nA (0.478 nA at 1.08 V) against 0.249 nA (0.415 nA) with the old block (`signoff sim signoff/ifcounter.toml leak --corner fast`, extracted). On a scratch copy of that deck the held node's current over the second half of the first level, where the figure is taken, still swings from 1.05 nA (12.5 to 15 us) to -0.10 nA (18 to 21 us), and the two blocks differ mostly between 15 and 18 us (0.28 against 0.03 nA). Over the last 4 us they read 0.169 and 0.180 nA, and i_kp stayed flat at 101.9 and 98.7 nA. The rise is a slower settling of the channel in the bench's window, not a change of the keeper.
+
 ## Linearity model
 
 These figures come from the model bench at typ, with ifc_core and ifc_ical extracted and ifc_input and ifc_bias as schematics.
