@@ -24,7 +24,7 @@ XMs2 d g n1 b sg13_lv_pmos w=10u l=1u ng=1 as=1.9p ad=3.4p ps=0.38u pd=20.68u $ 
 
 * PMOS diode and feed unit, 1.5% narrower than the outputs
 * The comparator tail works at 0.14 V (slow) to 0.53 V (fast) against about 0.45 V on the
-* diode, so the narrower diode centres it between -2% at slow and +1.5% at fast.
+* diode, so the narrower diode centres it between -2.4% at slow and +1.2% at fast.
 .subckt ifc_bias_pdiode d g s b
 XMs1 n1 g s b sg13_lv_pmos w=9.85u l=1u ng=1 as=3.35p ad=1.87p ps=20.38u pd=0.38u $ source half
 XMs2 d g n1 b sg13_lv_pmos w=9.85u l=1u ng=1 as=1.87p ad=3.35p ps=0.38u pd=20.38u $ drain half
@@ -96,7 +96,7 @@ XMpdum4 vdd vbpo vdd vdd ifc_bias_punit $ end dummy
 * vcasn, so that every sink and the diode work at the same drain voltage (nbn).
 XMfeed vcasn vbp vdd vdd ifc_bias_pdiode $ copy of the PMOS diode
 XMnrep vcasn vcasn nbn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ replica of the sink switches at their 1 uA
-XMnd1 nbn nbn vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ local diode segment, 0.5 uA, moderate inversion for its output resistance
+XMnd1 nbn nbn vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ local diode segment at 0.5 uA, 2 um wide to keep it near moderate inversion
 XMnd2 nbn nbn vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second diode segment
 
 * comparator inverter load sink, 1 uA, steered to vdd while disabled
@@ -110,9 +110,9 @@ XMdlysw i_dly vcasn ndly vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=
 XMdlydump vdd en_b ndly vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ steering switch to vdd, keeps the sink on
 
 * keeper sink, 100 nA, always on
-* Five diode segments in series against two in parallel give a tenth. A narrower
-* segment drifts by 20% over the corners, so the keeper keeps the diode's width, 1.5%
-* wider, because the stack misses the drain-induced lowering of the diode's threshold.
+* Five diode segments in series against two in parallel give a tenth, because a
+* narrower segment drifts by 20% over the corners. The keeper's segments are 1.5%
+* wider, since the stack misses the drain-induced lowering that the diode sees.
 XMkp1 kp1 nbn vss vss sg13_lv_nmos w=2.03u l=10u ng=1 as=0.69p ad=0.69p ps=4.74u pd=4.74u $ source end of the keeper stack
 XMkp2 kp2 nbn kp1 vss sg13_lv_nmos w=2.03u l=10u ng=1 as=0.69p ad=0.69p ps=4.74u pd=4.74u $ keeper stack
 XMkp3 kp3 nbn kp2 vss sg13_lv_nmos w=2.03u l=10u ng=1 as=0.69p ad=0.69p ps=4.74u pd=4.74u $ keeper stack

@@ -310,6 +310,8 @@ ifc_bias now puts one 4.6u/30u unit on vbn and makes every branch from local dio
 
 **Leakage figure moved by the settling.** The leak bench at fast read 0.308 nA (0.478 nA at 1.08 V) against 0.249 nA (0.415 nA) with the old block (`signoff sim signoff/ifcounter.toml leak --corner fast`, extracted). On a scratch copy of that deck the held node's current over the second half of the first level, where the figure is taken, still swings from 1.05 nA (12.5 to 15 us) to -0.10 nA (18 to 21 us), and the two blocks differ mostly between 15 and 18 us (0.28 against 0.03 nA). Over the last 4 us they read 0.169 and 0.180 nA, and i_kp stayed flat at 101.9 and 98.7 nA. The rise is a slower settling of the channel in the bench's window, not a change of the keeper.
 
+**Calibration periods spread more.** The startup bench's first four counted periods spread by 0.31% at slow and 0.46% at fast, against 0.09% and 0.20% with the old block, while cal_window_error moved from -0.0117% to -0.0050% at slow and from -0.0088% to -0.0006% at fast (`signoff sim signoff/ifcounter.toml startup --corner CORNER`, extracted). With less gate on vbn the I_cal loop slews faster after enable, the early periods start 4.4% short instead of 3.0%, and they overshoot the settled period by about 0.3% before they return. The fix belongs to the I_cal amplifier (design review, case K6), so the block is unchanged.
+
 ## Linearity model
 
 These figures come from the model bench at typ, with ifc_core and ifc_ical extracted and ifc_input and ifc_bias as schematics.
