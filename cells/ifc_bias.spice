@@ -22,12 +22,18 @@ XMs1 n1 g s b sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=1.9p ps=20.68u pd=0.38u $ 
 XMs2 d g n1 b sg13_lv_pmos w=10u l=1u ng=1 as=1.9p ad=3.4p ps=0.38u pd=20.68u $ drain half
 .ends ifc_bias_punit
 
-* PMOS diode and feed unit, 1.5% narrower than the outputs
-* The comparator tail works at 0.14 V (slow) to 0.53 V (fast) against about 0.45 V on the
-* diode, so the narrower diode centres it between -2.4% at slow and +1.2% at fast.
+* PMOS diode and feed unit, two strings of three 7.3u/1u segments
+* 2.2 times the gate of an output unit at nearly its W/L, because the diode's own
+* mismatch reaches every branch. The strings are 7.3 um wide rather than 7.5 um, which
+* lifts the outputs by 2.7% and centres the comparator tail between -1.4% at slow, with
+* 0.14 V across it, and +1.1% at fast.
 .subckt ifc_bias_pdiode d g s b
-XMs1 n1 g s b sg13_lv_pmos w=9.85u l=1u ng=1 as=3.35p ad=1.87p ps=20.38u pd=0.38u $ source half
-XMs2 d g n1 b sg13_lv_pmos w=9.85u l=1u ng=1 as=1.87p ad=3.35p ps=0.38u pd=20.38u $ drain half
+XMa1 na1 g s b sg13_lv_pmos w=7.3u l=1u ng=1 as=2.48p ad=1.39p ps=15.28u pd=0.38u $ source end of the first string
+XMa2 na2 g na1 b sg13_lv_pmos w=7.3u l=1u ng=1 as=1.39p ad=1.39p ps=0.38u pd=0.38u $ inner segment
+XMa3 d g na2 b sg13_lv_pmos w=7.3u l=1u ng=1 as=1.39p ad=2.48p ps=0.38u pd=15.28u $ drain end
+XMb1 nb1 g s b sg13_lv_pmos w=7.3u l=1u ng=1 as=2.48p ad=1.39p ps=15.28u pd=0.38u $ source end of the second string
+XMb2 nb2 g nb1 b sg13_lv_pmos w=7.3u l=1u ng=1 as=1.39p ad=1.39p ps=0.38u pd=0.38u $ inner segment
+XMb3 d g nb2 b sg13_lv_pmos w=7.3u l=1u ng=1 as=1.39p ad=2.48p ps=0.38u pd=15.28u $ drain end
 .ends ifc_bias_pdiode
 
 .subckt ifc_bias vdd vss vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp
@@ -111,13 +117,13 @@ XMdlydump vdd en_b ndly vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4
 
 * keeper sink, 100 nA, always on
 * Five diode segments in series against two in parallel give a tenth, because a
-* narrower segment drifts by 20% over the corners. The keeper's segments are 1.5%
+* narrower segment drifts by 20% over the corners. The keeper's segments are 2%
 * wider, since the stack misses the drain-induced lowering that the diode sees.
-XMkp1 kp1 nbn vss vss sg13_lv_nmos w=2.03u l=10u ng=1 as=0.69p ad=0.69p ps=4.74u pd=4.74u $ source end of the keeper stack
-XMkp2 kp2 nbn kp1 vss sg13_lv_nmos w=2.03u l=10u ng=1 as=0.69p ad=0.69p ps=4.74u pd=4.74u $ keeper stack
-XMkp3 kp3 nbn kp2 vss sg13_lv_nmos w=2.03u l=10u ng=1 as=0.69p ad=0.69p ps=4.74u pd=4.74u $ keeper stack
-XMkp4 kp4 nbn kp3 vss sg13_lv_nmos w=2.03u l=10u ng=1 as=0.69p ad=0.69p ps=4.74u pd=4.74u $ keeper stack
-XMkp5 nkp nbn kp4 vss sg13_lv_nmos w=2.03u l=10u ng=1 as=0.69p ad=0.69p ps=4.74u pd=4.74u $ drain end of the keeper stack
+XMkp1 kp1 nbn vss vss sg13_lv_nmos w=2.04u l=10u ng=1 as=0.69p ad=0.69p ps=4.76u pd=4.76u $ source end of the keeper stack
+XMkp2 kp2 nbn kp1 vss sg13_lv_nmos w=2.04u l=10u ng=1 as=0.69p ad=0.69p ps=4.76u pd=4.76u $ keeper stack
+XMkp3 kp3 nbn kp2 vss sg13_lv_nmos w=2.04u l=10u ng=1 as=0.69p ad=0.69p ps=4.76u pd=4.76u $ keeper stack
+XMkp4 kp4 nbn kp3 vss sg13_lv_nmos w=2.04u l=10u ng=1 as=0.69p ad=0.69p ps=4.76u pd=4.76u $ keeper stack
+XMkp5 nkp nbn kp4 vss sg13_lv_nmos w=2.04u l=10u ng=1 as=0.69p ad=0.69p ps=4.76u pd=4.76u $ drain end of the keeper stack
 XMkpc i_kp vcasn nkp vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode, same device as the sink switches
 
 * end dummies of the NMOS segments

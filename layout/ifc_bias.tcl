@@ -133,7 +133,7 @@ set columns {
 }
 
 # Create each column cell once, then place turned copies
-foreach {kind w nf} {unit 4.6 3 seg 2.0 1 sink 2.0 1 kseg 2.03 1} {
+foreach {kind w nf} {unit 4.6 3 seg 2.0 1 sink 2.0 1 kseg 2.04 1} {
     place ${kind}_proto sg13_lv_nmos 0 0 w $w l 10 nf $nf m 1 guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0
     dict set protos $kind [instance list celldef ${kind}_proto]
     dict set widths $kind [expr {$w + 0.74}]
@@ -281,22 +281,23 @@ foreach {band row} [list 1 $row1 2 $row2] {
 }
 
 # PMOS rows
-# Every unit is a stack of two 10u/1u fingers, with its inner diffusion left
-# unconnected, in cells that share their diffusion. The even diffusions of a
-# cell are listed, and each unit lies between two of them, so a unit with
-# both ends on vdd is a dummy. The diode and its copy sit in the middle of the
-# lower row, the OTA tail in the middle of the upper one, and the comparator's
-# units around them, with a dummy at each end.
+# Every output unit is a stack of two 10u/1u fingers, with its inner
+# diffusion left unconnected, in cells that share their diffusion. Each cell
+# lists its fingers per unit and the nets of the diffusions between units,
+# so a unit with both ends on vdd is a dummy. The diode and its copy, two
+# strings of three 7.3u/1u fingers each, sit in the middle of the lower row
+# as P F F P, the OTA tail in the middle of the upper row, and the
+# comparator's units around them, with a dummy at each end.
 set p_rows {
     3 {
-        cmpa vbpo 10   {vdd vdd tail_cmp vdd tail_cmp vdd tail_cmp vdd}
-        diode vbp 9.85 {vbp vdd vcasn}
-        cmpb vbpo 10   {vdd tail_cmp vdd tail_cmp vdd tail_cmp vdd vdd}
+        cmpa  vbpo 10  2 {vdd vdd tail_cmp vdd tail_cmp vdd tail_cmp}
+        diode vbp  7.3 3 {vbp vdd vcasn vdd vbp}
+        cmpb  vbpo 10  2 {tail_cmp vdd tail_cmp vdd tail_cmp vdd vdd}
     }
     4 {
-        cmpc vbpo 10   {vdd vdd tail_cmp vdd tail_cmp vdd tail_cmp vdd}
-        ota  vbpo 10   {vdd tail_ota}
-        cmpd vbpo 10   {tail_cmp vdd tail_cmp vdd tail_cmp vdd tail_cmp vdd vdd}
+        cmpc  vbpo 10  2 {vdd vdd tail_cmp vdd tail_cmp vdd tail_cmp vdd tail_cmp}
+        ota   vbpo 10  2 {vdd tail_ota}
+        cmpd  vbpo 10  2 {vdd tail_cmp vdd tail_cmp vdd tail_cmp vdd tail_cmp vdd vdd}
     }
 }
 dict set bands 3 [dict create y [expr {$small_top + 2.4}] nets {vbp vcasn vbpo tail_cmp}]
@@ -308,14 +309,14 @@ foreach {band cells} $p_rows {
     if {$band == 4} {dict set bands 4 y [expr {$p_rail + 1.6}]}
     set p_y [expr {[band_top $band] + 1.6}]
     set p_width 0
-    foreach {name gate w diffusions} $cells {
-        set p_width [expr {$p_width + 2 * ([llength $diffusions] - 1) * $p_pitch + 0.92 + $p_gap}]
+    foreach {name gate w per diffusions} $cells {
+        set p_width [expr {$p_width + $per * ([llength $diffusions] - 1) * $p_pitch + 0.92 + $p_gap}]
     }
     set x [expr {round(($array_w - $p_width + $p_gap) / 2.0 / 0.005) * 0.005}]
     set p_rail [expr {$p_y + 10.68 + 0.9}]
     set p_x1 $x
-    foreach {name gate w diffusions} $cells {
-        set nf [expr {2 * ([llength $diffusions] - 1)}]
+    foreach {name gate w per diffusions} $cells {
+        set nf [expr {$per * ([llength $diffusions] - 1)}]
         set key "$nf $w"
         if {[dict exists $p_made $key]} {
             place_copy $name [dict get $p_made $key] $x $p_y 0
@@ -327,20 +328,20 @@ foreach {band cells} $p_rows {
         if {abs($by1 - $p_y) > 0.01 || abs($bx1 - $x) > 0.01} {error "$name is placed at $bx1 $by1"}
         lassign [pin $name D0] sx sy
 
-        # vdd diffusions up to the rail, outputs down to their track, odd diffusions float
+        # vdd diffusions up to the rail, outputs down to their track, inner diffusions float
         set k 0
         foreach net $diffusions {
             set px [expr {$sx + $k * $p_pitch}]
             if {$net eq "vdd"} {
                 rect metal1 [expr {$px - 0.13}] $sy [expr {$px + 0.13}] $p_rail
             } else {
-                set vy [expr {$sy - 4.4}]
+                set vy [expr {$by1 + 0.97}]
                 via 1 $px $vy {0.30 0.38}
                 rect metal2 [expr {$px - 0.1}] [track_y $band $net] [expr {$px + 0.1}] $vy
                 stack $px [track_y $band $net] 2 3
                 reach $band $net $px
             }
-            incr k 2
+            incr k $per
         }
 
         # Gate from the bottom bar, extended left of the first diffusion
