@@ -104,7 +104,7 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_ical.gds doc/plots/ifc_ical_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_core.gds doc/plots/ifc_core_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_input.gds doc/plots/ifc_input_layout.png
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_bias.gds doc/plots/ifc_bias_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_bias.gds doc/plots/ifc_bias_layout.png 560 720
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_channel.gds doc/plots/ifc_channel_layout.png 1000 760
 
 # Recorded runs outside CI, see doc/recorded_runs.md

@@ -243,7 +243,7 @@ The I_cal mirror takes 42% of the channel's area, because its units are sized fo
 - The leak_mc bench takes the integrator as a schematic, because the extracted ifc_core has no separate integrator. The switch's drain and the integrating capacitor carry no wiring of their own there.
 - The first counted calibration periods spread by up to 0.25% at fast while the I_cal loop settles after enable (startup bench, extracted). The counted window itself is within 0.02% of settled periods.
 - At fast the cascode gate's pre-bias sits about 24 mV above its settled level while ana_en is low (schematic, scratch runs of an earlier session).
-- ifc_bias puts one 4.6u/30u unit (138 um2) of gate on vbn beside the mirror's own 1,600 um2, and makes its branches from local diodes. The first firing from a supply ramp takes 6.7 us at slow (`signoff sim signoff/ifcounter.toml powerup --corner slow`, extracted), and the I_cal loop's phase margin is 47.5 degrees with slow transistors and best-case passives (`signoff sim sim/records.toml ical_loop --corner slow_bcs`, extracted). The local diode is fed from the PMOS diode, so i_inv, i_dly and the keeper dip for about 2 us after ana_en rises, while the 1 uA reference pulls the tails' gates down.
-- The branches of ifc_bias spread by 1.2% to 1.9% (one sigma, 30 mismatch samples at slow, extracted), about 0.07 ns of dead time.
+- ifc_bias puts one 4.6u/30u unit (138 um2) of gate on vbn beside the mirror's own 1,600 um2, and makes its branches from local diodes. The first firing from a supply ramp takes 6.8 us at slow (`signoff sim signoff/ifcounter.toml powerup --corner slow`, extracted), and the I_cal loop's phase margin is 47.5 degrees with slow transistors and best-case passives (`signoff sim sim/records.toml ical_loop --corner slow_bcs`, extracted). The local diode is fed from the PMOS diode, so i_inv, i_dly and the keeper dip for about 2 us after ana_en rises, while the 1 uA reference pulls the tails' gates down.
+- The branches of ifc_bias spread by 0.7% to 1.7% (one sigma, 30 mismatch samples of the bias_branches bench at slow, extracted), which adds an estimated 0.06 ns of dead time at one sigma.
 - The model leaves noise out of the INL, and its comparator noise is an estimate from `.noise`.
 - The first window opens 2 us after column_enable rises. The bitline is then still about 15 mV low after a step from zero to 50% of full scale, which loses about 0.04 LSB in that window only (a hand estimate from the bitline step record).

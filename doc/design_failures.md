@@ -292,9 +292,9 @@ ifc_bias now puts one 4.6u/30u unit on vbn and makes every branch from local dio
 
 **Sinks on a weak diode.** With a local diode of two 4.6u/10u segments and plain sinks, i_inv and i_dly read 10% to 24% high. The diode's drain sat at its own 0.18 to 0.29 V while the sinks' drains sat at 0.5 to 1.0 V, and 10 um segments lose that much to drain-induced barrier lowering. The sinks' switches are now cascodes whose gate is the drain of a replica switch (XMnrep) above the diode, so every sink sees the diode's drain voltage, and the segments are 2 um wide, which moves the diode towards moderate inversion. The sinks then read within 1.6% at every corner.
 
-**Keeper stack read low.** The five-segment keeper read 2.0%, 3.9% and 0.7% below the sinks at typ, slow and fast. The diode's segments gain current from the barrier lowering at their 0.3 V, and the inner segments of the stack, with almost no voltage across them, do not. The keeper's segments are 1.5% wider (2.03 um), which centres it at -2.9% to +1.9% on the extracted block (`signoff run signoff/ifc_bias.toml`).
+**Keeper stack read low.** The five-segment keeper read 2.0%, 3.9% and 0.7% below the sinks at typ, slow and fast. The diode's segments gain current from the barrier lowering at their 0.3 V, and the inner segments of the stack, with almost no voltage across them, do not. The keeper's segments are 2% wider (2.04 um), which centres it at -2.1% to +1.8% on the extracted block (`signoff run signoff/ifc_bias.toml`).
 
-**Comparator tail low at slow.** With the same unit for the PMOS diode and the outputs, the comparator tail read 3.1% low at slow, where it has 0.14 V across it against the diode's 0.45 V. The PMOS diode and its copy that feeds the local NMOS diode are 1.5% narrower (9.85 um), which moves the tail to -2.4% at slow and +1.2% at fast on the extracted block (the same run).
+**Comparator tail low at slow.** With the same unit for the PMOS diode and the outputs, the comparator tail read 3.1% low at slow, where it has 0.14 V across it against the diode's 0.45 V. The PMOS diode and its copy that feeds the local NMOS diode were first made 1.5% narrower (9.85 um), which gave -2.4% at slow and +1.2% at fast on the extracted block. They are now two strings of three segments (below), 7.3 um wide rather than the 7.5 um of the outputs' W/L, and the tail reads -1.4% at slow and +1.1% at fast (the same run).
 
 **Sinks and keeper dip at enable.** The local NMOS diode is fed from vbp, and when ana_en joins the output gates (about 4 pF at vdd) to vbp, the 1 uA reference needs 1 to 2 us to pull them down. The keeper then fell to a third of its current for about 0.3 us and was back within 2% after about 2 us, in a transient from a supply ramp at slow with enable toggled three times. The reference unit's drain moved by less than 2 mV, because its cascode takes its bias from an always-on source (XMcsrc) and not from vbp. This dip is not mended. It falls in the first firings after enable, which the controller discards.
 
@@ -304,11 +304,11 @@ ifc_bias now puts one 4.6u/30u unit on vbn and makes every branch from local dio
 
 **Crossover moved up.** With the lighter vbn the I_cal loop's crossover rose from 41.6 to 57.7 kHz at typ and from 28.9 to 41.0 kHz at slow, where the units' distributed channel adds more lag, so its phase margin fell from 63.1 to 58.4 degrees at typ, from 63.7 to 60.6 at slow, from 55.1 to 53.2 at fast, from 54.8 to 53.1 at fast_low and from 65.5 to 58.3 at fast_wcs. At slow_bcs, the lowest crossing, it rose from 45.2 to 47.5 degrees (ical_loop bench, `signoff sim signoff/ifcounter.toml ical_loop --corner CORNER` and `signoff sim sim/records.toml ical_loop --corner CORNER`, extracted blocks).
 
-**Spread of the branches doubled.** The local segments are much smaller than the I_cal units that the old sinks mirrored. In 30 mismatch samples at slow of the bias_branches bench on the extracted block (a scratch configuration with samples = 30), the standard deviations were 1.2% for the comparator tail, 1.6% for i_inv, 1.9% for i_dly and 1.7% for the keeper, against 0.6%, 0.4%, 0.3% and 0.2% for the old block. With the sensitivities of the branch_error row's reason, that is 0.073 ns of dead time at one sigma against 0.037 ns before, while the nominal dead time at slow fell from 7.50 to 7.37 ns (deadtime bench, extracted). This is not mended, because the area row leaves no room for four times the gate area.
+**Spread of the branches doubled.** The local segments are much smaller than the I_cal units that the old sinks mirrored. In 30 mismatch samples at slow of the bias_branches bench on the extracted block (a scratch configuration with samples = 30), the standard deviations were 1.2% for the comparator tail, 1.6% for i_inv, 1.9% for i_dly and 1.7% for the keeper, against 0.6%, 0.4%, 0.3% and 0.2% for the old block. With the sensitivities of the branch_error row's reason, that is 0.073 ns of dead time at one sigma against 0.037 ns before. The PMOS diode's own mismatch reaches every branch, so it and its copy now have 2.2 times the gate of an output unit, as two strings of three 7.3u/1u segments placed P F F P. The same run then gives 0.7%, 1.6%, 1.7% and 1.3%, or 0.064 ns (0.049 ns against 0.070 ns in a schematic run of both). The local segments were not enlarged, because the area row leaves no room for them.
 
 **Operating point lost in one sample.** In sample 13 of that run the bench's operating point put vbn at 559 mV instead of 416 mV, and the transient drifted down from there for the whole 4 us, so every branch read 2.9 times its design current. The other 29 samples started settled. The bench relies on the operating point to settle the I_cal loop, whose time constant is tens of microseconds.
 
-**Leakage figure moved by the settling.** The leak bench at fast read 0.308 nA (0.478 nA at 1.08 V) against 0.249 nA (0.415 nA) with the old block (`signoff sim signoff/ifcounter.toml leak --corner fast`, extracted). On a scratch copy of that deck the held node's current over the second half of the first level, where the figure is taken, still swings from 1.05 nA (12.5 to 15 us) to -0.10 nA (18 to 21 us), and the two blocks differ mostly between 15 and 18 us (0.28 against 0.03 nA). Over the last 4 us they read 0.169 and 0.180 nA, and i_kp stayed flat at 101.9 and 98.7 nA. The rise is a slower settling of the channel in the bench's window, not a change of the keeper.
+**Leakage figure moved by the settling.** The leak bench at fast read 0.308 nA (0.477 nA at 1.08 V) against 0.249 nA (0.415 nA) with the old block (`signoff sim signoff/ifcounter.toml leak --corner fast`, extracted). On a scratch copy of that deck the held node's current over the second half of the first level, where the figure is taken, still swings from 1.05 nA (12.5 to 15 us) to -0.10 nA (18 to 21 us), and the two blocks differ mostly between 15 and 18 us (0.28 against 0.03 nA). Over the last 4 us they read 0.169 and 0.180 nA, and i_kp stayed flat at 101.9 and 98.7 nA. The rise is a slower settling of the channel in the bench's window, not a change of the keeper.
 
 **Calibration periods spread more.** The startup bench's first four counted periods spread by 0.31% at slow and 0.46% at fast, against 0.09% and 0.20% with the old block, while cal_window_error moved from -0.0117% to -0.0050% at slow and from -0.0088% to -0.0006% at fast (`signoff sim signoff/ifcounter.toml startup --corner CORNER`, extracted). With less gate on vbn the I_cal loop slews faster after enable, the early periods start 4.4% short instead of 3.0%, and they overshoot the settled period by about 0.3% before they return. The fix belongs to the I_cal amplifier (design review, case K6), so the block is unchanged.
 
