@@ -63,7 +63,7 @@ logic: setup
 # Drawn blocks, written into build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-build/layout/ifc_ical.gds: layout/ifc_ical.tcl layout/fix_resistors.py
+build/layout/ifc_ical.gds: layout/ifc_ical.tcl layout/draw.tcl layout/finish.tcl layout/fix_resistors.py
 	mkdir -p build
 	$(MAGIC) layout/ifc_ical.tcl > build/layout_ifc_ical.log 2>&1 || { cat build/layout_ifc_ical.log; exit 1; }
 	grep "^ifc_ical:" build/layout_ifc_ical.log
@@ -111,7 +111,7 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_ical.gds doc/plots/ifc_ical_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_core.gds doc/plots/ifc_core_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_input.gds doc/plots/ifc_input_layout.png
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_bias.gds doc/plots/ifc_bias_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_bias.gds doc/plots/ifc_bias_layout.png 560 720
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_channel.gds doc/plots/ifc_channel_layout.png 1000 760
 
 # Recorded runs outside CI, see doc/recorded_runs.md
