@@ -10,7 +10,8 @@ Channel at half of full scale
 set num_threads=1
 save v(fire) v(vdd) v(xdut.vint) v(bl)
 * Allow 5 ns steps on the ramps. The resets still force their own small steps.
-tran 0.1n 12u 0 5n
+* Run to 14 us, because the period settles within 0.02% only about 10 us after enable.
+tran 0.1n 14u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat v(fire) v(vdd) v(xdut.vint) v(bl)

@@ -6,8 +6,8 @@ Channel over the input range
 .param fraction = {frac}
 .param i_col = {i_fs * fraction}
 
-* Run to about six periods of the slow corner after 4 us of bitline settling
-.param t_stop = {4u + 6 * 0.45u / fraction}
+* Run for 10 us, in which the period settles within 0.02% after enable, and five slow-corner periods
+.param t_stop = {10u + 5 * 0.5u / fraction}
 .include benches/lib/harness.inc
 .tran 0.1n {t_stop} 0 5n
 

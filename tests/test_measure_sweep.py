@@ -47,6 +47,30 @@ def test_known_period_and_width(table):
     assert figures["reset_ns"] == pytest.approx(2.5, abs=0.02)
 
 
+def test_settled_period_and_width(table):
+    print("checking that a period settling from 5% short reads its settled value, with the settled resets")
+    periods = PERIOD * (1 - 0.05 * np.exp(-np.arange(16) / 2))
+    starts = 1.0e-6 + np.concatenate([[0], np.cumsum(periods)])
+    widths = np.full(starts.size, RESET)
+    widths[:4] = 3.5e-9
+    stop = starts[-1] + 0.5e-6
+    figures = measure(table("sweep.dat", sweep_columns(starts, widths, starts - 0.2e-9, stop=stop)), stop)
+    assert figures["period_ns"] == pytest.approx(800, abs=0.16)
+    assert figures["period_ns"] > np.mean(periods[-8:]) * 1e9
+    assert figures["reset_ns"] == pytest.approx(2.5, abs=0.02)
+    assert figures["settled_us"] == pytest.approx(starts[11] * 1e6, abs=1e-3)
+
+
+def test_period_still_settling_fails(table):
+    print("checking that a period still moving at the end of the run fails")
+    periods = PERIOD * (1 - 0.05 * np.exp(-np.arange(10) / 4))
+    starts = 1.0e-6 + np.concatenate([[0], np.cumsum(periods)])
+    stop = starts[-1] + 0.5e-6
+    with pytest.raises(MeasureError):
+        measure(table("sweep.dat", sweep_columns(starts, np.full(starts.size, RESET), starts - 0.2e-9, stop=stop)),
+                stop)
+
+
 def test_run_that_stopped_early(table):
     print("checking that a run ending short of its stop time reads not completed")
     starts, widths, fires = regular(count=8)
@@ -111,9 +135,9 @@ def test_garbled_table(tmp_path):
 def test_stop_time_from_fraction(monkeypatch):
     print("checking the stop time of a 2% and a 100% run")
     monkeypatch.setenv("SIGNOFF_FRAC", "0.02")
-    assert stop_time() == pytest.approx(4e-6 + 6 * 0.45e-6 / 0.02)
+    assert stop_time() == pytest.approx(10e-6 + 5 * 0.5e-6 / 0.02)
     monkeypatch.setenv("SIGNOFF_FRAC", "1")
-    assert stop_time() == pytest.approx(6.7e-6)
+    assert stop_time() == pytest.approx(12.5e-6)
     monkeypatch.setenv("SIGNOFF_FRAC", "half")
     with pytest.raises(MeasureError):
         stop_time()

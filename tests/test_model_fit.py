@@ -151,13 +151,6 @@ def test_input_noise():
         fit.input_noise(np.nan, 100.0)
 
 
-def test_steady_period():
-    firings = 1e-6 + np.arange(12) * 838e-9
-    assert fit.steady_period(firings, 5e-6, 3) == pytest.approx(838e-9, rel=1e-9)
-    with pytest.raises(MeasureError):
-        fit.steady_period(firings, 9e-6, 3)
-
-
 def sawtooth_source(column, capacitance, swing, ramp, reset):
     """Branch current of a source that forces an input stage of a known capacitance through two ramps."""
     slope = swing / ramp

@@ -1,20 +1,22 @@
 """Firing period at half of full scale."""
 
 from . import main_guard, read_table, report, run_folder
-from .firing import firing_times, steady_period
+from .firing import firing_times, settled_period
 
-SKIP_FIRINGS = 3
+# Settled once every later period lies within 0.02% of the last, for at least three periods
+TOLERANCE = 2e-4
 LEAST_PERIODS = 3
 
 
 def measure(path):
     table = read_table(path, ["time", "v(fire)", "v(vdd)"])
     edges = firing_times(table["time"], table["v(fire)"], table["v(vdd)"])
-    period, periods = steady_period(edges, SKIP_FIRINGS, LEAST_PERIODS)
+    period, periods, settled = settled_period(edges, TOLERANCE, LEAST_PERIODS)
     return {
         "period_half_ns": period * 1e9,
         "first_fire_us": edges[0] * 1e6,
         "period_spread_ns": (periods.max() - periods.min()) * 1e9,
+        "settled_us": settled * 1e6,
     }
 
 

@@ -28,11 +28,23 @@ def firing_times(time, fire, vdd):
     return rising_edges(time, fire, supply / 2)
 
 
-def steady_period(edges, skip, least):
-    """Mean period after the first skip edges, from at least least periods."""
+def settled_period(edges, tolerance, least):
+    """Mean period once the train has settled, with the settled periods and the edge where they begin.
+
+    The train counts as settled from the first period after which every period lies within tolerance (a share)
+    of the last one. At least least periods must be settled, or the run was too short to show it.
+    """
     edges = np.asarray(edges, dtype=float)
-    kept = edges[skip:]
-    if kept.size < least + 1:
-        raise MeasureError(f"{edges.size} firings, need {skip + least + 1}")
-    periods = np.diff(kept)
-    return float(np.mean(periods)), periods
+    periods = np.diff(edges)
+    if periods.size < least:
+        raise MeasureError(f"{edges.size} firings, need {least + 1}")
+    if np.any(periods <= 0):
+        raise MeasureError("fire edges are not in order")
+    last = periods[-1]
+    outside = np.nonzero(np.abs(periods - last) > tolerance * last)[0]
+    first = int(outside[-1]) + 1 if outside.size else 0
+    settled = periods[first:]
+    if settled.size < least:
+        raise MeasureError(f"the period has not settled: {settled.size} periods lie within "
+                           f"{100 * tolerance:g}% of the last, need {least}")
+    return float(np.mean(settled)), settled, float(edges[first])

@@ -5,13 +5,15 @@ import os
 import numpy as np
 
 from . import MeasureError, main_guard, read_table, report, run_folder
-from .firing import rising_edges
+from .firing import rising_edges, settled_period
 
 COLUMNS = ["time", "v(fire)", "v(vdd)", "v(xdut.xcore.rst_gate)"]
 
 # Shortest reset that the one-shot is designed for, 1.8 ns at the fast corner, less a margin for wiring
 RESET_MIN_NS = 1.5
 STEADY_PERIODS = 3
+# Settled once every later period lies within 0.02% of the last
+TOLERANCE = 2e-4
 END_TOLERANCE = 1e-3
 
 
@@ -67,15 +69,16 @@ def measure(path, t_stop):
         raise MeasureError(f"{starts.size} firings, need {STEADY_PERIODS + 2}")
 
     faults = pulse_faults(starts, releases, fires, RESET_MIN_NS * 1e-9)
-    periods = np.diff(starts)[-STEADY_PERIODS:]
-    widths = (releases - starts)[-STEADY_PERIODS:]
+    period, _, settled = settled_period(starts, TOLERANCE, STEADY_PERIODS)
+    widths = (releases - starts)[starts >= settled]
     return {
         "completed": completed,
         "pulse_faults": float(faults),
         "firings": float(starts.size),
-        "period_ns": float(np.mean(periods)) * 1e9,
+        "period_ns": period * 1e9,
         "reset_ns": float(np.mean(widths)) * 1e9,
         "reset_min_ns": float(np.min(releases - starts)) * 1e9,
+        "settled_us": settled * 1e6,
     }
 
 
@@ -90,7 +93,7 @@ def stop_time():
         raise MeasureError(f"SIGNOFF_FRAC of {fraction!r} is not a number") from None
     if not 0 < fraction <= 2:
         raise MeasureError(f"fraction {fraction} is out of range")
-    return 4e-6 + 6 * 0.45e-6 / fraction
+    return 10e-6 + 5 * 0.5e-6 / fraction
 
 
 def main():

@@ -14,7 +14,7 @@ import numpy as np
 from .. import controller
 from ..measure import MeasureError, read_table
 from ..measure import ical as ical_measure
-from ..measure.firing import firing_times as fire_edges, rising_edges
+from ..measure.firing import firing_times as fire_edges, rising_edges, settled_period
 from . import conversion, decks, fit
 from .channel import ModelError, Parameters, firing_times_stepped
 
@@ -28,8 +28,10 @@ LEAK_ABOVE_REF = [0.03, 0.18, 0.33]
 LEAK_FIRST = 25e-6
 LEAK_FLAT = 4e-6
 CHANNEL_FRACTION = 0.5
-CHANNEL_SETTLE = 5e-6
+# Run 9 us before the five periods, because the period settles within 0.02% only about 10 us after enable
+CHANNEL_SETTLE = 9e-6
 CHANNEL_PERIODS = 5
+CHANNEL_TOLERANCE = 2e-4
 STARTUP_STOP = 3.2e-6
 STARTUP_FIRINGS = 3
 T_RELEASE_NS = 500.0
@@ -206,7 +208,7 @@ def run_channel(corner):
                                                    CHANNEL_FRACTION, stop, "channel.dat"), ["channel.dat"])
     table = read_table(corner.folder / "channel.dat", ["time", "v(fire)", "v(vdd)"])
     edges = fire_edges(table["time"], table["v(fire)"], table["v(vdd)"])
-    return fit.steady_period(edges, 0.1e-6 + CHANNEL_SETTLE, CHANNEL_PERIODS - 2)
+    return settled_period(edges, CHANNEL_TOLERANCE, CHANNEL_PERIODS - 2)[0]
 
 
 def run_startup(corner):

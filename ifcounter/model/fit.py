@@ -140,15 +140,6 @@ def input_noise(output_noise, gain):
     return float(output_noise / abs(gain))
 
 
-def steady_period(firings, after, least):
-    """Mean period of the firings after a time, from at least least periods."""
-    firings = np.asarray(firings, dtype=float)
-    kept = firings[firings > after]
-    if kept.size < least + 1:
-        raise MeasureError(f"{kept.size} firings after {after * 1e6:.2f} us, need {least + 1}")
-    return float(np.mean(np.diff(kept)))
-
-
 def input_charge(time, current, column, start, stop):
     """Charge that the input stage gives up over one falling ramp of its node (C).
 
