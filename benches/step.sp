@@ -12,9 +12,10 @@ Channel after a column-current step
 .include benches/lib/harness.inc
 
 * Step once the period has settled at the first current, within 0.01% at 95% and after two periods at 5%
-* Run on until the new period has settled, for 10 us at 95% or four periods of about 9 us at 5%
+* Run on until the new period has settled, for 10 us at 95% and for three periods of 9 us at 5%, which may
+* begin one period after the step
 .param t_step = {rising > 0 ? 20u : 10u}
-.param t_stop = {t_step + (rising > 0 ? 10u : 40u)}
+.param t_stop = {t_step + (rising > 0 ? 10u : 32u)}
 Vstep_meter bl step_m 0
 Istep step_m 0 pwl(0 0 {t_step} 0 {t_step + 1n} {i_fs * (after - before)})
 .tran 0.1n {t_stop} 0 5n

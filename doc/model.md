@@ -48,7 +48,7 @@ The bench `model` in the sign-off configuration runs these simulations in its ru
 | core | ifc_core alone with vref through 2 kOhm and vr through 200 Ohm, sink on vint at 100%, 50% and 20%, and at 20%, 10%, 5% and 2% with a fast pull above Vref + 20 mV | charge, delay law, reset width |
 | input | ifc_input carrying 100% to 2% of full scale, vint forced through the node's sawtooth | the input stage's charge per firing |
 | noise | ifc_core with the node held at the trip and the one-shot's delay starved | comparator noise |
-| channel | Channel at 50% of full scale for 5 us and five periods | the period that the model is compared with |
+| channel | Channel at 50% of full scale for 9 us and five periods | the period that the model is compared with, once every later period lies within 0.02% of the last |
 | startup | Channel with ifc_ctrl in d_cosim, en at 1 us, to 3.2 us | the first firings after enable |
 
 The fast pull takes the node quickly to 20 mV above Vref and has faded 10 mV lower, so the slow runs spend their time only where the comparator decides. At 20% of full scale the pulled and the plain run give delays 6 ps apart at typ, 15 ps at fast and 50 ps at slow (model bench in the CI run at revision aaa148a, extracted ifc_core), which is at most 0.003% of the period there.
