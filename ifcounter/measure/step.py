@@ -11,7 +11,7 @@ COLUMNS = ["time", "v(fire)", "v(vdd)", "v(xdut.vint)", "i(vstep_meter)"]
 SETTLE = 2e-6
 TOLERANCE = 2e-4
 LEAST_PERIODS = 2
-EARLY_STEP = 0.05e-6
+START_SPACING = 0.05e-6
 
 
 def step_time(time, current):
@@ -92,13 +92,13 @@ def measure(path):
     if np.count_nonzero(fires < step) < 2:
         raise MeasureError("fewer than two firings before the step")
 
-    # Settled train after the step
-    period, periods, settled = settled_period(fires[fires > step], TOLERANCE, LEAST_PERIODS)
+    # Find the settled train after the step
+    period, _, settled = settled_period(fires[fires > step], TOLERANCE, LEAST_PERIODS)
     phase = Phase(time, table["v(xdut.vint)"], fires)
 
-    # Windows that open at the step, during the settle time and after it
+    # Open windows at the step, within the settle time and at its end
     at_settle = window_error(phase, step + SETTLE, period, settled)
-    early = [window_error(phase, step + delay, period, settled) for delay in np.arange(0, SETTLE, EARLY_STEP)]
+    early = [window_error(phase, step + delay, period, settled) for delay in np.arange(0, SETTLE, START_SPACING)]
     return {
         "code_error_lsb": abs(at_settle),
         "code_error_signed_lsb": at_settle,

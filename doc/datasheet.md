@@ -125,6 +125,23 @@ The first conversion after enable is predicted by the model bench, in the CI run
 
 ![First conversion after enable](plots/first_conversion.png)
 
+### Windows after a column-current step
+
+When the column current steps, the bitline first takes the difference from its own capacitance, and the regulation loop brings it back within a few microseconds. The firing train meanwhile runs ahead of or behind the settled train of the new current, so a window that opens soon after the step counts a fraction of a firing more or less. You should therefore open a window at least 2 us after the column current changes. SETTLE provides this after calibration. Between back-to-back windows the array must keep its current steady, or lower start and raise it again at least 2 us after the change.
+
+The figures below come from the step bench (`signoff sim signoff/ifcounter.toml step --corner typ,slow,fast`, at revision f44a710) on the extracted blocks. The channel settles at the first current, the column current then steps in 1 ns, and the error is the count of one window against the settled train of the new current, in LSB (one firing). A positive error means that the window counts more firings than the settled train. The row holds a window that opens 2 us after the step to 0.1 LSB.
+
+| Step | Window opens | typ | slow | fast |
+|---|---|---|---|---|
+| 5% to 95% of full scale | at the step | -0.028 LSB | -0.028 LSB | -0.036 LSB |
+| 5% to 95% of full scale | worst within the first 2 us | +0.128 LSB | +0.111 LSB | +0.173 LSB |
+| 5% to 95% of full scale | 2 us after the step | +0.020 LSB | +0.020 LSB | +0.026 LSB |
+| 95% to 5% of full scale | at the step | +0.035 LSB | +0.024 LSB | +0.043 LSB |
+| 95% to 5% of full scale | worst within the first 2 us | -0.106 LSB | -0.095 LSB | -0.133 LSB |
+| 95% to 5% of full scale | 2 us after the step | -0.023 LSB | -0.022 LSB | -0.037 LSB |
+
+A window that opens exactly at the step reads close to the settled train, because the charge that the bitline lends at the step comes back within the window. The worst windows open 0.25 to 0.5 us after the step, when the loop returns that charge. From 2 us on the error keeps falling, to about 0.01 LSB at 2.5 to 3 us.
+
 ## Electrical characteristics
 
 Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (at revision 734ec94 on 2026-12-23, 21 minutes on 8 cores). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined as in cells/ifc_channel.spice with the wire capacitance of the drawn top. The Source column says what the figure rests on:

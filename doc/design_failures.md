@@ -110,6 +110,8 @@ These figures come from the named benches on the whole channel, run with `signof
 
 **Negative period-law dead time.** The first deadtime runs gave 2 T(I_fs) - T(I_fs/2) of -5 ns, because they measured the periods within 2.4 us of enable, while the bitline was still recovering from the column-current step and the cascode delivered extra charge. The bench now runs 6.5 us at full scale and 9 us at half scale and uses the last four firings of each, which gives 4.9 ns at typ beside a direct dead time of 5.6 ns.
 
+**Period read before it settled.** The channel bench averaged every period after the third firing, and the sweep bench the last three of about six periods after 4 us, while the period was still rising after enable with the bitline loop (at 50% of full scale it is still 0.01% short 10 us after enable). At 50% of full scale the channel bench read 845.11 ns at typ with a spread of 5.2 ns, against 846.37 ns for the last period of a 22 us run, and the sweep read 447.56 ns at 95% against 448.02 ns from 20 to 30 us in a longer run. Both benches now take the mean of the periods from the first one after which every period lies within 0.02% of the last, and fail when fewer than three are left. The channel bench runs for 14 us and the sweep for 10 us plus 5 x 0.5 us / fraction, so that at every corner and fraction the rule is met with about one period or more to spare. The channel bench now reads 846.30, 919.83 and 774.71 ns at typ, slow and fast with spreads of 0.11 to 0.14 ns, 0.008% to 0.011% below the last period of 22 us runs (extracted blocks, revision afa28b8).
+
 **Leakage read 10 nA at fast.** The leak bench first read 9.9 nA at fast. At zero input only the 10 nA keeper flows through the cascode, so the bitline loop is very slow and rang for about 20 us after enable, and the bitline's 500 fF took C dV/dt through the cascode from the held node. The first held level now lasts 25 us and the others 4 us, and the bench reads 0.15 nA.
 
 **Start-up periods in the calibration.** With CAL starting at the 8th firing, the counted periods 8 to 12 still spread 0.6% at typ, and up to 1.9% short at fast, while the bitline recovered from the I_cal step for 8 to 10 us. The controller now discards 16 firings, so the counted window is off by at most 0.0035% over the simulated periods.
