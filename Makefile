@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ifc_ctrl_cosim.so
 CORNER ?= typ
 
-.PHONY: all setup cosim lint test pytest signoff channel bench logic layout layout-plot records startup-long ical-samples crossings bitline-step flow flow-plot datasheet-plots clean
+.PHONY: all setup cosim lint test pytest signoff channel bench logic layout layout-plot records startup-long powerup-long ical-samples crossings bitline-step flow flow-plot datasheet-plots clean
 
 all: setup cosim
 
@@ -108,10 +108,13 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/ifc_channel.gds doc/plots/ifc_channel_layout.png 1000 760
 
 # Recorded runs outside CI, see doc/recorded_runs.md
-records: startup-long ical-samples crossings bitline-step
+records: startup-long powerup-long ical-samples crossings bitline-step
 
 startup-long: setup cosim layout
 	signoff sim sim/records.toml startup_long --corner slow,fast -j 2 --out build/records/startup_long
+
+powerup-long: setup layout
+	signoff sim sim/records.toml powerup_long --corner typ,slow,fast -j 3 --out build/records/powerup_long
 
 ical-samples: setup layout
 	signoff sim signoff/ifcounter.toml ical --corner typ --samples 300 -j 4 --out build/records/ical_typ

@@ -70,10 +70,15 @@ XMsk2d nsteer vbn nsk2c vss sg13_lv_nmos w=1u l=10u ng=1 as=0.18p ad=0.34p ps=0.
 * loop zero on nref
 * vbn integrates the amplifier's current on about 30 pF, so nref must look resistive near
 * crossover. The stacked units reach f_T near 100 kHz at fast, and their distributed
-* channel adds phase lag above it, so the crossover is held at 40 to 60 kHz.
-XRz nref nz vss rhigh w=0.5u l=184u $ about 550 kOhm, sets the crossover with the amplifier's gm
+* channel adds phase lag above it, so the crossover is held at 30 to 60 kHz. The zero sits
+* near 10 kHz, a third of the lowest crossover, which is found with slow devices and
+* best-case passives. A bank with about 3.5 times this vbn load keeps the same crossover
+* and zero when the amplifier's pair and load mirror carry 3.5 times the current (seven
+* instances of each device for every two here), or when Rz is raised and Cz lowered by 3.5.
+XRz1 nref nrz vss rhigh w=0.5u l=138u $ half of about 825 kOhm, sets the crossover with the amplifier's gm
+XRz2 nrz nz vss rhigh w=0.5u l=138u $ second half, in series so that each segment fits beside the array
 * XCz is four equal plates in parallel, because the kit allows at most 5,625 um2 in one MIM device.
-XCz1 nz vss cap_cmim w=56.5u l=56.5u $ quarter of about 20 pF, zero near 15 kHz, far above the 0.3 pF left on nref
+XCz1 nz vss cap_cmim w=56.5u l=56.5u $ quarter of about 20 pF, zero near 10 kHz, far above the 0.3 pF left on nref
 XCz2 nz vss cap_cmim w=56.5u l=56.5u $ quarter of the zero cap
 XCz3 nz vss cap_cmim w=56.5u l=56.5u $ quarter of the zero cap
 XCz4 nz vss cap_cmim w=56.5u l=56.5u $ quarter of the zero cap

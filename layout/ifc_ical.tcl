@@ -219,23 +219,28 @@ foreach x [list $plate_c1 $plate_c2] {
     rect metal6 [expr {$x - 1.0}] [expr {$plate_r1 - 1.0}] [expr {$x + 1.0}] [expr {$plate_r2 + 1.0}]
 }
 
-# Loop zero resistor, upright between the risers and the capacitor. It is as
-# tall as the array, so it needs no bend.
+# Loop zero resistor, two upright segments in series between the risers and
+# the capacitor, joined at the top, since the whole length is taller than the array
 set res_x 43.5
-place rz rhigh $res_x [expr {$plate_r1 - 0.15}] w 0.5 l 184 guard 0 bar 0 vias 0
-lassign [pin rz R1] r1x r1y
-lassign [pin rz R2] r2x r2y
-if {$r1y < $r2y} {
-    set nz_end [list $r1x $r1y]; set nref_end [list $r2x $r2y]
-} else {
-    set nz_end [list $r2x $r2y]; set nref_end [list $r1x $r1y]
+set res_pitch 2.5
+set res_y [expr {$plate_r1 - 0.15}]
+place rz1 rhigh $res_x $res_y w 0.5 l 138 guard 0 bar 0 vias 0
+place_copy rz2 [instance list celldef rz1] [expr {$res_x + $res_pitch}] $res_y 0
+
+# Ends of a segment, the lower one first
+proc res_ends {name} {
+    lassign [pin $name R1] ax ay
+    lassign [pin $name R2] bx by
+    if {$ay < $by} {return [list $ax $ay $bx $by]}
+    return [list $bx $by $ax $ay]
 }
+lassign [res_ends rz1] zx zy top1x top1y
+lassign [res_ends rz2] rx ry top2x top2y
+rect metal1 [expr {$top1x - 0.2}] [expr {$top1y - 0.15}] [expr {$top2x + 0.2}] [expr {$top2y + 0.15}]
 
 # Resistor to the top plates on TopMetal1
-lassign $nz_end zx zy
 stack $zx $zy 1 6
 rect metal6 [expr {$zx - 1.0}] [expr {$zy - 1.0}] [expr {$plate_c1 + 1.0}] [expr {$zy + 1.0}]
-lassign $nref_end rx ry
 drop $rx $ry nref 1
 
 # Small devices in two rows above their tracks, gates at the bottom
