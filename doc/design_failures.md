@@ -4,7 +4,7 @@ Each entry gives what was seen, its cause and the fix. Every figure here comes f
 
 ## I_cal mirror and bias
 
-These figures come from scratch decks of ifc_ical and ifc_bias, with an ideal source holding the bitline in place of the input stage, except the last note, whose figures come from the ical_loop bench.
+These figures come from scratch decks of ifc_ical and ifc_bias, with an ideal source holding the bitline in place of the input stage, except the note on the break inductor, whose figures come from the ical_loop bench, and the last two notes, which name their benches and netlists.
 
 **Wide single-finger PMOS.** A 100 um single-finger PMOS mirror gave 40 nA where 25 uA was meant. Fingers much wider than 10 um fall outside the range that the kit's model was fitted for. The comparator tail source is now 9 fingers.
 
@@ -19,6 +19,17 @@ These figures come from scratch decks of ifc_ical and ifc_bias, with an ideal so
 **Diode loop phase margin.** The amplifier-driven diode loop first had 35 degrees of phase margin, from two integrators and the lag of the 100 um long units above about 100 kHz. A 20 pF cap_cmim and a 390 kOhm rhigh zero, a PMOS that hides the ibias pin's capacitance and a lower crossover give 49 to 55 degrees in scratch AC runs.
 
 **Break inductor too small.** The I_cal amplifier's loop bench first broke the loop with a 1e12 H inductor, which still moved the phase by 3 degrees at 0.1 Hz and pulled the gain down below about 30 mHz. It now uses 1e15 H. The loop's phase margin is 46.3 degrees at fast and 85 C, close to its 45 degree row, so any change to the load on vbn or to the diode units must be followed by that bench.
+
+**Calibration window from a supply ramp.** From a 1 us supply ramp with ana_en and cal raised 1 us later, the ical_powerup bench (ifc_ical and ifc_bias alone, bitline held at vbl, the firings placed on I_cal by the channel's firing law) read -0.47%, -0.72% and -1.32% at typ, slow and fast on the extracted blocks, against the 0.05% row. Two effects add up. The amplifier sources through its PMOS mirror without limit but sinks only XMa's 0.15 uA, so vbn overshoots while the 100 um units lag vbn by 1 to 2 us, and it then comes back at a few mV/us. The zero capacitor must end at vbl, about 5 pC, and any charge that ibias puts on it while vbn slews, in excess or short of that, comes back through the loop's slow pole near the zero, with the time constant RzCz (11 us with 550 kOhm). An 825 kOhm XRz (next note) moves the figures to +0.14% and -0.55% at typ and fast (extracted), and the row is listed as open. These attempts were run on scratch copies of the schematic with the same deck:
+
+| Change | typ | slow | fast | Why it was not kept |
+|---|---|---|---|---|
+| XRz to vbl and no XCz, so the loop has one integrator | +0.09% | | | the amplifier's offset and the gate leakage of vbn then flow in XRz, 0.15% at typ and 1.5% at fast with a tail-current pair |
+| PMOS pair with a 0.3 uA tail from a vbn replica, and an NMOS follower from nref that charges vbn | -2.8% | | | the tail slews vbn at 7 mV/us, and the follower overshoots |
+| XCz's bottom plates on vbl, so the capacitor starts at its final charge | -0.83% | | | vbl carries the loop's signal, and the ical_loop bench read 3 degrees |
+| nz held at vbl by a switch while cal is low and for 5 to 8 us after it rises (a current-starved delay on a vbn replica), with a PMOS sink half on a flipped-voltage-follower node beside the pair | -0.01% to -0.08% | -0.03% to -0.12% | -0.05% to -0.20% | no sizing met all three corners, its follower oscillated at slow until its gate got 1 pF, and it left nref 3.5 to 9.6 mV above vbl (I_cal -0.05% to -0.34%) |
+
+**I_cal loop margin at slow devices and best-case passives.** At ss, 1.08 V and 0 C with best-case resistors and capacitors, the I_cal loop had 45.2 degrees (extracted), because the zero rises with the smaller XRz and XCz while the crossover falls. XRz is now 825 kOhm, two 138 um segments in series, which lowers the zero to about 10 kHz and raises the crossover by half. The ical_loop bench then reads 64.4, 66.7 and 62.6 degrees at typ, slow and fast and 58.0 degrees at slow_bcs on the extracted ifc_ical and ifc_bias (crossover 57.5, 40.2, 43.7 and 27.4 kHz). With a stand-in ifc_bias that puts one ifc_bias_unit on vbn, the schematic reads 56.9, 60.9, 58.1 and 58.9 degrees (crossover 80.8, 58.6, 59.5 and 39.3 kHz), against 66.2, 69.0, 63.7 and 59.7 degrees with today's ifc_bias. A 1.1 MOhm XRz gave more margin at slow_bcs (65.6 degrees) but only 50.2 degrees at typ with the stand-in, at a 99 kHz crossover.
 
 ## Input stage
 
@@ -173,6 +184,8 @@ The block is drawn by `make layout` from layout/ifc_ical.tcl against the finishe
 **Two rows of small devices.** The new devices, with the two 4 x 10 um stacks of XMsk1 and XMsk2, did not fit in one row across the capacitor. The small devices now sit in two rows, each above its own bundle of Metal3 tracks, and vdd and vbl, the nets that both rows need and that have no riser, are joined by Metal4 at the right end.
 
 **Longer zero resistor.** XRz grew from 130 um to 184 um. Laid flat above the capacitor it would have widened the block by about 55 um, so it stands upright between the array's risers and the capacitor, as tall as the array, with no bend. The generator draws it with its own l of 184 um, and the extracted netlist carries the same length.
+
+**Zero resistor in two segments.** The 276 um of the 825 kOhm XRz do not fit upright beside the array (184 um did). It is two 138 um segments side by side, 2.5 um apart, joined on Metal1 at the top, and the schematic holds the same two devices. `signoff run signoff/ifc_ical.toml` passes with mirror_error at +0.018%, +0.003% and +0.016% (typ, slow, fast, extracted).
 
 **Loop bench on the schematic.** The ical_loop bench first included the schematic of ifc_ical_mirror and ifc_ical_amp directly, because the loop could only be broken inside the block, so its row was judged on the schematic although ifc_ical has a layout. The amplifier's input now leaves the block on its own pin (sense), apart from nref, and the channel joins the two. The bench opens the loop between those pins around the extracted block. It reads 58.6, 60.7 and 53.0 degrees at typ, slow and fast (crossover 55.6, 39.5 and 44.9 kHz), against 60.2, 62.7 and 54.0 degrees on the schematic (`signoff sim signoff/ifcounter.toml ical_loop --corner CORNER`, extracted ifc_ical with the schematic of ifc_bias). The extracted block puts about 42 fF of wire on nref, which the schematic leaves out.
 
