@@ -7,6 +7,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ifc_ctrl_cosim.so
 CORNER ?= typ
+# Jobs of the recorded runs: the machine's cores, at most six
+RECORD_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
 .PHONY: all setup cosim lint test pytest signoff channel bench logic layout top-wiring wiring-check layout-plot records startup-long powerup-long ical-samples crossings bitline-step flow flow-plot datasheet-plots clean
 
@@ -121,7 +123,7 @@ startup-long: setup cosim layout
 	signoff sim sim/records.toml startup_long --corner slow,fast -j 2 --out build/records/startup_long
 
 powerup-long: setup layout
-	signoff sim sim/records.toml powerup_long --corner typ,slow,fast -j 3 --out build/records/powerup_long
+	signoff sim sim/records.toml powerup_long powerup_long_wait --corner typ,slow,fast -j $(RECORD_JOBS) --out build/records/powerup_long
 
 ical-samples: setup layout
 	signoff sim signoff/ifcounter.toml ical --corner typ --samples 300 -j 4 --out build/records/ical_typ

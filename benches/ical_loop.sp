@@ -26,8 +26,8 @@ Vbl_hold bl 0 {v_bl}
 * mirror and the bias mirrors on vbn
 Xical vdd 0 ibias vbn vbl bl cal nref amp_in ifc_ical
 Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
-Cw_vbn vbn 0 1.8f
-Cw_nref nref 0 0.95f
+Cw_vbn vbn 0 2.33f
+Cw_nref nref 0 0.92f
 
 * bias outputs held at their working levels
 Vota_load tail_ota 0 0.6

@@ -39,8 +39,8 @@ Vinv_load i_inv 0 {vdd - 0.4}
 Vdly_load i_dly 0 {vdd - 0.4}
 
 * top wiring, as in the channel
-Cw_vbn vbn 0 1.8f
-Cw_bl bl 0 35.6f
+Cw_vbn vbn 0 2.33f
+Cw_bl bl 0 31.75f
 
 * integrating node held from vref + 30 mV to vr
 * A DC sweep gives the settled current at every level at once, free of the bitline

@@ -36,7 +36,7 @@ Iz 0 bl dc 0 ac 0
 * bitline, with the drawn top's wiring on it as in the channel
 * Cw_bl must equal the channel's own Cw_bl, which a test compares.
 Cbl bl 0 500f
-Cw_bl bl 0 33.20f
+Cw_bl bl 0 31.75f
 Icol bl 0 {i_fs/50}
 
 .control

@@ -103,11 +103,17 @@ def test_rewrite_replaces_every_line():
 
 
 def test_benches_carry_the_channel_wiring():
-    print("checking the loop bench and the model decks against the channel's netlist")
+    print("checking every bench's wire capacitors and the model decks against the channel's netlist")
     channel = (ROOT / "cells/ifc_channel.spice").read_text()
-    loop = (ROOT / "benches/loop.sp").read_text()
-    value = re.search(r"^Cw_bl\s+bl\s+vss\s+(\S+)", channel, re.MULTILINE).group(1)
-    assert re.search(r"^Cw_bl\s+bl\s+0\s+(\S+)", loop, re.MULTILINE).group(1) == value
-    assert decks.top_wiring("bl") == value
+    wiring = dict(re.findall(r"^Cw_(\w+)\s+\w+\s+vss\s+(\S+)", channel, re.MULTILINE))
+    seen = {}
+    for bench in sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "benches/lib").glob("*.inc")):
+        for net, node, value in re.findall(r"^Cw_(\w+)\s+(\w+)\s+0\s+(\S+)", bench.read_text(), re.MULTILINE):
+            assert node == net, f"{bench.name}: Cw_{net} sits on {node}"
+            assert value == wiring[net], f"{bench.name}: Cw_{net} is {value}, the channel has {wiring[net]}"
+            seen.setdefault(bench.name, set()).add(net)
+    assert "bl" in seen["loop.sp"] and {"vbn", "nref"} <= seen["ical_loop.sp"]
+    assert {"vbn", "nref", "bl"} <= seen["ical_powerup.inc"]
+    assert decks.top_wiring("bl") == wiring["bl"]
     with pytest.raises(ValueError):
         decks.top_wiring("nowhere")

@@ -15,11 +15,12 @@ SETTLED_DRIFT_PCT = 0.005
 
 # Channel figures of each corner, from the extracted channel: the period at 50% of
 # full scale and the dead time (channel and deadtime benches) give the charge per
-# firing, and the powerup bench gives the first firing after enable.
+# firing, and the powerup bench gives the first firing after enable (at the revision
+# that wrote these figures, with the drawn top's wiring of cells/ifc_channel.spice).
 CHANNEL = {
-    "typ": {"period_half_ns": 845.1, "dead_ns": 6.06, "first_fire_us": 5.64},
-    "slow": {"period_half_ns": 918.5, "dead_ns": 7.50, "first_fire_us": 7.66},
-    "fast": {"period_half_ns": 773.7, "dead_ns": 5.68, "first_fire_us": 4.77},
+    "typ": {"period_half_ns": 845.7, "dead_ns": 5.93, "first_fire_us": 4.92},
+    "slow": {"period_half_ns": 919.75, "dead_ns": 7.37, "first_fire_us": 6.52},
+    "fast": {"period_half_ns": 774.4, "dead_ns": 5.55, "first_fire_us": 4.36},
 }
 FULL_SCALE_A = 1e-6
 

@@ -1,0 +1,17 @@
+Channel calibration from a supply ramp, en raised after the datasheet's wait
+
+* The datasheet asks for en at least 150 us after the supply and ibias are up.
+.param t_ramp = 1u
+.param t_en = 151u
+.param t_stop = {t_en + 180u}
+.include benches/lib/powerup_long.inc
+
+.control
+set num_threads=1
+save v(fire) v(vdd) v(ana_en) v(xdut.vbn)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata powerup_long.dat v(fire) v(vdd) v(ana_en) v(xdut.vbn)
+.endc
+.end
