@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification before design work began, and again later by a second reader of the plan. The figures in those two tables are hand calculations on the plan, not simulations. The first channel on transistors was then reviewed as netlists, decks and waveforms. In the third table V1 and V2 were simulated on a copy of that channel, and V3 to V6 are hand estimates from the netlists and the kit's model cards. The fourth table comes from a review of the signed-off channel. Each row gives a case that failed on the plan, its severity, the change that fixed it, and the bench or test that covers it. A cover marked *pending* is listed in ``signoff/pending`` until it exists.
+The architecture was reviewed against the specification before design work began, and again later by a second reader of the plan. The figures in those two tables are hand calculations on the plan, not simulations. The first channel on transistors was then reviewed as netlists, decks and waveforms. In the third table V1 and V2 were simulated on a copy of that channel, and V3 to V6 are hand estimates from the netlists and the kit's model cards. The fourth table comes from a review of the signed-off channel, and the fifth from a review of the drawn channel with the bank's load on its shared nodes. Each row gives a case that failed on the plan, its severity, the change that fixed it, and the bench or test that covers it. A cover marked *pending* is listed in ``signoff/pending`` until it exists.
 
 First review
 ------------
@@ -171,3 +171,48 @@ The signed-off channel, with ifc_core and ifc_ical drawn, was read again with ma
      - medium
      - The core_deadtime bench now finds the static trip on the core under test, so that it holds under mismatch. Over 30 samples at slow the extracted core reads 6.85 to 7.51 ns (mean plus three sigma 7.62 ns, ifc_core configuration in the CI run at revision 734ec94), so the one-shot and the comparator were left as they are.
      - ``core_deadtime`` at slow with 30 samples on the extracted core (core_dead_time_mismatch row of the ifc_core configuration).
+
+Review of the drawn channel and the bank's load
+-----------------------------------------------
+
+The channel with every block drawn was read again with a bank of eight columns in mind, as netlists, layout scripts, configurations and the run folders of a clean CI run. K1 and K2 were simulated on a copy of that revision with the bank's extra gate on vbn, K5 and K6 are runs of the channel and of its powerup bench carried on past CAL, and K3 and K4 are estimates from the netlists, the drawn blocks' areas and the flow's reports. The covers below name the runs that show each fix. The CI run is the clean-clone run named in the datasheet's electrical characteristics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - K1
+     - The bank's I_cal loop. vbn carried about 5,200 um2 of gate, 1,926 um2 of it in ifc_bias (1,380 um2 in the keeper reference's ten series units). Eight columns on one vbn put about 30,400 um2 there, and the ical_loop bench with that load gave 26 degrees at slow transistors, 1.08 V, 0 C and best-case passives, where the single channel had 45.2.
+     - high
+     - ifc_bias puts one 4.6u/30u unit (138 um2) on vbn, with its own cascode into a PMOS diode, and makes every branch from a local NMOS diode fed by a copy of that PMOS diode. The keeper reference is five local segments in series. The I_cal loop's zero resistor grew from 550 to 825 kOhm. The amplifier's re-compensation for the bank's load belongs to the bank.
+     - ``ical_loop`` at every corner (ical_loop_phase_margin row): CI_K1_LOOP in the CI run, and 56.8, 56.9 and 52.2 degrees at fast_low, slow_bcs and fast_wcs (``make crossings`` at revision 51b112f, in the recorded runs). The bank's loop bench is *pending* with the bank.
+   * - K2
+     - The bank's start-up. With the bank's load on vbn the channel first fired 26.1 us after enable at slow, against the 20 us row, and the 16th firing came with I_cal at 0.75 of its settled value, because nref winds up on the zero capacitor while vbn slews and the amplifier sinks only about 0.15 uA.
+     - high
+     - The lighter ifc_bias of K1. The single channel first fires CI_K2_PU from a supply ramp at typ, slow and fast. The amplifier's sink and the start-up of the I_cal loop are K6.
+     - ``powerup`` at every corner (powerup_first_firing row). The bank's powerup bench is *pending* with the bank.
+   * - K3
+     - Area and power of a column. ifc_bias took 9,870 um2, two thirds of a bank column's budget, and the routed ifc_ctrl draws 410 to 627 uW, mostly in flip-flops on the free-running clock.
+     - medium
+     - ifc_bias redrawn in 4,620 um2 (59.5 um x 77.6 um), at most 5,000 um2. The controller's clocking and its power per column belong to the bank's controller.
+     - ``signoff run signoff/ifc_bias.toml`` (area row, DRC, LVS, LEF and branch_error row). The controller's power at COLUMNS = 1 and 8 is *pending* with the bank.
+   * - K4
+     - The bitline loop bench left about 55 fF off bl, because the mirror's bl went to a node of its own and the top's wiring was missing.
+     - low
+     - The loop bench joins the mirror's bl to the loop's bl with cal low and carries the drawn top's Cw_bl. The top's wire capacitances are written by ``make top-wiring`` from an extraction of the drawn top, and CI checks them against the drawn top (``make wiring-check``). A test holds every bench's wire capacitors equal to the channel's.
+     - ``loop`` at every corner (the specification's loop phase margin row, at least 55 degrees): CI_K4_LOOP in the CI run. tests/test_top_wiring.py.
+   * - K5
+     - Settling after a column-current step. A window that opens soon after a step gains up to 0.2 LSB, and the channel and sweep benches averaged every period after the third firing while the period still moved (period_spread_ns 5.2 ns at 50% of full scale).
+     - medium
+     - The datasheet gives the code error of a window against the time that it opens after a step, and asks for at least 2 us, which SETTLE provides after calibration. The channel and sweep benches take the mean of the settled periods only, and the model is fitted to them.
+     - ``step`` at every corner (step_window_error row, at most 0.1 LSB): CI_K5_STEP in the CI run. ``channel`` prints period_spread_ns (CI_K5_SPREAD).
+   * - K6
+     - The first calibration after power-up. From a 1 us supply ramp with en raised 1 us after it, the window from the 16th to the 271st firing was 0.25%, 0.60% and 1.30% short at typ, slow and fast, so a 1 uA input read 251 in the first conversion at fast.
+     - high
+     - Not mended in the circuit: four attempts on the loop's start-up are in the design failures (I_cal mirror and bias), and none met all three corners. The datasheet asks for en at least 150 us after the supply and ibias are up, because the I_cal loop runs from them alone.
+     - ``ical_powerup`` (cal_window_powerup row, at most 0.05%): CI_K6_PU in the CI run, listed as open in ``signoff/pending``. ``ical_powerup_wait`` (cal_window_after_wait row): CI_K6_PW. ``make powerup-long`` for the whole channel, in the recorded runs.

@@ -23,7 +23,7 @@ which is the self-resetting spiking pixel of Bermak, "VLSI Implementation of a N
 | ifc_input | cells/ifc_input.spice | Self-cascoded NMOS cascode in weak inversion (40u/1u in four fingers over 10u/4u) with a gain of 130 or more, composite PMOS-input five-transistor OTA on its gate whose bitline input leaves the block on its own pin (bl_sense), 6.3 pF compensation, keeper pair at about 11 nA (design value), gate pre-bias while ana_en is low |
 | ifc_core | cells/ifc_core.spice | ifc_integrator (0.73 pF cap_cmim, 23u/0.18u PMOS reset switch from vr with its body on vdd, vr decoupling), ifc_comparator (PMOS-input five-transistor preamp at 25 uA and an inverter with a 4 uA current-source load on its own decoupled bias), ifc_oneshot (set-dominant latch, current-starved delay of about 2.7 ns at slow on its own bias, reset and fire buffers) |
 | ifc_ical | cells/ifc_ical.spice | Long-channel NMOS mirror of 4 diode and 4 output units with end dummies, each unit 4u/100u as ten 4u/10u segments on one gate, an amplifier that holds the diode's drain at the output's drain voltage, cal switch, and a steering switch into a follower node held near vbl while cal is low, and the amplifier's input on its own pin (sense), which the channel joins to nref |
-| ifc_bias | cells/ifc_bias.spice | A 2 uA reference leg from vbn with its own cascode, and equal mirror units (4.6u/30u NMOS from vbn, 10u/2u PMOS) for the OTA tail (1 uA), the comparator tail (25 uA), the comparator's inverter load (i_inv, 1 uA), the one-shot's delay (i_dly, 1 uA) and the keeper reference (100 nA, ten units in series). ana_en switches the output branches and never vbn |
+| ifc_bias | cells/ifc_bias.spice | One 4.6u/30u unit on vbn (1 uA, the only gate that the block puts on vbn) with its cascode into a PMOS diode, PMOS units (10u/2u) for the OTA tail (1 uA) and the comparator tail (25 uA), and a local NMOS diode (two 2u/10u segments, fed by a copy of the PMOS diode) for the sinks of the comparator's inverter load (i_inv, 1 uA), the one-shot's delay (i_dly, 1 uA) and the keeper reference (100 nA, five segments in series). ana_en switches the output branches and never vbn |
 | ifc_channel | cells/ifc_channel.spice | The blocks above, with 1.4 pF decoupling on vref and, behind about 1 kOhm, on vbl, and the wire capacitance of the drawn top on every net between blocks |
 | ifc_ctrl | rtl/ifc_ctrl.sv | Controller, and sim/cosim/ifc_ctrl_cosim.v, its wrapper for ngspice's d_cosim |
 
@@ -135,7 +135,7 @@ Each transistor bench is a plain ngspice deck in benches/, with its figures comp
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| channel | Channel at 50% of full scale for 12 us | period_half_ns |
+| channel | Channel at 50% of full scale for 14 us | period_half_ns (mean of the periods from the first one after which every period lies within 0.02% of the last), period_spread_ns, settled_us |
 | deadtime | Channel at full and half scale, and a spare core on a slow ramp for the comparator's static trip | dead_ns (comparator delay from the static trip plus reset, at full scale), dead_law_ns = 2 T(I_fs) - T(I_fs/2), comp_delay_ns, reset_ns, trip_mv, node error at the end of the reset at both currents |
 | power | Channel at full scale, power delivered by every source over whole periods | power_uw, vr_load_ua and vbl_sink_ua (the DC loads of the references) |
 | startup | Channel with ifc_ctrl in d_cosim from the OFF state, en at 1 us, for 40 us so that the I_cal loop has settled by the last ten periods | first_fire_us, cal_period_spread_pct (first four counted periods), cal_window_error_pct (error of the counted periods within the run against the mean of the last ten) |
@@ -148,8 +148,11 @@ Each transistor bench is a plain ngspice deck in benches/, with its figures comp
 | ical_mirror | ifc_ical alone with bl held at vbl and cal high, in the configuration of the drawn mirror | error_pct (I_cal against the current into ibias) |
 | input_stage | ifc_input alone from bench sources, vint held at vref, mid swing and vr, at 2%, 50% and 100% of full scale, in the configuration of the drawn input stage | cascode_gain |
 | bias_branches | ifc_bias alone on the vbn of the I_cal mirror's schematic, each output held at its level in the channel, in the configuration of the drawn bias block | error_pct (worst branch against its design current) and each branch's error |
-| sweep | Channel at 2%, 5%, 10%, 20%, 35%, 50%, 65%, 80%, 90%, 95% and 100% of full scale, one run for each fraction (row parameter frac), about six periods after 4 us | completed, pulse_faults (firings whose window holds other than one fire pulse, and resets shorter than 1.5 ns), period_ns, reset_ns |
+| sweep | Channel at 2%, 5%, 10%, 20%, 35%, 50%, 65%, 80%, 90%, 95% and 100% of full scale, one run for each fraction (row parameter frac), for 10 us plus five slow-corner periods | completed, pulse_faults (firings whose window holds other than one fire pulse, and resets shorter than 1.5 ns), period_ns (settled as in the channel bench), reset_ns |
 | powerup | Channel from a supply ramp of 1 us with every node at 0 V, enabled and calibrating from 2 us | first_fire_us, early_fires, vbn_mv |
+| ical_powerup | ifc_ical and ifc_bias from a supply ramp of 1 us with every node at 0 V, the bitline held at vbl, ana_en and cal from 2 us, for 300 us (benches/lib/ical_powerup.inc). The 271 firings after enable are placed on its I_cal by the channel's firing law, with the channel's period, dead time and first firing of each corner | cal_window_error_pct (window from the 16th to the 271st firing against the same window on the settled I_cal of the last 20 us), ical_at_wake_pct |
+| ical_powerup_wait | The same with ana_en and cal raised 150 us after the ramp, the wait that the datasheet asks for | the same |
+| step | Channel settled at 5% of full scale with the column current stepped to 95% at 20 us, and from 95% to 5% at 10 us (row parameter direction), 1 ns edges | code_error_lsb (count of a window that opens 2 us after the step against the settled firing train of the new current, in firings), and the worst window that opens within those 2 us |
 | leak_mc | ifc_input with its keeper, ifc_integrator and the bias, vint swept from vref + 30 mV to vr, 30 seeded samples at fast | leak_na |
 | model | Command (ifcounter/model/bench.py): block runs of ifc_core, ifc_input, ifc_ical and the channel, the fitted linearity model, and the first conversion on the Verilator build of ifc_ctrl, see doc/model.md | inl_lsb, period_error_pct, first_code, first_done_us, first_fire_us and every fitted parameter |
 | logic | Command (ifcounter/logic/bench.py): self-checking Verilator bench of ifc_ctrl driven by the model's firing law, and an Icarus reset test, see doc/controller_bench.md | failures, unknown_outputs |
@@ -164,8 +167,8 @@ Every analog block is drawn by a Magic Tcl script in layout/ that places the PDK
 | ifc_core | 72.1 um x 62.2 um | Comparator input pair and mirror common-centroid, reset switch at the end of the vdd well beside the integrating capacitor, one-shot as a ring around its latch |
 | ifc_ical | 189.1 um x 219.9 um | Diode and output units in two rows D O O D and O D D O with a dummy unit at each row end, the zero capacitor as four plates |
 | ifc_input | 68.8 um x 66.2 um | Input pair common-centroid, keeper return, its copy and the replica feed interleaved, keeper sink and diode alternating, pre-bias replica beside the cascode, compensation capacitor over the devices |
-| ifc_bias | 120.8 um x 81.7 um | NMOS mirror units in one row with the keeper's units on both sides of the reference and the two sinks between its halves, PMOS outputs around their diode |
-| ifc_channel | 366.2 um x 276.7 um | The mirror at the left, the bias block beside it with vbn level with the mirror's, the input stage above it and the core mirrored to face the input stage, trunks of Metal4 and tracks of Metal3 between them |
+| ifc_bias | 59.5 um x 77.6 um | The one unit on vbn with its cascode, the PMOS diode and its copy as two strings of three segments in the middle of the lower row, the local NMOS diode with the sinks and the keeper's segments interleaved about it |
+| ifc_channel | 366.2 um x 272.7 um | The mirror at the left, the bias block beside it with vbn level with the mirror's, the input stage above it and the core mirrored to face the input stage, trunks of Metal4 and tracks of Metal3 between them |
 
 ![Layout of the channel](doc/plots/ifc_channel_layout.png)
 
@@ -184,6 +187,7 @@ Runs that are too long for CI are make targets, and their results are kept in do
 | Target | What it runs |
 |---|---|
 | `make startup-long` | Channel with ifc_ctrl past the end of CAL at slow and fast, tcnt against 255 settled periods of I_cal |
+| `make powerup-long` | Channel from a supply ramp through CAL at typ, slow and fast, with en 1 us and 150 us after the ramp, the window from the 16th to the 271st firing against 255 settled periods |
 | `make ical-samples` | ical bench with 300 samples at typ and 30 at slow and at fast |
 | `make crossings` | Shortest bench of each block at fast and hot at 1.08 V, and with the passives' corners against the transistors' |
 | `make bitline-step` | Channel with the column current stepped from 0 to 50% and from 50% to 100% of full scale at typ, slow and fast |

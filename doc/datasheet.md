@@ -66,6 +66,7 @@ ifc_input holds the bitline at vbl with a regulated cascode and passes the colum
 | ibias source | | 1 GOhm and 0.5 pF beside the pin |
 | Bitline | | 500 fF |
 | Clock | | 100 MHz |
+| en after power-up | from the supply and ibias reaching their levels | at least 150 us |
 
 The corners that every figure below is judged at are typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, resistors and capacitors bcs).
 
@@ -124,6 +125,19 @@ The first conversion after enable is predicted by the model bench, in the CI run
 | First code of a 1 uA input | 255 | 255 | 255 |
 
 ![First conversion after enable](plots/first_conversion.png)
+
+### Power-up
+
+The I_cal loop runs from the supply and ibias alone, whatever en does, and it needs about 150 us to settle after a supply ramp. vbn rises slowly at first, I_cal then overshoots, and the charge that the loop's zero capacitor took meanwhile comes back over a few of its 16 us time constants. Raise en at least 150 us after the supply and ibias are up. The first calibration is then counted on a settled I_cal. When en rises sooner, the first T_cnt is off by the error of I_cal over its window, and so is the gain of every conversion until the next calibration. Lowering en and raising it again after the wait calibrates anew.
+
+The figures below come from the ical_powerup and ical_powerup_wait benches (ifc_ical and ifc_bias extracted, from a 1 us supply ramp with every node at 0 V, the firings placed on I_cal by the channel's firing law), in the CI run named under Electrical characteristics. They give the error of the window from the 16th to the 271st firing after enable against the same window on a settled I_cal.
+
+| en after the supply ramp | typ | slow | fast |
+|---|---|---|---|
+| 1 us | CI_PU_TYP | CI_PU_SLOW | CI_PU_FAST |
+| 150 us | CI_PW_TYP | CI_PW_SLOW | CI_PW_FAST |
+
+`make powerup-long` runs the whole channel through CAL for both cases, and the recorded runs give its figures.
 
 ### Windows after a column-current step
 
@@ -260,7 +274,8 @@ The I_cal mirror takes 42% of the channel's area, because its units are sized fo
 - The leak_mc bench takes the integrator as a schematic, because the extracted ifc_core has no separate integrator. The switch's drain and the integrating capacitor carry no wiring of their own there.
 - The first counted calibration periods spread by up to 0.25% at fast while the I_cal loop settles after enable (startup bench, extracted). The counted window itself is within 0.02% of settled periods.
 - At fast the cascode gate's pre-bias sits about 24 mV above its settled level while ana_en is low (schematic, scratch runs of an earlier session).
-- ifc_bias puts one 4.6u/30u unit (138 um2) of gate on vbn beside the mirror's own 1,600 um2, and makes its branches from local diodes. The first firing from a supply ramp takes 6.8 us at slow (`signoff sim signoff/ifcounter.toml powerup --corner slow`, extracted), and the I_cal loop's phase margin is 47.5 degrees with slow transistors and best-case passives (`signoff sim sim/records.toml ical_loop --corner slow_bcs`, extracted). The local diode is fed from the PMOS diode, so i_inv, i_dly and the keeper dip for about 2 us after ana_en rises, while the 1 uA reference pulls the tails' gates down.
+- ifc_bias puts one 4.6u/30u unit (138 um2) of gate on vbn beside the mirror's own 1,600 um2, and makes its branches from local diodes. The first firing from a supply ramp takes 6.5 us at slow (`signoff sim signoff/ifcounter.toml powerup --corner slow` at revision 51b112f, extracted), and the I_cal loop's phase margin is 56.9 degrees with slow transistors and best-case passives (`make crossings` at revision 51b112f, extracted, in the recorded runs). The local diode is fed from the PMOS diode, so i_inv, i_dly and the keeper dip for about 2 us after ana_en rises, while the 1 uA reference pulls the tails' gates down.
 - The branches of ifc_bias spread by 0.7% to 1.7% (one sigma, 30 mismatch samples of the bias_branches bench at slow, extracted), which adds an estimated 0.06 ns of dead time at one sigma.
+- en must rise at least 150 us after the supply and ibias are up (Power-up). With en 1 us after a supply ramp the first calibration window is off by CI_PU_RANGE, against the 0.05% row, which stays open.
 - The model leaves noise out of the INL, and its comparator noise is an estimate from `.noise`.
 - The first window opens 2 us after column_enable rises. The bitline is then still about 15 mV low after a step from zero to 50% of full scale, which loses about 0.04 LSB in that window only (a hand estimate from the bitline step record).

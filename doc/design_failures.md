@@ -20,7 +20,7 @@ These figures come from scratch decks of ifc_ical and ifc_bias, with an ideal so
 
 **Break inductor too small.** The I_cal amplifier's loop bench first broke the loop with a 1e12 H inductor, which still moved the phase by 3 degrees at 0.1 Hz and pulled the gain down below about 30 mHz. It now uses 1e15 H. The loop's phase margin is 46.3 degrees at fast and 85 C, close to its 45 degree row, so any change to the load on vbn or to the diode units must be followed by that bench.
 
-**Calibration window from a supply ramp.** From a 1 us supply ramp with ana_en and cal raised 1 us later, the ical_powerup bench (ifc_ical and ifc_bias alone, bitline held at vbl, the firings placed on I_cal by the channel's firing law) read -0.47%, -0.72% and -1.32% at typ, slow and fast on the extracted blocks, against the 0.05% row. Two effects add up. The amplifier sources through its PMOS mirror without limit but sinks only XMa's 0.15 uA, so vbn overshoots while the 100 um units lag vbn by 1 to 2 us, and it then comes back at a few mV/us. The zero capacitor must end at vbl, about 5 pC, and any charge that ibias puts on it while vbn slews, in excess or short of that, comes back through the loop's slow pole near the zero, with the time constant RzCz (11 us with 550 kOhm). An 825 kOhm XRz (next note) moves the figures to +0.14% and -0.55% at typ and fast (extracted), and the row is listed as open. These attempts were run on scratch copies of the schematic with the same deck:
+**Calibration window from a supply ramp.** From a 1 us supply ramp with ana_en and cal raised 1 us later, the ical_powerup bench (ifc_ical and ifc_bias alone, bitline held at vbl, the firings placed on I_cal by the channel's firing law) read -0.47%, -0.72% and -1.32% at typ, slow and fast on the extracted blocks, against the 0.05% row. Two effects add up. The amplifier sources through its PMOS mirror without limit but sinks only XMa's 0.15 uA, so vbn overshoots while the 100 um units lag vbn by 1 to 2 us, and it then comes back at a few mV/us. The zero capacitor must end at vbl, about 5 pC, and any charge that ibias puts on it while vbn slews, in excess or short of that, comes back through the loop's slow pole near the zero, with the time constant RzCz (11 us with 550 kOhm). An 825 kOhm XRz (next note) moved the figures to +0.14% and -0.55% at typ and fast (extracted). With the bias block for a bank, which puts one unit on vbn, vbn is lighter and slews faster, I_cal overshoots by 19% to 34% at 8 us, and the same bench reads +1.24%, -0.18% and +0.39% at typ, slow and fast (revision 51b112f, the run stopped at 300 us so that I_cal has settled at slow). The loop runs from the supply and ibias alone, whatever ana_en does, so the datasheet now asks for en at least 150 us after the supply is up. Scratch copies of the deck with ana_en and cal raised 100, 150 and 200 us after the ramp read +0.003%, +0.051% and +0.001%, then +0.0005%, +0.006% and +0.001%, then +0.0004%, +0.001% and +0.001% at typ, slow and fast, and the ical_powerup_wait bench holds the 150 us case. The row of the 1 us case is listed as open. These attempts were run on scratch copies of the schematic with the same deck:
 
 | Change | typ | slow | fast | Why it was not kept |
 |---|---|---|---|---|
@@ -29,7 +29,7 @@ These figures come from scratch decks of ifc_ical and ifc_bias, with an ideal so
 | XCz's bottom plates on vbl, so the capacitor starts at its final charge | -0.83% | | | vbl carries the loop's signal, and the ical_loop bench read 3 degrees |
 | nz held at vbl by a switch while cal is low and for 5 to 8 us after it rises (a current-starved delay on a vbn replica), with a PMOS sink half on a flipped-voltage-follower node beside the pair | -0.01% to -0.08% | -0.03% to -0.12% | -0.05% to -0.20% | no sizing met all three corners, its follower oscillated at slow until its gate got 1 pF, and it left nref 3.5 to 9.6 mV above vbl (I_cal -0.05% to -0.34%) |
 
-**I_cal loop margin at slow devices and best-case passives.** At ss, 1.08 V and 0 C with best-case resistors and capacitors, the I_cal loop had 45.2 degrees (extracted), because the zero rises with the smaller XRz and XCz while the crossover falls. XRz is now 825 kOhm, two 138 um segments in series, which lowers the zero to about 10 kHz and raises the crossover by half. The ical_loop bench then reads 64.4, 66.7 and 62.6 degrees at typ, slow and fast and 58.0 degrees at slow_bcs on the extracted ifc_ical and ifc_bias (crossover 57.5, 40.2, 43.7 and 27.4 kHz). With a stand-in ifc_bias that puts one ifc_bias_unit on vbn, the schematic reads 56.9, 60.9, 58.1 and 58.9 degrees (crossover 80.8, 58.6, 59.5 and 39.3 kHz), against 66.2, 69.0, 63.7 and 59.7 degrees with today's ifc_bias. A 1.1 MOhm XRz gave more margin at slow_bcs (65.6 degrees) but only 50.2 degrees at typ with the stand-in, at a 99 kHz crossover.
+**I_cal loop margin at slow devices and best-case passives.** At ss, 1.08 V and 0 C with best-case resistors and capacitors, the I_cal loop had 45.2 degrees (extracted), because the zero rises with the smaller XRz and XCz while the crossover falls. XRz is now 825 kOhm, two 138 um segments in series, which lowers the zero to about 10 kHz and raises the crossover by half. The ical_loop bench then reads 64.4, 66.7 and 62.6 degrees at typ, slow and fast and 58.0 degrees at slow_bcs on the extracted ifc_ical and ifc_bias (crossover 57.5, 40.2, 43.7 and 27.4 kHz). With a stand-in ifc_bias that puts one ifc_bias_unit on vbn, the schematic reads 56.9, 60.9, 58.1 and 58.9 degrees (crossover 80.8, 58.6, 59.5 and 39.3 kHz), against 66.2, 69.0, 63.7 and 59.7 degrees with the ifc_bias of that time. With the drawn bias block for a bank and the 825 kOhm XRz together, the extracted blocks read 54.7, 58.2 and 57.0 degrees at typ, slow and fast (crossover 78.4, 56.6 and 58.3 kHz, `signoff sim signoff/ifcounter.toml ical_loop --corner typ,slow,fast` at revision 51b112f), and 56.8, 56.9 and 52.2 degrees at fast_low, slow_bcs and fast_wcs (`make crossings`, doc/recorded_runs.md). A 1.1 MOhm XRz gave more margin at slow_bcs (65.6 degrees) but only 50.2 degrees at typ with the stand-in, at a 99 kHz crossover.
 
 ## Input stage
 
@@ -317,7 +317,7 @@ ifc_bias now puts one 4.6u/30u unit on vbn and makes every branch from local dio
 
 **Notches between pads.** Two pads 0.55 um apart on one 0.4 um track left notches 0.06 um tall (M3.b). The tracks are now 0.52 um wide, as tall as the pads.
 
-**Crossover moved up.** With the lighter vbn the I_cal loop's crossover rose from 41.6 to 57.7 kHz at typ and from 28.9 to 41.0 kHz at slow, where the units' distributed channel adds more lag, so its phase margin fell from 63.1 to 58.4 degrees at typ, from 63.7 to 60.6 at slow, from 55.1 to 53.2 at fast, from 54.8 to 53.1 at fast_low and from 65.5 to 58.3 at fast_wcs. At slow_bcs, the lowest crossing, it rose from 45.2 to 47.5 degrees (ical_loop bench, `signoff sim signoff/ifcounter.toml ical_loop --corner CORNER` and `signoff sim sim/records.toml ical_loop --corner CORNER`, extracted blocks).
+**Crossover moved up.** With the lighter vbn the I_cal loop's crossover rose from 41.6 to 57.7 kHz at typ and from 28.9 to 41.0 kHz at slow, where the units' distributed channel adds more lag, so its phase margin fell from 63.1 to 58.4 degrees at typ, from 63.7 to 60.6 at slow, from 55.1 to 53.2 at fast, from 54.8 to 53.1 at fast_low and from 65.5 to 58.3 at fast_wcs. At slow_bcs, the lowest crossing, it rose from 45.2 to 47.5 degrees (ical_loop bench, `signoff sim signoff/ifcounter.toml ical_loop --corner CORNER` and `signoff sim sim/records.toml ical_loop --corner CORNER`, extracted blocks). These figures are with the 550 kOhm XRz of that time. The 825 kOhm XRz of the I_cal mirror's notes above brings slow_bcs to 56.9 degrees.
 
 **Spread of the branches doubled.** The local segments are much smaller than the I_cal units that the old sinks mirrored. In 30 mismatch samples at slow of the bias_branches bench on the extracted block (a scratch configuration with samples = 30), the standard deviations were 1.2% for the comparator tail, 1.6% for i_inv, 1.9% for i_dly and 1.7% for the keeper, against 0.6%, 0.4%, 0.3% and 0.2% for the old block. With the sensitivities of the branch_error row's reason, that is 0.073 ns of dead time at one sigma against 0.037 ns before. The PMOS diode's own mismatch reaches every branch, so it and its copy now have 2.2 times the gate of an output unit, as two strings of three 7.3u/1u segments placed P F F P. The same run then gives 0.7%, 1.6%, 1.7% and 1.3%, or 0.064 ns (0.049 ns against 0.070 ns in a schematic run of both). The local segments were not enlarged, because the area row leaves no room for them.
 

@@ -18,7 +18,7 @@ Every band lies inside the row's 1% at every corner. signoff labels these runs s
 
 `make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges that the three sign-off corners leave out: fast transistors and 85 C at the lowest supply of 1.08 V (fast_low), slow transistors at 1.08 V and 0 C with the best-case resistors and capacitors (slow_bcs), and fast transistors at 1.32 V and 85 C with the worst-case ones (fast_wcs). The slow corner itself is slow and cold, and is run by CI. The limits are the rows' own.
 
-The table holds two runs: the earlier one with ifc_core and ifc_ical drawn and ifc_input and ifc_bias as schematics, and one on the circuits of revision c525d75 (`make crossings`) with every block extracted and the channel's top wiring in cells/ifc_channel.spice.
+The first table holds two runs: the earlier one with ifc_core and ifc_ical drawn and ifc_input and ifc_bias as schematics, and one on the circuits of revision c525d75 (`make crossings`) with every block extracted and the channel's top wiring in cells/ifc_channel.spice.
 
 | Bench (figure) | Limit | fast_low | slow_bcs | fast_wcs | fast_low, every block drawn | slow_bcs, every block drawn | fast_wcs, every block drawn |
 |---|---|---|---|---|---|---|---|
@@ -30,6 +30,19 @@ The table holds two runs: the earlier one with ifc_core and ifc_ical drawn and i
 | powerup (first firing after enable) | at most 20 us | 5.46 us | 6.17 us | 4.10 us | 6.83 us | 8.06 us | 5.07 us |
 
 Every block works and meets its rows at every crossing. The I_cal loop's phase margin is lowest with slow transistors and best-case passives, because the loop's zero moves up with the smaller resistor and capacitor while the units' f_T falls. With every block drawn it is only 0.2 degrees above its row there, and its crossover falls from 39 kHz at slow to 22 kHz, because the rebuilt ifc_bias puts about 1,900 um2 of gate on vbn, 1,380 um2 of it in the keeper's ten mirror units. The margin holds, but any further load on vbn must come with a smaller keeper. The fast_low leakage is also held by CI as the leakage_low_supply row.
+
+The third run is on the circuits of revision 51b112f (`make crossings`), with the bias block for a bank, which puts one unit on vbn, the I_cal loop's 825 kOhm zero resistor, and the drawn top's wiring written by `make top-wiring` for that layout. Every block is extracted.
+
+| Bench (figure) | Limit | fast_low | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| channel (settled period at 50% full scale) | 640 to 960 ns | 771.97 ns | 774.96 ns | 917.58 ns |
+| deadtime (dead time at full scale) | at most 8 ns | 5.67 ns | 6.96 ns | 5.90 ns |
+| loop (phase margin, DC loop gain) | at least 55 degrees, 40 dB | 58.6, 42.4 dB | 59.2, 45.4 dB | 62.5, 42.3 dB |
+| ical_loop (phase margin, crossover) | at least 45 degrees | 56.8, 58.6 kHz | 56.9, 38.3 kHz | 52.2, 78.3 kHz |
+| leak (net node leakage at zero input) | at most 1 nA | 0.47 nA | 0.19 nA | 0.27 nA |
+| powerup (first firing after enable) | at most 20 us | 5.79 us | 6.46 us | 4.32 us |
+
+Every row is met at every crossing. The I_cal loop's margin at slow_bcs rose from 45.2 to 56.9 degrees: the lighter vbn raised the crossover, and the longer zero resistor put the zero lower. The lowest margin is now at fast_wcs, 52.2 degrees, with the highest crossover of the three (78 kHz), 7.2 degrees over its row.
 
 ## Calibration window past the end of CAL
 
