@@ -5,6 +5,7 @@ import pytest
 
 from conftest import pulse_train
 from ifcounter.measure import MeasureError
+from ifcounter.measure.firing import ramp_enable
 from ifcounter.measure.powerup import measure
 
 ENABLE = 2e-6
@@ -59,3 +60,16 @@ def test_garbled_table(tmp_path):
     path.write_text("time v(fire) v(vdd) v(ana_en) v(xdut.vbn)\n0 0 0 0 0\n1e-9 0 ? 0 0\n")
     with pytest.raises(MeasureError):
         measure(path)
+
+
+def test_ramp_enable_known_edge():
+    print("checking the enable edge and final supply of a ramp, and that a second rise or a low supply fails")
+    time = np.linspace(0, 4e-6, 4001)
+    supply = np.clip(time / 1e-6, 0, 1) * 1.2
+    enable = np.where(time >= 2.5e-6, supply, 0.0)
+    assert ramp_enable({"time": time, "v(vdd)": supply, "v(en)": enable}, "v(en)") == pytest.approx((1.2, 2.5e-6), abs=2e-9)
+    twice = np.where((time >= 1.5e-6) & (time < 2e-6) | (time >= 3e-6), supply, 0.0)
+    with pytest.raises(MeasureError):
+        ramp_enable({"time": time, "v(vdd)": supply, "v(en)": twice}, "v(en)")
+    with pytest.raises(MeasureError):
+        ramp_enable({"time": time, "v(vdd)": supply * 0.1, "v(en)": enable * 0.1}, "v(en)")

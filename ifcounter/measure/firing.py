@@ -20,6 +20,18 @@ def rising_edges(time, signal, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def ramp_enable(table, enable_column):
+    """Final supply of a run from a supply ramp, and the one time that enable_column rises
+    through half of it."""
+    supply = float(table["v(vdd)"][-1])
+    if not 0.5 < supply < 2.0:
+        raise MeasureError(f"final supply of {supply} V is out of range")
+    enables = rising_edges(table["time"], table[enable_column], supply / 2)
+    if enables.size != 1:
+        raise MeasureError(f"{enable_column} rises {enables.size} times, expected once")
+    return supply, float(enables[0])
+
+
 def firing_times(time, fire, vdd):
     """Rising edges of fire at half the supply."""
     supply = float(np.median(vdd))

@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from . import MeasureError, main_guard, read_table, report, run_folder
-from .firing import rising_edges
+from .firing import ramp_enable
 
 COLUMNS = ["time", "v(vdd)", "v(cal)", "v(vbn)", "v(nref)", "i(vbl_hold)"]
 WAKE_FIRINGS = 16
@@ -42,13 +42,7 @@ def firing_times(time, current, start, charge, dead, count):
 def measure(path, channel):
     table = read_table(path, COLUMNS)
     time = table["time"]
-    supply = float(table["v(vdd)"][-1])
-    if not 0.5 < supply < 2.0:
-        raise MeasureError(f"final supply of {supply} V is out of range")
-    enables = rising_edges(time, table["v(cal)"], supply / 2)
-    if enables.size != 1:
-        raise MeasureError(f"cal rises {enables.size} times, expected once")
-    enable = enables[0]
+    _, enable = ramp_enable(table, "v(cal)")
 
     # Take the settled I_cal from the end of the run, and require it to be flat
     current = -table["i(vbl_hold)"]

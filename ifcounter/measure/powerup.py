@@ -3,7 +3,7 @@
 import numpy as np
 
 from . import MeasureError, main_guard, read_table, report, run_folder
-from .firing import rising_edges
+from .firing import ramp_enable, rising_edges
 
 COLUMNS = ["time", "v(fire)", "v(vdd)", "v(ana_en)", "v(xdut.vbn)"]
 
@@ -11,14 +11,7 @@ COLUMNS = ["time", "v(fire)", "v(vdd)", "v(ana_en)", "v(xdut.vbn)"]
 def measure(path):
     table = read_table(path, COLUMNS)
     time = table["time"]
-    supply = float(table["v(vdd)"][-1])
-    if not 0.5 < supply < 2.0:
-        raise MeasureError(f"final supply of {supply} V is out of range")
-
-    enables = rising_edges(time, table["v(ana_en)"], supply / 2)
-    if enables.size != 1:
-        raise MeasureError(f"ana_en rises {enables.size} times, expected once")
-    enable = enables[0]
+    supply, enable = ramp_enable(table, "v(ana_en)")
 
     fires = rising_edges(time, table["v(fire)"], supply / 2)
     early = fires[fires < enable]
