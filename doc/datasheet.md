@@ -72,7 +72,7 @@ The corners that every figure below is judged at are typ (tt, 1.20 V, 27 C), slo
 
 ### Loads on the references
 
-The references carry DC current, so their sources must be sized for the number of channels that share them. The currents below come from the power bench at typ and full scale, on the extracted ifc_core and ifc_ical with the schematics of ifc_input and ifc_bias (`signoff sim signoff/ifcounter.toml power --corner typ`, figures vr_load_ua and vbl_sink_ua).
+The references carry DC current, so their sources must be sized for the number of channels that share them. The currents below come from the power bench at typ and full scale, with every block extracted and joined with the drawn top's wiring, in the CI run named under Electrical characteristics (figures vr_load_ua and vbl_sink_ua).
 
 | Pin | DC load of one channel | Full scale, typ |
 |---|---|---|
