@@ -1,9 +1,9 @@
 I_cal start-up from a supply ramp, en raised after the datasheet's wait
 
-* The datasheet asks for en at least 150 us after the supply and ibias are up.
+* The datasheet asks for en at least 500 us after the supply and ibias are up.
 .param t_ramp = 1u
-.param t_en = 151u
-.param t_stop = 450u
+.param t_en = 501u
+.param t_stop = 800u
 .include benches/lib/ical_powerup.inc
 
 * every node starts at 0 V

@@ -151,7 +151,7 @@ Each transistor bench is a plain ngspice deck in benches/, with its figures comp
 | sweep | Channel at 2%, 5%, 10%, 20%, 35%, 50%, 65%, 80%, 90%, 95% and 100% of full scale, one run for each fraction (row parameter frac), for 10 us plus five slow-corner periods | completed, pulse_faults (firings whose window holds other than one fire pulse, and resets shorter than 1.5 ns), period_ns (settled as in the channel bench), reset_ns |
 | powerup | Channel from a supply ramp of 1 us with every node at 0 V, enabled and calibrating from 2 us | first_fire_us, early_fires, vbn_mv |
 | ical_powerup | ifc_ical and ifc_bias from a supply ramp of 1 us with every node at 0 V, the bitline held at vbl, ana_en and cal from 2 us, for 300 us (benches/lib/ical_powerup.inc). The 271 firings after enable are placed on its I_cal by the channel's firing law, with the channel's period, dead time and first firing of each corner | cal_window_error_pct (window from the 16th to the 271st firing against the same window on the settled I_cal of the last 20 us), ical_at_wake_pct |
-| ical_powerup_wait | The same with ana_en and cal raised 150 us after the ramp, the wait that the datasheet asks for | the same |
+| ical_powerup_wait | The same with ana_en and cal raised 500 us after the ramp, the wait that the datasheet asks for | the same |
 | step | Channel settled at 5% of full scale with the column current stepped to 95% at 20 us, and from 95% to 5% at 10 us (row parameter direction), 1 ns edges | code_error_lsb (count of a window that opens 2 us after the step against the settled firing train of the new current, in firings), and the worst window that opens within those 2 us |
 | leak_mc | ifc_input with its keeper, ifc_integrator and the bias, vint swept from vref + 30 mV to vr, 30 seeded samples at fast | leak_na |
 | model | Command (ifcounter/model/bench.py): block runs of ifc_core, ifc_input, ifc_ical and the channel, the fitted linearity model, and the first conversion on the Verilator build of ifc_ctrl, see doc/model.md | inl_lsb, period_error_pct, first_code, first_done_us, first_fire_us and every fitted parameter |
@@ -187,7 +187,7 @@ Runs that are too long for CI are make targets, and their results are kept in do
 | Target | What it runs |
 |---|---|
 | `make startup-long` | Channel with ifc_ctrl past the end of CAL at slow and fast, tcnt against 255 settled periods of I_cal |
-| `make powerup-long` | Channel from a supply ramp through CAL at typ, slow and fast, with en 1 us and 150 us after the ramp, the window from the 16th to the 271st firing against 255 settled periods |
+| `make powerup-long` | Channel from a supply ramp through CAL at typ, slow and fast, with en 1 us and 500 us after the ramp, the window from the 16th to the 271st firing against 255 settled periods |
 | `make ical-samples` | ical bench with 300 samples at typ and 30 at slow and at fast |
 | `make crossings` | Shortest bench of each block at fast and hot at 1.08 V, and with the passives' corners against the transistors' |
 | `make bitline-step` | Channel with the column current stepped from 0 to 50% and from 50% to 100% of full scale at typ, slow and fast |
