@@ -214,5 +214,5 @@ The channel with every block drawn was read again with a bank of eight columns i
    * - K6
      - The first calibration after power-up. From a 1 us supply ramp with en raised 1 us after it, the window from the 16th to the 271st firing was 0.25%, 0.60% and 1.30% short at typ, slow and fast, so a 1 uA input read 251 in the first conversion at fast.
      - high
-     - Not mended in the circuit: four attempts on the loop's start-up are in the design failures (I_cal mirror and bias), and none met all three corners. The datasheet asks for en at least 150 us after the supply and ibias are up, because the I_cal loop runs from them alone.
-     - ``ical_powerup`` (cal_window_powerup row, at most 0.05%): CI_K6_PU in the CI run, listed as open in ``signoff/pending``. ``ical_powerup_wait`` (cal_window_after_wait row): CI_K6_PW. ``make powerup-long`` for the whole channel, in the recorded runs.
+     - Not mended in the circuit: four attempts on the loop's start-up are in the design failures (I_cal mirror and bias), and none met all three corners. The datasheet asks for en at least 500 us after the supply and ibias are up, because the I_cal loop runs from them alone and the keeper current pre-biases the cascode gate and the bitline only slowly while en is low.
+     - ``ical_powerup`` (cal_window_powerup row, at most 0.05%): CI_K6_PU in the CI run, listed as open in ``signoff/pending``. ``ical_powerup_wait`` (cal_window_after_wait row): CI_K6_PW. ``make powerup-long`` for the whole channel, in the recorded runs: -5.57% to +0.47% with en 1 us after the ramp, -0.93% to +0.097% with 150 us (revision a094e03), +0.008% to +0.030% with 500 us (revision a499bd2).

@@ -66,7 +66,7 @@ ifc_input holds the bitline at vbl with a regulated cascode and passes the colum
 | ibias source | | 1 GOhm and 0.5 pF beside the pin |
 | Bitline | | 500 fF |
 | Clock | | 100 MHz |
-| en after power-up | from the supply and ibias reaching their levels | at least 150 us |
+| en after power-up | from the supply and ibias reaching their levels | at least 500 us |
 
 The corners that every figure below is judged at are typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 0 C, resistors and capacitors wcs) and fast (ff, 1.32 V, 85 C, resistors and capacitors bcs).
 
@@ -128,16 +128,22 @@ The first conversion after enable is predicted by the model bench, in the CI run
 
 ### Power-up
 
-The I_cal loop runs from the supply and ibias alone, whatever en does, and it needs about 150 us to settle after a supply ramp. vbn rises slowly at first, I_cal then overshoots, and the charge that the loop's zero capacitor took meanwhile comes back over a few of its 16 us time constants. Raise en at least 150 us after the supply and ibias are up. The first calibration is then counted on a settled I_cal. When en rises sooner, the first T_cnt is off by the error of I_cal over its window, and so is the gain of every conversion until the next calibration. Lowering en and raising it again after the wait calibrates anew.
+Two parts of the channel settle after a supply ramp whatever en does, and en must wait for both. The I_cal loop runs from the supply and ibias alone and needs about 150 us: vbn rises slowly at first, I_cal then overshoots, and the charge that the loop's zero capacitor took meanwhile comes back over a few of its 16 us time constants. While en is low, the input stage's keeper current of about 11 nA pre-biases the cascode gate through its replica, and it charges the gate's 6.3 pF compensation capacitor up from 0 V, so the gate comes within 1 mV of its level 67, 245 and 332 us after the ramp at fast, typ and slow, and the bitline rises with it (a scratch copy of the powerup_long_wait deck with en held low, every block extracted, revision a094e03). If en rises before that, the bitline starts far below vbl, the I_cal step onto it kicks vbn, and the I_cal loop needs up to 150 us to recover. Raise en at least 500 us after the supply and ibias are up. The first calibration is then counted on a settled I_cal and a settled bitline. When en rises sooner, the first T_cnt is off by the error of I_cal over its window, and so is the gain of every conversion until the next calibration. Lowering en and raising it again calibrates anew, because the pre-bias and the I_cal loop stay settled while en is low.
 
-The figures below come from the ical_powerup and ical_powerup_wait benches (ifc_ical and ifc_bias extracted, from a 1 us supply ramp with every node at 0 V, the firings placed on I_cal by the channel's firing law), in the CI run named under Electrical characteristics. They give the error of the window from the 16th to the 271st firing after enable against the same window on a settled I_cal.
+The first table comes from the ical_powerup and ical_powerup_wait benches (ifc_ical and ifc_bias extracted, bitline held at vbl, from a 1 us supply ramp with every node at 0 V, the firings placed on I_cal by the channel's firing law), in the CI run named under Electrical characteristics. It gives the error of the window from the 16th to the 271st firing after enable against the same window on a settled I_cal. These benches hold the bitline at vbl, so they see the I_cal loop's own settling and not the bitline's.
 
 | en after the supply ramp | typ | slow | fast |
 |---|---|---|---|
 | 1 us | CI_PU_TYP | CI_PU_SLOW | CI_PU_FAST |
-| 150 us | CI_PW_TYP | CI_PW_SLOW | CI_PW_FAST |
+| 500 us | CI_PW_TYP | CI_PW_SLOW | CI_PW_FAST |
 
-`make powerup-long` runs the whole channel through CAL for both cases, and the recorded runs give its figures.
+`make powerup-long` runs the whole channel, every block extracted, from the same ramp through CAL, and compares the window from the 16th to the 271st firing with 255 settled periods of the same run. The recorded runs give its figures; in short:
+
+| en after the supply ramp | typ | slow | fast | Run |
+|---|---|---|---|---|
+| 1 us | +0.41% | -5.57% | +0.47% | revision a094e03 |
+| 150 us | +0.097% | -0.93% | +0.008% | revision a094e03 |
+| 500 us | +0.030% | +0.026% | +0.008% | a499bd2 |
 
 ### Windows after a column-current step
 
@@ -276,6 +282,6 @@ The I_cal mirror takes 42% of the channel's area, because its units are sized fo
 - At fast the cascode gate's pre-bias sits about 24 mV above its settled level while ana_en is low (schematic, scratch runs of an earlier session).
 - ifc_bias puts one 4.6u/30u unit (138 um2) of gate on vbn beside the mirror's own 1,600 um2, and makes its branches from local diodes. The first firing from a supply ramp takes 6.5 us at slow (`signoff sim signoff/ifcounter.toml powerup --corner slow` at revision 51b112f, extracted), and the I_cal loop's phase margin is 56.9 degrees with slow transistors and best-case passives (`make crossings` at revision 51b112f, extracted, in the recorded runs). The local diode is fed from the PMOS diode, so i_inv, i_dly and the keeper dip for about 2 us after ana_en rises, while the 1 uA reference pulls the tails' gates down.
 - The branches of ifc_bias spread by 0.7% to 1.7% (one sigma, 30 mismatch samples of the bias_branches bench at slow, extracted), which adds an estimated 0.06 ns of dead time at one sigma.
-- en must rise at least 150 us after the supply and ibias are up (Power-up). With en 1 us after a supply ramp the first calibration window is off by CI_PU_RANGE, against the 0.05% row, which stays open.
+- en must rise at least 500 us after the supply and ibias are up (Power-up), because the keeper current pre-biases the cascode gate slowly. With en 1 us after a supply ramp the first calibration window of the whole channel is off by -5.57% to +0.47% (`make powerup-long`, revision a094e03, extracted), and by CI_PU_RANGE on I_cal alone, against the 0.05% row, which stays open.
 - The model leaves noise out of the INL, and its comparator noise is an estimate from `.noise`.
 - The first window opens 2 us after column_enable rises. The bitline is then still about 15 mV low after a step from zero to 50% of full scale, which loses about 0.04 LSB in that window only (a hand estimate from the bitline step record).

@@ -139,6 +139,8 @@ These figures come from the named benches on the whole channel, run with `signof
 
 **Start-up runs slowed by the clock.** The startup bench took 19 minutes for each corner in CI (1,100 to 1,150 s, extracted ifc_core and ifc_ical, clean-clone run at revision 0b9bd6f), the longest of all and about a third of the CPU time of the whole sign-off. The 100 MHz clock was an analog pulse through 100 Ohm into the bridge of d_cosim, so ngspice stepped through two 0.2 ns edges every 10 ns although only the controller's RTL reads the clock. An 8 us scratch copy of the run at typ, on the same netlists, took 259 s with the analog clock and 89 s with a digital oscillator. The clock is now a d_osc straight into d_cosim. Its rising edges first sat 0.15 ns into each cycle, just after the analog edge's threshold, but en rose 1 us into the run at the same instant as a clock edge, and which of the two the controller saw first then depended on where ngspice put its time points. The rising edges now fall 5 ns into each cycle, so en is always taken half a cycle after it rises, and the first firing comes about 5 ns later than with the analog clock.
 
+**Power-up wait set by I_cal alone.** The wait before en after a supply ramp was first chosen from the ical_powerup benches, which run ifc_ical and ifc_bias alone with the bitline held at vbl: with en 150 us after the ramp they read +0.0005%, +0.006% and +0.001% at typ, slow and fast. `make powerup-long` then ran the whole channel from the same ramp (revision a094e03, every block extracted) and read +0.097%, -0.93% and +0.008% with en 150 us after it, with the 16th period 18% short at slow. While en is low, the input stage's keeper current of about 11 nA charges the cascode gate and its 6.3 pF compensation capacitor up from 0 V through the pre-bias replica, and the bitline follows the gate. A scratch copy of the deck with en held low read the gate at 0.22 V of its 0.40 V at slow 150 us after the ramp and the bitline at 0.09 V, and the gate within 1 mV of its level 67, 245 and 332 us after the ramp at fast, typ and slow. When en rose, I_cal was steered onto a bitline 160 mV below vbl, vbn dipped by 21 mV and then overshot by 22 mV, and the I_cal loop took about 150 us to recover. The datasheet now asks for en at least 500 us after the supply and ibias are up, and both wait benches raise en 500 us after the ramp; the whole channel then reads +0.030%, +0.026% and +0.008% (`make powerup-long`, revision a499bd2). A faster pre-bias, which would shorten the wait, needs a stronger charging path that stops at the replica's level, and is not built.
+
 **Compiled models missing outside signoff.** A deck run by plain ngspice stopped on an unknown pspnqs103va model, because the PSP models come from the kit's OSDI files. The test runner writes a .spiceinit that loads them beside each deck.
 
 ## Devices inside the model's range

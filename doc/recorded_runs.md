@@ -57,6 +57,32 @@ Every row is met at every crossing. The I_cal loop's margin at slow_bcs rose fro
 
 One clock cycle is about 0.009% of tcnt, so every error is within a cycle of the settled window. CAL ended 124.7 us after enable at slow and 104.9 us at fast on the drawn blocks. The run takes about 70 minutes for each corner with chgtol at 0.1 fC.
 
+## Calibration from a supply ramp through CAL
+
+`make powerup-long` runs the whole channel, every block extracted and joined by cells/ifc_channel.spice, from a 1 us ramp of the supply, the references and ibias with every node at 0 V. ana_en and cal rise together some time after the ramp and stay high, and the bench counts the firings itself as the controller does. The window from the 16th to the 271st firing after enable is compared with 255 times the mean of the last 100 periods of the same run; the drift is that mean against the mean of the 100 periods before. The project rows cal_window_powerup and cal_window_after_wait hold the same error within 0.05% on I_cal alone, from ifc_ical and ifc_bias with the bitline held at vbl.
+
+The runs with en 1 us and 150 us after the ramp were made on the circuits of revision a094e03, six runs side by side, in 29 minutes.
+
+| en after the ramp | Corner | First firing after enable | 271st firing after enable | Settled period | Drift | 16th period against settled | Window error |
+|---|---|---|---|---|---|---|---|
+| 1 us | typ | 4.92 us | 118.52 us | 425.56 ns | -0.0002% | -19.7% | +0.414% |
+| 1 us | slow | 6.52 us | 122.66 us | 463.35 ns | -0.026% | -30.5% | -5.565% |
+| 1 us | fast | 4.36 us | 109.33 us | 389.72 ns | -0.000% | -4.9% | +0.468% |
+| 150 us | typ | 1.08 us | 115.66 us | 425.56 ns | -0.000% | -1.9% | +0.097% |
+| 150 us | slow | 2.07 us | 124.62 us | 463.34 ns | -0.005% | -18.0% | -0.934% |
+| 150 us | fast | 0.78 us | 105.86 us | 389.72 ns | +0.000% | -1.0% | +0.008% |
+
+With en 1 us after the ramp, vbn still rises when the channel starts, and I_cal overshoots; at slow the periods are still 29% short at the 20th firing and 15% short at the 80th, and they overshoot the settled period by 5% near the 160th. With en 150 us after the ramp, the I_cal loop has settled, but the input stage's keeper current has not yet pre-biased the cascode gate: at slow the gate is at 0.22 V of its 0.40 V, and the bitline at 0.09 V. I_cal is then steered onto a bitline far below vbl, vbn dips by 21 mV and overshoots by 22 mV, and the periods at slow are 25% short at the 6th firing and within 0.04% only after about 300 firings. The ical_powerup benches hold the bitline at vbl and so do not see this. The datasheet now asks for en at least 500 us after the supply and ibias are up.
+
+The runs with en 500 us after the ramp were made on the circuits of revision a499bd2 (`signoff sim sim/records.toml powerup_long_wait --corner typ,slow,fast`, the wait half of `make powerup-long`), three runs side by side, in 30 minutes.
+
+| en after the ramp | Corner | First firing after enable | 271st firing after enable | Settled period | Drift | 16th period against settled | Window error |
+|---|---|---|---|---|---|---|---|
+| 500 us | typ | 0.77 us | 115.52 us | 425.56 ns | -0.000% | -0.07% | +0.030% |
+| 500 us | slow | 0.74 us | 125.73 us | 463.33 ns | -0.000% | -0.60% | +0.026% |
+| 500 us | fast | 0.78 us | 105.86 us | 389.72 ns | -0.000% | -1.0% | +0.008% |
+
+Every corner is within the 0.05% of the project rows with the datasheet's wait. The errors are still above the design review's 0.02% budget at typ and slow, because the counted periods still settle after the bitline's dip at enable (listed as cal_settling in signoff/pending).
 ## Bitline step response
 
 `make bitline-step` runs the channel at typ, slow and fast (recorded on the circuits of revision fdb5e16, where the bench was added) with the column current stepped from zero to 50% of full scale at 25 us after enable, and from 50% to 100% at 45 us, each step with a 1 ns edge. The figures are read against the bitline's settled level at 50% (the median of the 5 us before the second step), which is the reference of the bitline_regulation row. The recovery time runs from the step until the bitline stays within 5 mV of that level.
