@@ -55,7 +55,11 @@ Ribias ibias 0 1g
 Cibias ibias 0 0.5p
 Vbl vbl 0 {v_bl}
 Xical vdd 0 ibias vbn vbl vbl 0 nref nref ifc_ical
-Xbias vdd 0 vbn ana_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
+* The bias block is enabled from the operating point on, so that the short core runs see its
+* settled branches. In the channel its branches dip for about 2 us after ana_en rises, within
+* the firings that the controller discards.
+Vbias_en bias_en 0 {vdd}
+Xbias vdd 0 vbn bias_en tail_ota tail_cmp i_inv i_dly i_kp ifc_bias
 Vota tail_ota 0 0
 Vkp i_kp 0 {vdd}
 Vref vref 0 {v_ref}

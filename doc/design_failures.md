@@ -337,6 +337,8 @@ These figures come from the model bench at typ, with ifc_core and ifc_ical extra
 
 **Noise run that never settled.** With the node held at the static trip, the one-shot fired, cleared and fired again, so the operating point of the `.noise` run failed and its transient start never ended. The noise run now starves the one-shot's delay source, so the one-shot fires once and holds.
 
+**Core runs inside the bias block's enable dip.** With the bias block for a bank, the clean-clone CI run at revision 8531d67 gave the model an INL of 0.63, 0.58 and 0.70 LSB at typ, slow and fast, against 0.43, 0.50 and 0.51 LSB at revision 734ec94, and a comparator delay of 76 ns at 2% of full scale at fast, with a delay-law residual of 762 ps. The model's core runs raise ana_en 20 ns into the run and last two or three firings, 1.2 us at full scale, and the same ana_en enabled the bias block, whose branches dip for about 2 us after enable while the 1 uA reference pulls the tails' gates down. The fitted delays were those of a starved comparator and one-shot. The bias block in the model's core, trip and noise decks is now enabled from the operating point on, and the core keeps its own enable edge. `make bench BENCH=model CORNER=fast` then gave 3.13 ns at 2% of full scale, a residual of 35 ps, a dead time of 5.31 ns at full scale (5.55 ns in the deadtime bench) and an INL of 0.47 LSB. CI_MODEL_NOTE
+
 **Start-up run read as failed.** After the model bench took its start-up deck from benches/lib/controller.inc, it stopped at typ with 'startup: ngspice failed', although ngspice had finished. The harness brings cal_error out to an analog node, and ngspice lists that node in its log, where the bench's scan for the word error found it. The scan now matches whole words (error, aborted) and 'too small', and a test holds a log with cal_error that passes and three real ngspice messages that fail.
 
 **Delay at 2% of full scale.** Timed from the static trip, the comparator delay at 2% of full scale moved from 2.8 to 3.35 ns over three firings of one run, while the faster runs repeat within 3 ps. A few tens of uV of drift on vref is enough at that slope. The delay law is fitted with each point weighted by its slope, because a delay error moves the period in proportion to the current.
