@@ -67,36 +67,41 @@ The array must keep its column current off while column_enable is low. busy is h
 
 ## Results
 
-Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (at revision 734ec94 on 2026-12-23, 21 minutes on 8 cores). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined by cells/ifc_channel.spice with the wire capacitance of the drawn top. Every row of the specification is met, and `signoff run` ends in SIGNOFF PASS for every configuration, with the five planted faults caught. The datasheet (doc/datasheet.md) holds the same figures with the curves.
+Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (at revision 877086b on 2026-12-24, 29 minutes and 211 CPU-minutes on 8 cores; the same work less one model deck took 23 minutes and 165 CPU-minutes at revision 8531d67 an hour earlier, when the machine ran the unchanged DRC steps about 40% faster). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined by cells/ifc_channel.spice with the wire capacitance of the drawn top. Every row of the specification is met. Of the project's own rows, cal_window_powerup (the calibration window with en 1 us after a supply ramp) is not met and stands in signoff/pending, which is why `signoff run` ends in SIGNOFF OPEN for ifcounter; it ends in SIGNOFF PASS for the five block configurations, and the five planted faults are caught. The datasheet (doc/datasheet.md) holds the same figures with the curves.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| INL, best-fit from code transitions, 2% to 95% full scale | at most 1.5 LSB | 0.43 LSB | 0.50 LSB | 0.51 LSB | model |
-| INL stretch | at most 0.75 LSB | 0.43 LSB | 0.50 LSB | 0.51 LSB | model |
-| Model period at 50% full scale against the transistors | within 1% | +0.03% | +0.01% | -0.01% | model and extracted |
+| INL, best-fit from code transitions, 2% to 95% full scale | at most 1.5 LSB | 0.39 LSB | 0.46 LSB | 0.47 LSB | model |
+| INL stretch | at most 0.75 LSB | 0.39 LSB | 0.46 LSB | 0.47 LSB | model |
+| Model period at 50% full scale against the transistors | within 1% | -0.22% | -0.18% | -0.24% | model and extracted |
 | First code of a 1 uA input after calibration | 252 to 255 | 255 | 255 | 255 | model with the controller's RTL |
-| First conversion ends, from enable | at most 300 us | 226.1 us | 245.7 us | 207.6 us | model with the controller's RTL |
-| Firing period at 50% full scale | 720 to 880 ns at typ, 640 to 960 ns | 845.1 ns | 918.5 ns | 773.7 ns | extracted |
-| Firing period at 50% full scale, whole channel drawn | 720 to 880 ns at typ, 640 to 960 ns | 845.0 ns | 918.4 ns | 773.6 ns | extracted channel |
-| Dead time, comparator delay plus reset, at full scale | at most 8 ns | 6.06 ns | 7.50 ns | 5.68 ns | extracted |
-| Dead time stretch | at most 5 ns at slow | | 7.50 ns, missed | | extracted |
-| First firing after enable, with ifc_ctrl in d_cosim | at most 20 us | 0.72 us | 0.72 us | 0.73 us | extracted, and logic |
-| Residual gain error from the I_cal mirror, 3 sigma of 30 samples | within 1% | -0.58% to +0.46% | | | extracted |
-| Bitline deviation, 2% to 100% full scale | at most 5 mV | 3.25 mV | 3.76 mV | 3.08 mV | extracted |
-| Loop phase margin, 2% to 100% full scale | at least 55 degrees | 62.5 | 64.7 | 59.9 | extracted |
-| Net integrating-node leakage at zero input | at most 1 nA at fast | | | 0.25 nA (0.41 nA at 1.08 V) | extracted |
-| Analog power at full scale | at most 90 uW at typ | 41.1 uW | | | extracted |
+| First conversion ends, from enable | at most 300 us | 225.5 us | 245.4 us | 206.9 us | model with the controller's RTL |
+| Firing period at 50% full scale | 720 to 880 ns at typ, 640 to 960 ns | 845.7 ns | 919.7 ns | 774.4 ns | extracted |
+| Firing period at 50% full scale, whole channel drawn | 720 to 880 ns at typ, 640 to 960 ns | 845.4 ns | 919.3 ns | 774.0 ns | extracted channel |
+| Dead time, comparator delay plus reset, at full scale | at most 8 ns | 5.93 ns | 7.37 ns | 5.55 ns | extracted |
+| Dead time stretch | at most 5 ns at slow | | 7.37 ns, missed | | extracted |
+| First firing after enable, with ifc_ctrl in d_cosim | at most 20 us | 0.77 us | 0.74 us | 0.78 us | extracted, and logic |
+| Residual gain error from the I_cal mirror, 3 sigma of 30 samples | within 1% | -0.52% to +0.38% | | | extracted |
+| Bitline deviation, 2% to 100% full scale | at most 5 mV | 3.80 mV | 4.42 mV | 3.51 mV | extracted |
+| Loop phase margin, 2% to 100% full scale | at least 55 degrees | 61.0 | 63.0 | 58.6 | extracted |
+| Net integrating-node leakage at zero input | at most 1 nA at fast | | | 0.30 nA (0.47 nA at 1.08 V) | extracted |
+| Analog power at full scale | at most 90 uW at typ | 41.6 uW | | | extracted |
 | Controller bench failures, and unknown outputs after reset | 0 | 0 of 17, 0 | | | RTL in Verilator and Icarus |
 | Setup and hold slack of the routed controller, slow and fast Liberty, 5% derate | at least 0 | 3.71 ns, 0.13 ns | | | routed layout |
 | Violations after routing | 0 | 0 | | | routed layout |
 | Cascode own gain (project row) | at least 100 | 165 | 131 | 177 | extracted |
 | Bitline loop DC gain (project row) | at least 40 dB | 45.6 dB | 45.4 dB | 42.3 dB | extracted |
-| Calibration window error from start-up (project row) | within 0.02% | -0.0039% | -0.0117% | -0.0088% | extracted, and logic |
-| I_cal diode amplifier phase margin (project row) | at least 45 degrees | 63.1 | 63.7 | 55.1 | extracted |
+| Calibration window error from start-up (project row) | within 0.02% | +0.018% | +0.004% | +0.005% | extracted, and logic |
+| I_cal diode amplifier phase margin (project row) | at least 45 degrees | 54.7 | 58.2 | 57.0 | extracted |
 | Runs that complete and fire once a period, 2% to 100% full scale (project rows) | every run | 11 of 11 | 11 of 11 | 11 of 11 | extracted |
-| First firing from a supply ramp (project row) | at most 20 us | 6.00 us | 7.90 us | 5.49 us | extracted |
-| Leakage, worst of 30 mismatch samples (project row) | at most 1 nA at fast | | | 0.37 nA | extracted input stage and bias, schematic integrator |
+| Window 2 us after a column-current step of 5% to 95% and back, worst direction (project row) | at most 0.1 LSB | 0.023 LSB | 0.021 LSB | 0.037 LSB | extracted |
+| Calibration window with en 1 us after a supply ramp, on I_cal alone (project row) | within 0.05% | +1.20%, not met | -0.39%, not met | +0.40%, not met | extracted |
+| Calibration window with en 500 us after a supply ramp, on I_cal alone (project row) | within 0.05% | +0.0004% | +0.0005% | +0.0010% | extracted |
+| First firing from a supply ramp (project row) | at most 20 us | 4.92 us | 6.52 us | 4.36 us | extracted |
+| Leakage, worst of 30 mismatch samples (project row) | at most 1 nA at fast | | | 0.39 nA | extracted input stage and bias, schematic integrator |
 | Leakage at 1.08 V, worst of 30 mismatch samples (project row) | at most 1 nA at fast | | | 0.52 nA | extracted input stage and bias, schematic integrator |
+
+The startup bench reads the calibration window against the last ten periods of a 40 us run, which are not yet settled. Against 255 periods settled over 260 us, the whole channel from a supply ramp with en 500 us after it reads +0.030%, +0.026% and +0.008% (`make powerup-long`, in doc/recorded_runs.md), over that row's 0.02% at typ and slow; signoff/pending lists it. With en 1 us after the ramp the whole channel reads +0.41%, -5.57% and +0.47%, so the datasheet asks for en at least 500 us after the supply and ibias are up.
 
 The drawn blocks pass their own configurations in the same run, each with KLayout's DRC deck, LVS by Magic and netgen, its LEF abstract and one row on the block alone (extracted).
 
@@ -106,14 +111,15 @@ The drawn blocks pass their own configurations in the same run, each with KLayou
 | ifc_core | The same over 30 mismatch samples, each at most 8 ns | | 6.85 to 7.51 ns | |
 | ifc_input | Cascode own gain of the stage alone (input_stage), at least 100 | 165 | 131 | 177 |
 | ifc_ical | Mirror error of I_cal (ical_mirror), within 0.1% | +0.018% | +0.003% | +0.016% |
-| ifc_bias | Worst bias branch against its design current (bias_branches), within 4% | -0.87% | -3.26% | +1.45% |
-| ifc_channel | Firing period at 50% of full scale, whole channel extracted (channel) | 845.0 ns | 918.4 ns | 773.6 ns |
+| ifc_bias | Worst bias branch against its design current (bias_branches), within 4% | +1.23% | -2.08% | +1.78% |
+| ifc_bias | Drawn area, at most 5,000 um2 | 4,619.6 um2 | | |
+| ifc_channel | Firing period at 50% of full scale, whole channel extracted (channel) | 845.4 ns | 919.3 ns | 774.0 ns |
 
-The leak_mc bench includes ifc_integrator as a schematic, because it is a part of ifc_core and the extracted core has no separate integrator. The runs too long for CI (300 mismatch samples, the crossings of the specification's ranges, the calibration past CAL and the bitline's step response) are in doc/recorded_runs.md, with the revision of the circuits that each one was made on.
+The leak_mc bench includes ifc_integrator as a schematic, because it is a part of ifc_core and the extracted core has no separate integrator. The runs too long for CI (300 mismatch samples, the crossings of the specification's ranges, the calibration past CAL, the calibration from a supply ramp through CAL and the bitline's step response) are in doc/recorded_runs.md, with the revision of the circuits that each one was made on.
 
 ![Channel at half of full scale, typical corner](doc/plots/channel_typ.png)
 
-The plot was drawn by `python -m ifcounter.plot channel` (the plotting step of `make channel`) from the channel bench at typ of that same CI run, with every block extracted, so its period is the table's 845.1 ns. After enable the bitline dips by about 100 mV under the column-current step and recovers in about 5 us, because the regulation loop is kept slow for its phase margin at 2% of full scale.
+The plot was drawn by `python -m ifcounter.plot channel` (the plotting step of `make channel`) from the channel bench at typ of that same CI run, with every block extracted, so its period is the table's 845.7 ns. After enable the bitline dips by about 100 mV under the column-current step and recovers in about 5 us, because the regulation loop is kept slow for its phase margin at 2% of full scale.
 
 ## Running it
 

@@ -76,8 +76,8 @@ The references carry DC current, so their sources must be sized for the number o
 
 | Pin | DC load of one channel | Full scale, typ |
 |---|---|---|
-| vr | Drawn, equal to the column current, because each firing takes C (Vr - Vtrip), about 0.4 pC, from vr | 1.003 uA |
-| vbl | About 0.16 uA out of the channel at any input, which the vbl source must sink. It comes from the I_cal steering replica and the cascode gate's pre-bias replica | 0.156 uA |
+| vr | Drawn, equal to the column current, because each firing takes C (Vr - Vtrip), about 0.4 pC, from vr | 1.007 uA |
+| vbl | About 0.16 uA out of the channel at any input, which the vbl source must sink. It comes from the I_cal steering replica and the cascode gate's pre-bias replica | 0.155 uA |
 | vref | None, vref drives only the comparator's gate | |
 | ibias | 1 uA into the pin, which sets full scale and I_cal | |
 
@@ -118,10 +118,10 @@ The first conversion after enable is predicted by the model bench, in the CI run
 
 | Event, from enable | typ | slow | fast |
 |---|---|---|---|
-| First firing (transistors) | 0.72 us | 0.72 us | 0.73 us |
-| End of CAL, column_enable rises | 115.6 us | 125.7 us | 106.1 us |
-| T_cnt | 10,852 cycles | 11,805 cycles | 9,950 cycles |
-| First done (model with the logic) | 226.1 us | 245.7 us | 207.6 us |
+| First firing (transistors) | 0.77 us | 0.74 us | 0.78 us |
+| End of CAL, column_enable rises | 115.3 us | 125.5 us | 105.8 us |
+| T_cnt | 10,818 cycles | 11,782 cycles | 9,914 cycles |
+| First done (model with the logic) | 225.5 us | 245.4 us | 206.9 us |
 | First code of a 1 uA input | 255 | 255 | 255 |
 
 ![First conversion after enable](plots/first_conversion.png)
@@ -134,8 +134,8 @@ The first table comes from the ical_powerup and ical_powerup_wait benches (ifc_i
 
 | en after the supply ramp | typ | slow | fast |
 |---|---|---|---|
-| 1 us | CI_PU_TYP | CI_PU_SLOW | CI_PU_FAST |
-| 500 us | CI_PW_TYP | CI_PW_SLOW | CI_PW_FAST |
+| 1 us | +1.20% | -0.39% | +0.40% |
+| 500 us | +0.0004% | +0.0005% | +0.0010% |
 
 `make powerup-long` runs the whole channel, every block extracted, from the same ramp through CAL, and compares the window from the 16th to the 271st firing with 255 settled periods of the same run. The recorded runs give its figures; in short:
 
@@ -143,20 +143,20 @@ The first table comes from the ical_powerup and ical_powerup_wait benches (ifc_i
 |---|---|---|---|---|
 | 1 us | +0.41% | -5.57% | +0.47% | revision a094e03 |
 | 150 us | +0.097% | -0.93% | +0.008% | revision a094e03 |
-| 500 us | +0.030% | +0.026% | +0.008% | a499bd2 |
+| 500 us | +0.030% | +0.026% | +0.008% | revision a499bd2 |
 
 ### Windows after a column-current step
 
 When the column current steps, the bitline first takes the difference from its own capacitance, and the regulation loop brings it back within a few microseconds. The firing train meanwhile runs ahead of or behind the settled train of the new current, so a window that opens soon after the step counts a fraction of a firing more or less. You should therefore open a window at least 2 us after the column current changes. SETTLE provides this after calibration. Between back-to-back windows the array must keep its current steady, or lower start and raise it again at least 2 us after the change.
 
-The figures below come from the step bench (`signoff sim signoff/ifcounter.toml step --corner typ,slow,fast`, at revision f44a710) on the extracted blocks. The channel settles at the first current, the column current then steps in 1 ns, and the error is the count of one window against the settled train of the new current, in LSB (one firing). A positive error means that the window counts more firings than the settled train. The row holds a window that opens 2 us after the step to 0.1 LSB.
+The figures below come from the step bench of the CI run named under Electrical characteristics, on the extracted blocks. The channel settles at the first current, the column current then steps in 1 ns, and the error is the count of one window against the settled train of the new current, in LSB (one firing). A positive error means that the window counts more firings than the settled train. The row holds a window that opens 2 us after the step to 0.1 LSB.
 
 | Step | Window opens | typ | slow | fast |
 |---|---|---|---|---|
 | 5% to 95% of full scale | at the step | -0.028 LSB | -0.028 LSB | -0.036 LSB |
 | 5% to 95% of full scale | worst within the first 2 us | +0.128 LSB | +0.111 LSB | +0.173 LSB |
 | 5% to 95% of full scale | 2 us after the step | +0.020 LSB | +0.020 LSB | +0.026 LSB |
-| 95% to 5% of full scale | at the step | +0.035 LSB | +0.024 LSB | +0.043 LSB |
+| 95% to 5% of full scale | at the step | +0.048 LSB | +0.024 LSB | +0.038 LSB |
 | 95% to 5% of full scale | worst within the first 2 us | -0.106 LSB | -0.095 LSB | -0.133 LSB |
 | 95% to 5% of full scale | 2 us after the step | -0.023 LSB | -0.022 LSB | -0.037 LSB |
 
@@ -164,7 +164,7 @@ A window that opens exactly at the step reads close to the settled train, becaus
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (at revision 734ec94 on 2026-12-23, 21 minutes on 8 cores). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined as in cells/ifc_channel.spice with the wire capacitance of the drawn top. The Source column says what the figure rests on:
+Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (at revision 877086b on 2026-12-24, 29 minutes on 8 cores). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined as in cells/ifc_channel.spice with the wire capacitance of the drawn top. The Source column says what the figure rests on:
 
 - *model*: the linearity model, fitted at that corner on runs of the extracted blocks.
 - *extracted*: transistor runs of the extracted blocks.
@@ -173,19 +173,19 @@ Every figure below comes from `signoff run` on the configurations in signoff/, r
 
 | Parameter | Condition | Limit | typ | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| INL | best-fit from code transitions, 2% to 95% of full scale, after calibration | at most 1.5 LSB (stretch 0.75 LSB) | 0.43 LSB | 0.50 LSB | 0.51 LSB | model | model |
-| Model against transistors | firing period at 50% of full scale | within 1% | +0.03% | +0.01% | -0.01% | model and extracted | model |
+| INL | best-fit from code transitions, 2% to 95% of full scale, after calibration | at most 1.5 LSB (stretch 0.75 LSB) | 0.39 LSB | 0.46 LSB | 0.47 LSB | model | model |
+| Model against transistors | firing period at 50% of full scale | within 1% | -0.22% | -0.18% | -0.24% | model and extracted | model |
 | First code | 1 uA input, first conversion after calibration | 252 to 255 | 255 | 255 | 255 | model with RTL | model |
-| First conversion time | from enable to the first done | at most 300 us | 226.1 us | 245.7 us | 207.6 us | model with RTL | model |
-| First firing | from enable | at most 20 us | 0.72 us | 0.72 us | 0.73 us | extracted with RTL | startup |
-| Firing period | 50% of full scale | 720 to 880 ns at typ, 640 to 960 ns | 845.1 ns | 918.5 ns | 773.7 ns | extracted | channel |
-| Firing period | 50% of full scale | 720 to 880 ns at typ, 640 to 960 ns | 845.0 ns | 918.4 ns | 773.6 ns | extracted channel | channel |
-| Dead time | comparator delay plus reset, full scale | at most 8 ns (stretch 5 ns at slow) | 6.06 ns | 7.50 ns | 5.68 ns | extracted | deadtime |
-| Residual gain error | I_cal mismatch, 3 sigma of 30 samples at typ | within 1% | -0.58% to +0.46% | | | extracted | ical |
-| Bitline deviation | from its 50% value, 2% to 100% of full scale | at most 5 mV | 3.25 mV | 3.76 mV | 3.08 mV | extracted | bitline |
-| Bitline loop phase margin | 2% to 100% of full scale | at least 55 degrees | 62.5 | 64.7 | 59.9 | extracted | loop |
-| Net node leakage | zero input, 85 C | at most 1 nA at fast | | | 0.25 nA | extracted | leak |
-| Analog power | full scale | at most 90 uW at typ | 41.1 uW | | | extracted | power |
+| First conversion time | from enable to the first done | at most 300 us | 225.5 us | 245.4 us | 206.9 us | model with RTL | model |
+| First firing | from enable | at most 20 us | 0.77 us | 0.74 us | 0.78 us | extracted with RTL | startup |
+| Firing period | 50% of full scale | 720 to 880 ns at typ, 640 to 960 ns | 845.7 ns | 919.7 ns | 774.4 ns | extracted | channel |
+| Firing period | 50% of full scale | 720 to 880 ns at typ, 640 to 960 ns | 845.4 ns | 919.3 ns | 774.0 ns | extracted channel | channel |
+| Dead time | comparator delay plus reset, full scale | at most 8 ns (stretch 5 ns at slow) | 5.93 ns | 7.37 ns | 5.55 ns | extracted | deadtime |
+| Residual gain error | I_cal mismatch, 3 sigma of 30 samples at typ | within 1% | -0.52% to +0.38% | | | extracted | ical |
+| Bitline deviation | from its 50% value, 2% to 100% of full scale | at most 5 mV | 3.80 mV | 4.42 mV | 3.51 mV | extracted | bitline |
+| Bitline loop phase margin | 2% to 100% of full scale | at least 55 degrees | 61.0 | 63.0 | 58.6 | extracted | loop |
+| Net node leakage | zero input, 85 C | at most 1 nA at fast | | | 0.30 nA | extracted | leak |
+| Analog power | full scale | at most 90 uW at typ | 41.6 uW | | | extracted | power |
 | Controller bench | self-checking checks that fail | 0 | 0 of 17 | | | RTL | logic |
 | Controller reset | output bits unknown after reset | 0 | 0 | | | RTL | logic |
 | Setup slack | worst of slow and fast Liberty, 5% derate | at least 0 | 3.71 ns | | | routed | flow |
@@ -198,36 +198,42 @@ The project holds these further rows from its design review:
 |---|---|---|---|---|---|---|---|
 | Cascode own gain | | at least 100 | 165 | 131 | 177 | extracted | bitline |
 | Bitline loop DC gain | | at least 40 dB | 45.6 dB | 45.4 dB | 42.3 dB | extracted | loop |
-| Calibration window error | counted window against settled periods | within 0.02% | -0.0039% | -0.0117% | -0.0088% | extracted with RTL | startup |
-| I_cal amplifier phase margin | | at least 45 degrees | 63.1 | 63.7 | 55.1 | extracted | ical_loop |
-| Net node leakage at low supply | zero input, 85 C, 1.08 V | at most 1 nA | | | 0.41 nA | extracted | leak |
-| Net node leakage under mismatch | worst of 30 samples | at most 1 nA | | | 0.37 nA | extracted, integrator schematic | leak_mc |
+| Calibration window error | counted window against settled periods | within 0.02% | +0.018% | +0.004% | +0.005% | extracted with RTL | startup |
+| I_cal amplifier phase margin | | at least 45 degrees | 54.7 | 58.2 | 57.0 | extracted | ical_loop |
+| Net node leakage at low supply | zero input, 85 C, 1.08 V | at most 1 nA | | | 0.47 nA | extracted | leak |
+| Net node leakage under mismatch | worst of 30 samples | at most 1 nA | | | 0.39 nA | extracted, integrator schematic | leak_mc |
 | Net node leakage under mismatch at low supply | worst of 30 samples, 1.08 V | at most 1 nA | | | 0.52 nA | extracted, integrator schematic | leak_mc |
 | Channel runs that complete and fire once a period | 11 inputs from 2% to 100% of full scale | every run | 11 of 11 | 11 of 11 | 11 of 11 | extracted | sweep |
-| First firing from a supply ramp | every node at 0 V | at most 20 us | 6.00 us | 7.90 us | 5.49 us | extracted | powerup |
+| First firing from a supply ramp | every node at 0 V | at most 20 us | 4.92 us | 6.52 us | 4.36 us | extracted | powerup |
 | Dead time of ifc_core alone under mismatch | worst of 30 samples | at most 8 ns | | 7.51 ns | | extracted | core_deadtime |
-| Worst bias branch against its design current | ifc_bias alone | within 4% | -0.87% | -3.26% | +1.45% | extracted | bias_branches |
+| Worst bias branch against its design current | ifc_bias alone | within 4% | +1.23% | -2.08% | +1.78% | extracted | bias_branches |
+| Drawn area of ifc_bias | bounding box | at most 5,000 um2 | 4,619.6 um2 | | | layout | area |
+| Window after a column-current step | opened 2 us after a step of 5% to 95% of full scale or back, worse direction | at most 0.1 LSB | 0.023 LSB | 0.021 LSB | 0.037 LSB | extracted | step |
+| Calibration window from a supply ramp | en 1 us after the ramp, on I_cal alone, 16th to 271st firing | within 0.05% | +1.20%, not met | -0.39%, not met | +0.40%, not met | extracted | ical_powerup |
+| Calibration window after the wait | en 500 us after the ramp, on I_cal alone | within 0.05% | +0.0004% | +0.0005% | +0.0010% | extracted | ical_powerup_wait |
+
+The calibration window error of the startup bench is read against the last ten periods of a 40 us run, which are not yet settled; against settled periods the whole channel reads +0.030%, +0.026% and +0.008% with en 500 us after a supply ramp (Power-up), which signoff/pending lists against that row. The row of the 1 us case stands open in signoff/pending.
 
 The model bench also prints what it fitted. These are the terms behind the INL:
 
 | Model parameter | typ | slow | fast |
 |---|---|---|---|
 | Node capacitance (core and input stage) | 0.807 pF | 0.881 pF | 0.733 pF |
-| Charge per firing | 0.419 pC | 0.455 pC | 0.384 pC |
-| Comparator delay at full scale, at 2% | 3.37 ns, 3.04 ns | 4.04 ns, 3.64 ns | 3.21 ns, 2.77 ns |
-| Reset width | 2.60 ns | 3.36 ns | 2.39 ns |
-| Net node leakage, worst level | 0.18 nA | 0.22 nA | 0.25 nA |
-| I_cal | 0.9995 uA | 0.9994 uA | 0.9989 uA |
+| Charge per firing | 0.418 pC | 0.455 pC | 0.383 pC |
+| Comparator delay at full scale, at 2% | 3.37 ns, 3.21 ns | 3.95 ns, 3.89 ns | 3.23 ns, 3.13 ns |
+| Reset width | 2.32 ns | 3.07 ns | 2.08 ns |
+| Net node leakage, worst level | 0.18 nA | 0.22 nA | 0.30 nA |
+| I_cal | 0.9996 uA | 0.9995 uA | 0.9995 uA |
 | kT/C noise per reset | 72 uV | 65 uV | 82 uV |
-| Comparator jitter per firing (estimate from .noise) | 191 ps | 203 ps | 194 ps |
+| Comparator jitter per firing (estimate from .noise) | 190 ps | 207 ps | 193 ps |
 
-The comparator noise is an estimate from a `.noise` run at the static trip, because ngspice has no periodic noise analysis and its devices are silent in a transient. kT/C noise and jitter add to each period independently. With the figures fitted at fast (194 ps of jitter, and 82 uV of kT/C noise, or about 60 ps of period at full scale, at each firing), the end of 255 periods moves by about 3.2 ns rms against a 383 ns period, which is 0.008 LSB by hand calculation, so noise is left out of the INL figure.
+The comparator noise is an estimate from a `.noise` run at the static trip, because ngspice has no periodic noise analysis and its devices are silent in a transient. kT/C noise and jitter add to each period independently. With the figures fitted at fast (193 ps of jitter, and 82 uV of kT/C noise, or about 60 ps of period at full scale, at each firing), the end of 255 periods moves by about 3.2 ns rms against a 383 ns period, which is 0.008 LSB by hand calculation, so noise is left out of the INL figure.
 
 ## Typical performance
 
-The curves are drawn by `make datasheet-plots` (ifcounter/datasheet.py) from the tables of the same signoff run, and from `make bitline-step` for the bitline's step response.
+The curves are drawn by `make datasheet-plots` (ifcounter/datasheet.py) from the tables of the CI run named under Electrical characteristics, and from `make bitline-step` for the bitline's step response.
 
-The model's transfer curve after calibration is straight to within 0.51 LSB at every corner. The bow comes from the dead time and from the comparator delay, which grows as the input slope falls. It is the same at slow and fast, because the larger dead time at slow comes with a larger charge per firing.
+The model's transfer curve after calibration is straight to within 0.47 LSB at every corner. The bow comes mostly from the dead time; the comparator delay moves by at most 0.8 ns over the input range, highest near half of full scale. It is about the same at slow and fast, because the larger dead time at slow comes with a larger charge per firing.
 
 ![Transfer curve and INL, model](plots/transfer_inl.png)
 
@@ -275,13 +281,13 @@ The I_cal mirror takes 42% of the channel's area, because its units are sized fo
 
 ## Limitations
 
-- The dead time at slow is 7.50 ns on the extracted blocks. It meets the 8 ns row but misses the 5 ns stretch goal and the design review's 6 ns budget. The model shows what it costs, 0.50 LSB of INL at slow.
+- The dead time at slow is 7.37 ns on the extracted blocks. It meets the 8 ns row but misses the 5 ns stretch goal and the design review's 6 ns budget. The model shows what it costs, 0.46 LSB of INL at slow.
 - The reset switch sits in the vdd well, so vr must never rise above vdd, also while the supply ramps.
 - The leak_mc bench takes the integrator as a schematic, because the extracted ifc_core has no separate integrator. The switch's drain and the integrating capacitor carry no wiring of their own there.
-- The first counted calibration periods spread by up to 0.25% at fast while the I_cal loop settles after enable (startup bench, extracted). The counted window itself is within 0.02% of settled periods.
+- The first counted calibration periods spread by up to 0.60% at fast while the I_cal loop settles after enable (startup bench, extracted). The counted window is within 0.02% of the last periods of a 40 us run, but +0.030% and +0.026% off settled periods at typ and slow (`make powerup-long`, en 500 us after a supply ramp).
 - At fast the cascode gate's pre-bias sits about 24 mV above its settled level while ana_en is low (schematic, scratch runs of an earlier session).
 - ifc_bias puts one 4.6u/30u unit (138 um2) of gate on vbn beside the mirror's own 1,600 um2, and makes its branches from local diodes. The first firing from a supply ramp takes 6.5 us at slow (`signoff sim signoff/ifcounter.toml powerup --corner slow` at revision 51b112f, extracted), and the I_cal loop's phase margin is 56.9 degrees with slow transistors and best-case passives (`make crossings` at revision 51b112f, extracted, in the recorded runs). The local diode is fed from the PMOS diode, so i_inv, i_dly and the keeper dip for about 2 us after ana_en rises, while the 1 uA reference pulls the tails' gates down.
 - The branches of ifc_bias spread by 0.7% to 1.7% (one sigma, 30 mismatch samples of the bias_branches bench at slow, extracted), which adds an estimated 0.06 ns of dead time at one sigma.
-- en must rise at least 500 us after the supply and ibias are up (Power-up), because the keeper current pre-biases the cascode gate slowly. With en 1 us after a supply ramp the first calibration window of the whole channel is off by -5.57% to +0.47% (`make powerup-long`, revision a094e03, extracted), and by CI_PU_RANGE on I_cal alone, against the 0.05% row, which stays open.
+- en must rise at least 500 us after the supply and ibias are up (Power-up), because the keeper current pre-biases the cascode gate slowly. With en 1 us after a supply ramp the first calibration window of the whole channel is off by -5.57% to +0.47% (`make powerup-long`, revision a094e03, extracted), and by -0.39% to +1.20% on I_cal alone (ical_powerup bench, CI run named under Electrical characteristics), against the 0.05% row, which stays open.
 - The model leaves noise out of the INL, and its comparator noise is an estimate from `.noise`.
 - The first window opens 2 us after column_enable rises. The bitline is then still about 15 mV low after a step from zero to 50% of full scale, which loses about 0.04 LSB in that window only (a hand estimate from the bitline step record).

@@ -141,6 +141,8 @@ These figures come from the named benches on the whole channel, run with `signof
 
 **Power-up wait set by I_cal alone.** The wait before en after a supply ramp was first chosen from the ical_powerup benches, which run ifc_ical and ifc_bias alone with the bitline held at vbl: with en 150 us after the ramp they read +0.0005%, +0.006% and +0.001% at typ, slow and fast. `make powerup-long` then ran the whole channel from the same ramp (revision a094e03, every block extracted) and read +0.097%, -0.93% and +0.008% with en 150 us after it, with the 16th period 18% short at slow. While en is low, the input stage's keeper current of about 11 nA charges the cascode gate and its 6.3 pF compensation capacitor up from 0 V through the pre-bias replica, and the bitline follows the gate. A scratch copy of the deck with en held low read the gate at 0.22 V of its 0.40 V at slow 150 us after the ramp and the bitline at 0.09 V, and the gate within 1 mV of its level 67, 245 and 332 us after the ramp at fast, typ and slow. When en rose, I_cal was steered onto a bitline 160 mV below vbl, vbn dipped by 21 mV and then overshot by 22 mV, and the I_cal loop took about 150 us to recover. The datasheet now asks for en at least 500 us after the supply and ibias are up, and both wait benches raise en 500 us after the ramp; the whole channel then reads +0.030%, +0.026% and +0.008% (`make powerup-long`, revision a499bd2). A faster pre-bias, which would shorten the wait, needs a stronger charging path that stops at the replica's level, and is not built.
 
+**Calibration window read against unsettled periods.** With en 500 us after a supply ramp, `make powerup-long` (revision a499bd2, every block extracted) read the counted window +0.030%, +0.026% and +0.008% off 255 periods settled over 260 us at typ, slow and fast, while the startup bench of the CI runs reads the cal_window_error row at +0.018%, +0.004% and +0.005% against its 0.02%. The startup bench takes the settled period from the last ten periods of a 40 us run. In the long run those periods are still +0.027%, +0.050% and +0.009% above the settled period, because with one bias unit on vbn the I_cal loop overshoots by about 0.36% after enable (typ, 20th firing) and settles over about 80 us. The row's figure therefore reads low, and the whole channel is over the row at typ and slow. The bench is unchanged, because a startup run long enough for a settled reference would take an estimated 25 CPU-minutes a corner; signoff/pending lists the miss, and the mend belongs to the I_cal loop's recovery after enable.
+
 **Compiled models missing outside signoff.** A deck run by plain ngspice stopped on an unknown pspnqs103va model, because the PSP models come from the kit's OSDI files. The test runner writes a .spiceinit that loads them beside each deck.
 
 ## Devices inside the model's range
@@ -337,7 +339,7 @@ These figures come from the model bench at typ, with ifc_core and ifc_ical extra
 
 **Noise run that never settled.** With the node held at the static trip, the one-shot fired, cleared and fired again, so the operating point of the `.noise` run failed and its transient start never ended. The noise run now starves the one-shot's delay source, so the one-shot fires once and holds.
 
-**Core runs inside the bias block's enable dip.** With the bias block for a bank, the clean-clone CI run at revision 8531d67 gave the model an INL of 0.63, 0.58 and 0.70 LSB at typ, slow and fast, against 0.43, 0.50 and 0.51 LSB at revision 734ec94, and a comparator delay of 76 ns at 2% of full scale at fast, with a delay-law residual of 762 ps. The model's core runs raise ana_en 20 ns into the run and last two or three firings, 1.2 us at full scale, and the same ana_en enabled the bias block, whose branches dip for about 2 us after enable while the 1 uA reference pulls the tails' gates down. The fitted delays were those of a starved comparator and one-shot. The bias block in the model's core, trip and noise decks is now enabled from the operating point on, and the core keeps its own enable edge. `make bench BENCH=model CORNER=fast` then gave 3.13 ns at 2% of full scale, a residual of 35 ps, a dead time of 5.31 ns at full scale (5.55 ns in the deadtime bench) and an INL of 0.47 LSB. CI_MODEL_NOTE
+**Core runs inside the bias block's enable dip.** With the bias block for a bank, the clean-clone CI run at revision 8531d67 gave the model an INL of 0.63, 0.58 and 0.70 LSB at typ, slow and fast, against 0.43, 0.50 and 0.51 LSB at revision 734ec94, and a comparator delay of 76 ns at 2% of full scale at fast, with a delay-law residual of 762 ps. The model's core runs raise ana_en 20 ns into the run and last two or three firings, 1.2 us at full scale, and the same ana_en enabled the bias block, whose branches dip for about 2 us after enable while the 1 uA reference pulls the tails' gates down. The fitted delays were those of a starved comparator and one-shot. The bias block in the model's core, trip and noise decks is now enabled from the operating point on, and the core keeps its own enable edge. `make bench BENCH=model CORNER=fast` then gave 3.13 ns at 2% of full scale, a residual of 35 ps, a dead time of 5.31 ns at full scale (5.55 ns in the deadtime bench) and an INL of 0.47 LSB. The CI run at revision 877086b gave 0.39, 0.46 and 0.47 LSB at typ, slow and fast, with the delay at 2% of full scale at 3.21, 3.89 and 3.13 ns and residuals of 19 to 35 ps. The model's period at 50% of full scale is now 0.22%, 0.18% and 0.24% shorter than the channel's (within the 1% row), against +0.03%, +0.01% and -0.01% at revision 734ec94, when the channel bench still averaged unsettled periods and the bias block had no enable dip; the rest of that difference was not traced.
 
 **Start-up run read as failed.** After the model bench took its start-up deck from benches/lib/controller.inc, it stopped at typ with 'startup: ngspice failed', although ngspice had finished. The harness brings cal_error out to an analog node, and ngspice lists that node in its log, where the bench's scan for the word error found it. The scan now matches whole words (error, aborted) and 'too small', and a test holds a log with cal_error that passes and three real ngspice messages that fail.
 
