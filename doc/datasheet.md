@@ -198,7 +198,7 @@ The project holds these further rows from its design review:
 |---|---|---|---|---|---|---|---|
 | Cascode own gain | | at least 100 | 165 | 131 | 177 | extracted | bitline |
 | Bitline loop DC gain | | at least 40 dB | 45.6 dB | 45.4 dB | 42.3 dB | extracted | loop |
-| Calibration window error | counted window against settled periods | within 0.02% | +0.018% | +0.004% | +0.005% | extracted with RTL | startup |
+| Calibration window error | counted window against the last ten periods of a 40 us run, which are not yet settled (see below) | within 0.02% | +0.018% | +0.004% | +0.005% | extracted with RTL | startup |
 | I_cal amplifier phase margin | | at least 45 degrees | 54.7 | 58.2 | 57.0 | extracted | ical_loop |
 | Net node leakage at low supply | zero input, 85 C, 1.08 V | at most 1 nA | | | 0.47 nA | extracted | leak |
 | Net node leakage under mismatch | worst of 30 samples | at most 1 nA | | | 0.39 nA | extracted, integrator schematic | leak_mc |

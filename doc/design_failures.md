@@ -20,7 +20,7 @@ These figures come from scratch decks of ifc_ical and ifc_bias, with an ideal so
 
 **Break inductor too small.** The I_cal amplifier's loop bench first broke the loop with a 1e12 H inductor, which still moved the phase by 3 degrees at 0.1 Hz and pulled the gain down below about 30 mHz. It now uses 1e15 H. The loop's phase margin is 46.3 degrees at fast and 85 C, close to its 45 degree row, so any change to the load on vbn or to the diode units must be followed by that bench.
 
-**Calibration window from a supply ramp.** From a 1 us supply ramp with ana_en and cal raised 1 us later, the ical_powerup bench (ifc_ical and ifc_bias alone, bitline held at vbl, the firings placed on I_cal by the channel's firing law) read -0.47%, -0.72% and -1.32% at typ, slow and fast on the extracted blocks, against the 0.05% row. Two effects add up. The amplifier sources through its PMOS mirror without limit but sinks only XMa's 0.15 uA, so vbn overshoots while the 100 um units lag vbn by 1 to 2 us, and it then comes back at a few mV/us. The zero capacitor must end at vbl, about 5 pC, and any charge that ibias puts on it while vbn slews, in excess or short of that, comes back through the loop's slow pole near the zero, with the time constant RzCz (11 us with 550 kOhm). An 825 kOhm XRz (next note) moved the figures to +0.14% and -0.55% at typ and fast (extracted). With the bias block for a bank, which puts one unit on vbn, vbn is lighter and slews faster, I_cal overshoots by 19% to 34% at 8 us, and the same bench reads +1.24%, -0.18% and +0.39% at typ, slow and fast (revision 51b112f, the run stopped at 300 us so that I_cal has settled at slow). The loop runs from the supply and ibias alone, whatever ana_en does, so the datasheet now asks for en at least 150 us after the supply is up. Scratch copies of the deck with ana_en and cal raised 100, 150 and 200 us after the ramp read +0.003%, +0.051% and +0.001%, then +0.0005%, +0.006% and +0.001%, then +0.0004%, +0.001% and +0.001% at typ, slow and fast, and the ical_powerup_wait bench holds the 150 us case. The row of the 1 us case is listed as open. These attempts were run on scratch copies of the schematic with the same deck:
+**Calibration window from a supply ramp.** From a 1 us supply ramp with ana_en and cal raised 1 us later, the ical_powerup bench (ifc_ical and ifc_bias alone, bitline held at vbl, the firings placed on I_cal by the channel's firing law) read -0.47%, -0.72% and -1.32% at typ, slow and fast on the extracted blocks, against the 0.05% row. Two effects add up. The amplifier sources through its PMOS mirror without limit but sinks only XMa's 0.15 uA, so vbn overshoots while the 100 um units lag vbn by 1 to 2 us, and it then comes back at a few mV/us. The zero capacitor must end at vbl, about 5 pC, and any charge that ibias puts on it while vbn slews, in excess or short of that, comes back through the loop's slow pole near the zero, with the time constant RzCz (11 us with 550 kOhm). An 825 kOhm XRz (next note) moved the figures to +0.14% and -0.55% at typ and fast (extracted). With the bias block for a bank, which puts one unit on vbn, vbn is lighter and slews faster, I_cal overshoots by 19% to 34% at 8 us, and the same bench reads +1.24%, -0.18% and +0.39% at typ, slow and fast (revision 51b112f, the run stopped at 300 us so that I_cal has settled at slow). The loop runs from the supply and ibias alone, whatever ana_en does, so the datasheet then asked for en at least 150 us after the supply is up (500 us since, see Power-up wait set by I_cal alone under Channel benches). Scratch copies of the deck with ana_en and cal raised 100, 150 and 200 us after the ramp read +0.003%, +0.051% and +0.001%, then +0.0005%, +0.006% and +0.001%, then +0.0004%, +0.001% and +0.001% at typ, slow and fast, and the ical_powerup_wait bench held the 150 us case (it now raises en 500 us after the ramp). The row of the 1 us case is listed as open. These attempts were run on scratch copies of the schematic with the same deck:
 
 | Change | typ | slow | fast | Why it was not kept |
 |---|---|---|---|---|
@@ -139,7 +139,7 @@ These figures come from the named benches on the whole channel, run with `signof
 
 **Start-up runs slowed by the clock.** The startup bench took 19 minutes for each corner in CI (1,100 to 1,150 s, extracted ifc_core and ifc_ical, clean-clone run at revision 0b9bd6f), the longest of all and about a third of the CPU time of the whole sign-off. The 100 MHz clock was an analog pulse through 100 Ohm into the bridge of d_cosim, so ngspice stepped through two 0.2 ns edges every 10 ns although only the controller's RTL reads the clock. An 8 us scratch copy of the run at typ, on the same netlists, took 259 s with the analog clock and 89 s with a digital oscillator. The clock is now a d_osc straight into d_cosim. Its rising edges first sat 0.15 ns into each cycle, just after the analog edge's threshold, but en rose 1 us into the run at the same instant as a clock edge, and which of the two the controller saw first then depended on where ngspice put its time points. The rising edges now fall 5 ns into each cycle, so en is always taken half a cycle after it rises, and the first firing comes about 5 ns later than with the analog clock.
 
-**Power-up wait set by I_cal alone.** The wait before en after a supply ramp was first chosen from the ical_powerup benches, which run ifc_ical and ifc_bias alone with the bitline held at vbl: with en 150 us after the ramp they read +0.0005%, +0.006% and +0.001% at typ, slow and fast. `make powerup-long` then ran the whole channel from the same ramp (revision a094e03, every block extracted) and read +0.097%, -0.93% and +0.008% with en 150 us after it, with the 16th period 18% short at slow. While en is low, the input stage's keeper current of about 11 nA charges the cascode gate and its 6.3 pF compensation capacitor up from 0 V through the pre-bias replica, and the bitline follows the gate. A scratch copy of the deck with en held low read the gate at 0.22 V of its 0.40 V at slow 150 us after the ramp and the bitline at 0.09 V, and the gate within 1 mV of its level 67, 245 and 332 us after the ramp at fast, typ and slow. When en rose, I_cal was steered onto a bitline 160 mV below vbl, vbn dipped by 21 mV and then overshot by 22 mV, and the I_cal loop took about 150 us to recover. The datasheet now asks for en at least 500 us after the supply and ibias are up, and both wait benches raise en 500 us after the ramp; the whole channel then reads +0.030%, +0.026% and +0.008% (`make powerup-long`, revision a499bd2). A faster pre-bias, which would shorten the wait, needs a stronger charging path that stops at the replica's level, and is not built.
+**Power-up wait set by I_cal alone.** The wait before en after a supply ramp was first chosen from the ical_powerup benches, which run ifc_ical and ifc_bias alone with the bitline held at vbl: with en 150 us after the ramp they read +0.0005%, +0.006% and +0.001% at typ, slow and fast. `make powerup-long` then ran the whole channel from the same ramp (revision a094e03, every block extracted) and read +0.097%, -0.93% and +0.008% with en 150 us after it, with the 16th period 18% short at slow. While en is low, the input stage's keeper current of about 11 nA charges the cascode gate and its 6.3 pF compensation capacitor up from 0 V through the pre-bias replica, and the bitline follows the gate. A scratch copy of the deck with en held low read the gate at 0.22 V of its 0.40 V at slow 150 us after the ramp and the bitline at 0.09 V, and the gate within 1 mV of its level 67, 245 and 332 us after the ramp at fast, typ and slow. When en rose, I_cal was steered onto a bitline 160 mV below vbl, vbn dipped by 21 mV and then overshot by 22 mV, and the I_cal loop took about 150 us to recover. The datasheet now asks for en at least 500 us after the supply and ibias are up, and both wait benches raise en 500 us after the ramp; the whole channel then reads +0.030%, +0.026% and +0.008% (`make powerup-long`, revision a499bd2). A faster pre-bias, which would shorten the wait, needs a stronger charging path that stops at the replica's level, and is not built. The first copy of the whole-channel wait bench stopped 180 us after en, which holds only about 390 of the 471 firings that its measurement reads at slow (463 ns at full scale), so it now runs 260 us after en.
 
 **Calibration window read against unsettled periods.** With en 500 us after a supply ramp, `make powerup-long` (revision a499bd2, every block extracted) read the counted window +0.030%, +0.026% and +0.008% off 255 periods settled over 260 us at typ, slow and fast, while the startup bench of the CI runs reads the cal_window_error row at +0.018%, +0.004% and +0.005% against its 0.02%. The startup bench takes the settled period from the last ten periods of a 40 us run. In the long run those periods are still +0.027%, +0.050% and +0.009% above the settled period, because with one bias unit on vbn the I_cal loop overshoots by about 0.36% after enable (typ, 20th firing) and settles over about 80 us. The row's figure therefore reads low, and the whole channel is over the row at typ and slow. The bench is unchanged, because a startup run long enough for a settled reference would take an estimated 25 CPU-minutes a corner; signoff/pending lists the miss, and the mend belongs to the I_cal loop's recovery after enable.
 
