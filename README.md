@@ -71,8 +71,8 @@ Every figure below comes from `signoff run` on the configurations in signoff/, r
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| INL, best-fit from code transitions, 2% to 95% full scale | at most 1.5 LSB | 0.39 LSB | 0.46 LSB | 0.47 LSB | model |
-| INL stretch | at most 0.75 LSB | 0.39 LSB | 0.46 LSB | 0.47 LSB | model |
+| INL, best-fit from code transitions, 2% to 95% full scale; model estimate, below the extracted channel at typ and slow | at most 1.5 LSB | 0.39 LSB | 0.46 LSB | 0.47 LSB | model |
+| INL stretch; model estimate, below the extracted channel at typ and slow | at most 0.75 LSB | 0.39 LSB | 0.46 LSB | 0.47 LSB | model |
 | Model period at 50% full scale against the transistors | within 1% | -0.22% | -0.18% | -0.24% | model and extracted |
 | First code of a 1 uA input after calibration | 252 to 255 | 255 | 255 | 255 | model with the controller's RTL |
 | First conversion ends, from enable | at most 300 us | 225.5 us | 245.4 us | 206.9 us | model with the controller's RTL |

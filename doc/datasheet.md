@@ -4,7 +4,7 @@ aru column ifcounter converts the current of one bitline of an analog in-memory-
 
     T(i) = (Vr - Vref) C / i + t_dead
 
-and a conversion reads code = floor(255 T(I_cal) / T(i)), saturated at 255. Calibration removes the node capacitance, the swing and every charge that comes with each firing. What remains nonlinear is the dead time t_dead, the part of the comparator delay that changes with the input slope, and the node's leakage. The linearity model predicts the transfer curve from block simulations of those terms.
+and a conversion reads code = floor(255 T(I_cal) / T(i)), saturated at 255. Calibration removes the node capacitance, the swing and every charge that comes with each firing. What remains nonlinear is the dead time t_dead, the part of the comparator delay that changes with the input slope, and the node's leakage. The linearity model estimates the transfer curve from block simulations of those terms.
 
 ## Block diagram
 
@@ -173,7 +173,7 @@ Every figure below comes from `signoff run` on the configurations in signoff/, r
 
 | Parameter | Condition | Limit | typ | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| INL | best-fit from code transitions, 2% to 95% of full scale, after calibration | at most 1.5 LSB (stretch 0.75 LSB) | 0.39 LSB | 0.46 LSB | 0.47 LSB | model | model |
+| INL | best-fit from code transitions, 2% to 95% of full scale, after calibration; model estimate, below the extracted channel at typ and slow | at most 1.5 LSB (stretch 0.75 LSB) | 0.39 LSB | 0.46 LSB | 0.47 LSB | model | model |
 | Model against transistors | firing period at 50% of full scale | within 1% | -0.22% | -0.18% | -0.24% | model and extracted | model |
 | First code | 1 uA input, first conversion after calibration | 252 to 255 | 255 | 255 | 255 | model with RTL | model |
 | First conversion time | from enable to the first done | at most 300 us | 225.5 us | 245.4 us | 206.9 us | model with RTL | model |
@@ -233,7 +233,7 @@ The comparator noise is an estimate from a `.noise` run at the static trip, beca
 
 The curves are drawn by `make datasheet-plots` (ifcounter/datasheet.py) from the tables of the CI run named under Electrical characteristics, and from `make bitline-step` for the bitline's step response.
 
-The model's transfer curve after calibration is straight to within 0.47 LSB at every corner. The bow comes mostly from the dead time; the comparator delay moves by at most 0.8 ns over the input range, highest near half of full scale. It is about the same at slow and fast, because the larger dead time at slow comes with a larger charge per firing.
+The model's transfer curve after calibration is straight to within 0.47 LSB at typ, slow and fast. The extracted channel bows more than the model at typ and slow, beyond 0.47 LSB at slow, so take the INL figures as the model's estimate and not as a bound on the circuit. The bow comes mostly from the dead time; the comparator delay moves by at most 0.8 ns over the input range, highest near half of full scale. It is about the same at slow and fast, because the larger dead time at slow comes with a larger charge per firing.
 
 ![Transfer curve and INL, model](plots/transfer_inl.png)
 
@@ -281,7 +281,7 @@ The I_cal mirror takes 42% of the channel's area, because its units are sized fo
 
 ## Limitations
 
-- The dead time at slow is 7.37 ns on the extracted blocks. It meets the 8 ns row but misses the 5 ns stretch goal and the design review's 6 ns budget. The model shows what it costs, 0.46 LSB of INL at slow.
+- The dead time at slow is 7.37 ns on the extracted blocks. It meets the 8 ns row but misses the 5 ns stretch goal and the design review's 6 ns budget. The model puts its cost at 0.46 LSB of INL at slow, and the extracted channel bows more there.
 - The reset switch sits in the vdd well, so vr must never rise above vdd, also while the supply ramps.
 - The leak_mc bench takes the integrator as a schematic, because the extracted ifc_core has no separate integrator. The switch's drain and the integrating capacitor carry no wiring of their own there.
 - The first counted calibration periods spread by up to 0.60% at fast while the I_cal loop settles after enable (startup bench, extracted). The counted window is within 0.02% of the last periods of a 40 us run, but +0.030% and +0.026% off settled periods at typ and slow (`make powerup-long`, en 500 us after a supply ramp).

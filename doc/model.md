@@ -1,6 +1,6 @@
 # Linearity model
 
-The linearity model predicts what the transistors cannot show within CI: the whole transfer curve of the converter after calibration, and the timeline of the first conversion from enable. It is the Python package `ifcounter.model`, and the model bench fits it at each corner from block simulations of the same netlists that signoff judges.
+The linearity model estimates what the transistors cannot show within CI: the whole transfer curve of the converter after calibration, and the timeline of the first conversion from enable. It is the Python package `ifcounter.model`, and the model bench fits it at each corner from block simulations of the same netlists that signoff judges.
 
 ## Firing law
 
