@@ -281,7 +281,7 @@ The I_cal mirror takes 42% of the channel's area, because its units are sized fo
 
 ## Limitations
 
-- The dead time at slow is 7.37 ns on the extracted blocks. It meets the 8 ns row but misses the 5 ns stretch goal and the design review's 6 ns budget. The model puts its cost at 0.46 LSB of INL at slow, and the extracted channel bows more there.
+- The dead time at slow is 7.37 ns on the extracted blocks (deadtime bench, CI run named under Electrical characteristics). It meets the 8 ns row but misses the 5 ns stretch goal and the design review's 6 ns budget. The model puts its cost at 0.46 LSB of INL at slow (model bench, same run), and the extracted channel bows more there.
 - The reset switch sits in the vdd well, so vr must never rise above vdd, also while the supply ramps.
 - The leak_mc bench takes the integrator as a schematic, because the extracted ifc_core has no separate integrator. The switch's drain and the integrating capacitor carry no wiring of their own there.
 - The first counted calibration periods spread by up to 0.60% at fast while the I_cal loop settles after enable (startup bench, extracted). The counted window is within 0.02% of the last periods of a 40 us run, but +0.030% and +0.026% off settled periods at typ and slow (`make powerup-long`, en 500 us after a supply ramp).
