@@ -10,7 +10,7 @@ CORNER ?= typ
 # Jobs of the recorded runs: the machine's cores, at most six
 RECORD_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
-.PHONY: all setup cosim lint test pytest signoff channel bench logic layout top-wiring wiring-check layout-plot records startup-long powerup-long ical-samples crossings bitline-step flow flow-plot datasheet-plots clean
+.PHONY: all setup cosim lint test pytest signoff channel bench logic layout top-wiring wiring-check latchup-check layout-plot records startup-long powerup-long ical-samples crossings bitline-step flow flow-plot datasheet-plots clean
 
 all: setup cosim
 
@@ -47,7 +47,7 @@ run-%: setup cosim layout
 	@echo "== signoff run signoff/$*.toml"
 	signoff run signoff/$*.toml
 
-test: lint pytest wiring-check signoff
+test: lint pytest wiring-check latchup-check signoff
 
 # Main job: channel at half of full scale
 channel: setup cosim layout
@@ -107,6 +107,11 @@ top-wiring: setup layout
 
 wiring-check: setup layout
 	$(PYTHON) layout/top_wiring.py --check build/layout build/top_wiring_check cells/ifc_channel.spice
+
+# Latch-up rule LU.b on every part of each drawn block's N+ diffusion,
+# which the kit's DRC deck judges only region by region
+latchup-check: layout
+	$(PYTHON_EXE) layout/latchup_check.py $(BLOCKS) build/layout/ifc_channel.gds
 
 # Pictures of the drawn blocks
 layout-plot: layout

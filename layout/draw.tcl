@@ -178,6 +178,19 @@ proc place_small {name device size nets x y drop_cmd made_var} {
         rect metal1 [expr {$bx1 - 1.9}] [expr {$yc - 0.45}] [expr {$bx1 - 1.2}] [expr {$yc + 0.45}]
         rect psc [expr {$bx1 - 1.9}] [expr {$yc - 0.35}] [expr {$bx1 - 1.2}] [expr {$yc + 0.35}]
         {*}$drop_cmd [expr {$bx1 - 1.55}] $yc [dict get $nets B] 1
+
+        # A long device gets a tie along its top, joined to the tap, since
+        # no part of its diffusion may lie more than 20 um from a substrate tie (LU.b)
+        if {$bx2 - $bx1 > 10.0} {
+            set sy1 [expr {$by2 + 0.3}]
+            set sy2 [expr {$by2 + 0.8}]
+            rect psd [expr {$bx1 - 2.0}] [expr {$yc + 0.45}] [expr {$bx1 - 1.1}] $sy2
+            rect psd [expr {$bx1 - 2.0}] $sy1 $bx2 $sy2
+            rect psc [expr {$bx1 - 1.9}] [expr {$sy1 + 0.1}] [expr {$bx2 - 0.1}] [expr {$sy2 - 0.1}]
+            rect metal1 [expr {$bx1 - 1.9}] [expr {$yc + 0.45}] [expr {$bx1 - 1.2}] $sy2
+            rect metal1 [expr {$bx1 - 1.9}] $sy1 $bx2 $sy2
+            set by2 $sy2
+        }
     }
     return [list $bx1 $by1 $bx2 $by2]
 }

@@ -179,6 +179,17 @@ foreach row $rows {
     rect psd -0.3 [expr {$y0 - 2.3}] [expr {$array_w + 0.3}] [expr {$y0 - 0.9}]
     rect psc -0.2 [expr {$y0 - 2.2}] [expr {$array_w + 0.2}] [expr {$y0 - 1.0}]
     stack [dict get $riser_x vss] [expr {$y0 - 1.6}] 1 4
+
+    # A tie up every gap between units, from the row's tie to the top of
+    # the stacks, since no part of a 104 um stack may lie more than 20 um from a
+    # substrate tie (LU.b). The 1.26 um gap holds a 0.4 um strip 0.43 um
+    # clear of the gate poly on either side.
+    for {set k 1} {$k < [llength $pattern]} {incr k} {
+        set gx [expr {$k * $pitch - ($pitch - $unit_w) / 2.0}]
+        rect psd [expr {$gx - 0.2}] [expr {$y0 - 1.0}] [expr {$gx + 0.2}] [expr {$y0 + $unit_h}]
+        rect psc [expr {$gx - 0.1}] [expr {$y0 - 1.0}] [expr {$gx + 0.1}] [expr {$y0 + $unit_h - 0.1}]
+        rect metal1 [expr {$gx - 0.2}] [expr {$y0 - 1.1}] [expr {$gx + 0.2}] [expr {$y0 + $unit_h}]
+    }
 }
 
 dict for {net x} $riser_x {

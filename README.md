@@ -129,7 +129,7 @@ Run the main job, the whole channel at half of full scale at the typical corner,
 
     make channel
 
-Pass the tests. This sets up a Python environment from requirements.txt, builds the controller for d_cosim, runs pytest, checks that the wire capacitances in cells/ifc_channel.spice still match the drawn top, runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. -O keeps the output of each step together:
+Pass the tests. This sets up a Python environment from requirements.txt, builds the controller for d_cosim, runs pytest, checks that the wire capacitances in cells/ifc_channel.spice still match the drawn top, checks the latch-up rule LU.b on every part of each drawn block (`make latchup-check`), runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. -O keeps the output of each step together:
 
     make -j $(nproc) -O test
 
@@ -166,12 +166,12 @@ Each transistor bench is a plain ngspice deck in benches/, with its figures comp
 
 ## Layout
 
-Every analog block is drawn by a Magic Tcl script in layout/ that places the PDK's device generators and draws its own wires, with the drawing helpers of layout/draw.tcl. `make layout` writes each block's GDS and LEF abstract into build/layout and fails on any error of Magic's own DRC. layout/ifc_channel.tcl then reads the four blocks' GDS as they are, places them with the decoupling capacitors and draws the straps between them, with no router. Each drawn block and the channel have their own configuration of kind analog (signoff/ifc_core.toml, signoff/ifc_ical.toml, signoff/ifc_input.toml, signoff/ifc_bias.toml, signoff/ifc_channel.toml), which runs the KLayout DRC deck of the PDK, LVS by Magic and netgen, the LEF check and one row on that block alone. The channel's LVS takes cells/ifc_channel.spice without its wire capacitances (build/cells/ifc_channel.spice, written by `make layout`). In signoff/ifcounter.toml the four blocks have their layout key, so every channel bench simulates their extracted netlists, and cells/ifc_channel.spice adds the capacitance of the top's straps from an extraction of the drawn channel.
+Every analog block is drawn by a Magic Tcl script in layout/ that places the PDK's device generators and draws its own wires, with the drawing helpers of layout/draw.tcl. `make layout` writes each block's GDS and LEF abstract into build/layout and fails on any error of Magic's own DRC. layout/ifc_channel.tcl then reads the four blocks' GDS as they are, places them with the decoupling capacitors and draws the straps between them, with no router. Each drawn block and the channel have their own configuration of kind analog (signoff/ifc_core.toml, signoff/ifc_ical.toml, signoff/ifc_input.toml, signoff/ifc_bias.toml, signoff/ifc_channel.toml), which runs the KLayout DRC deck of the PDK, LVS by Magic and netgen, the LEF check and one row on that block alone. The kit's deck flags an N+ diffusion under rule LU.b (at most 20 um from any part of it to a substrate tie) only when no part of it lies within reach of a tie, so `make latchup-check` runs layout/latchup_check.py, which takes the rule on every part of the N+ diffusion of each block and the channel; it finds the worst part 14.2 um from a tie, in the bias block, and the signoff/pending row lu_b_each_part holds this check open as one that signoff does not make. A long NMOS of the small-device rows gets a tie along its top beside the tap at its left (layout/draw.tcl). The channel's LVS takes cells/ifc_channel.spice without its wire capacitances (build/cells/ifc_channel.spice, written by `make layout`). In signoff/ifcounter.toml the four blocks have their layout key, so every channel bench simulates their extracted netlists, and cells/ifc_channel.spice adds the capacitance of the top's straps from an extraction of the drawn channel.
 
 | Block | Size | Placement |
 |---|---|---|
 | ifc_core | 72.1 um x 62.2 um | Comparator input pair and mirror common-centroid, reset switch at the end of the vdd well beside the integrating capacitor, one-shot as a ring around its latch |
-| ifc_ical | 189.1 um x 219.9 um | Diode and output units in two rows D O O D and O D D O with a dummy unit at each row end, the zero capacitor as four plates |
+| ifc_ical | 189.1 um x 219.9 um | Diode and output units in two rows D O O D and O D D O with a dummy unit at each row end and a substrate tie up every gap between units, the zero capacitor as four plates |
 | ifc_input | 68.8 um x 66.2 um | Input pair common-centroid, keeper return, its copy and the replica feed interleaved, keeper sink and diode alternating, pre-bias replica beside the cascode, compensation capacitor over the devices |
 | ifc_bias | 59.5 um x 77.6 um | The one unit on vbn with its cascode, the PMOS diode and its copy as two strings of three segments in the middle of the lower row, the local NMOS diode with the sinks and the keeper's segments interleaved about it |
 | ifc_channel | 366.2 um x 272.7 um | The mirror at the left, the bias block beside it with vbn level with the mirror's, the input stage above it and the core mirrored to face the input stage, trunks of Metal4 and tracks of Metal3 between them |
