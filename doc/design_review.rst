@@ -164,7 +164,7 @@ The signed-off channel, with ifc_core and ifc_ical drawn, was read again with ma
    * - W3
      - The leak_mc bench at fast with vdd at 1.08 V read up to 1.015 nA over 30 samples, over the 1 nA row, because the reset switch's gate is only 0.16 V above vr there and its off-current adds to the keeper's spread.
      - high
-     - The reset switch's body moved from vr to vdd, which nearly halves its off-current at 1.08 V, and it was widened from 21 um to 23 um to keep its on-resistance. With every block drawn the worst of the 30 samples is 0.520 nA (leakage_mismatch_low_supply row in the CI run at revision 877086b, ifc_input and ifc_bias extracted, ifc_integrator schematic).
+     - The reset switch's body moved from vr to vdd, which nearly halves its off-current at 1.08 V, and it was widened from 21 um to 23 um to keep its on-resistance. With every block drawn the worst of the 30 samples is 0.520 nA (leakage_mismatch_low_supply row in the CI run at revision 69fe2aa, ifc_input and ifc_bias extracted, ifc_integrator schematic).
      - ``leak_mc`` at fast and 1.08 V with 30 samples (leakage_mismatch_low_supply row, every sample at most 1 nA).
    * - W4
      - The dead time had been shown at nominal devices only, with 0.41 ns of margin at slow.
@@ -190,11 +190,11 @@ The channel with every block drawn was read again with a bank of eight columns i
      - The bank's I_cal loop. vbn carried about 5,200 um2 of gate, 1,926 um2 of it in ifc_bias (1,380 um2 in the keeper reference's ten series units). Eight columns on one vbn put about 30,400 um2 there, and the ical_loop bench with that load gave 26 degrees at slow transistors, 1.08 V, 0 C and best-case passives, where the single channel had 45.2.
      - high
      - ifc_bias puts one 4.6u/30u unit (138 um2) on vbn, with its own cascode into a PMOS diode, and makes every branch from a local NMOS diode fed by a copy of that PMOS diode. The keeper reference is five local segments in series. The I_cal loop's zero resistor grew from 550 to 825 kOhm. The amplifier's re-compensation for the bank's load belongs to the bank.
-     - ``ical_loop`` at every corner (ical_loop_phase_margin row): 54.7, 58.2 and 57.0 degrees at typ, slow and fast in the CI run at revision 877086b, and 56.8, 56.9 and 52.2 degrees at fast_low, slow_bcs and fast_wcs (``make crossings`` at revision 51b112f, in the recorded runs). The bank's loop bench is *pending* with the bank.
+     - ``ical_loop`` at every corner (ical_loop_phase_margin row): 54.8, 58.2 and 57.0 degrees at typ, slow and fast in the CI run at revision 69fe2aa, and 56.8, 56.9 and 52.2 degrees at fast_low, slow_bcs and fast_wcs (``make crossings`` at revision 51b112f, in the recorded runs). The bank's loop bench is *pending* with the bank.
    * - K2
      - The bank's start-up. With the bank's load on vbn the channel first fired 26.1 us after enable at slow, against the 20 us row, and the 16th firing came with I_cal at 0.75 of its settled value, because nref winds up on the zero capacitor while vbn slews and the amplifier sinks only about 0.15 uA.
      - high
-     - The lighter ifc_bias of K1. The single channel first fires 4.92, 6.52 and 4.36 us after enable from a supply ramp at typ, slow and fast (powerup bench, CI run at revision 877086b). The amplifier's sink and the start-up of the I_cal loop are K6.
+     - The lighter ifc_bias of K1. The single channel first fires 4.95, 6.55 and 4.38 us after enable from a supply ramp at typ, slow and fast (powerup bench, CI run at revision 69fe2aa). The amplifier's sink and the start-up of the I_cal loop are K6.
      - ``powerup`` at every corner (powerup_first_firing row). The bank's powerup bench is *pending* with the bank.
    * - K3
      - Area and power of a column. ifc_bias took 9,870 um2, two thirds of a bank column's budget, and the routed ifc_ctrl draws 410 to 627 uW, mostly in flip-flops on the free-running clock.
@@ -205,14 +205,14 @@ The channel with every block drawn was read again with a bank of eight columns i
      - The bitline loop bench left about 55 fF off bl, because the mirror's bl went to a node of its own and the top's wiring was missing.
      - low
      - The loop bench joins the mirror's bl to the loop's bl with cal low and carries the drawn top's Cw_bl. The top's wire capacitances are written by ``make top-wiring`` from an extraction of the drawn top, and CI checks them against the drawn top (``make wiring-check``). A test holds every bench's wire capacitors equal to the channel's.
-     - ``loop`` at every corner (the specification's loop phase margin row, at least 55 degrees): 61.0, 63.0 and 58.6 degrees at typ, slow and fast in the CI run at revision 877086b. tests/test_top_wiring.py.
+     - ``loop`` at every corner (the specification's loop phase margin row, at least 55 degrees): 61.0, 63.0 and 58.6 degrees at typ, slow and fast in the CI run at revision 69fe2aa. tests/test_top_wiring.py.
    * - K5
      - Settling after a column-current step. A window that opens soon after a step gains up to 0.2 LSB, and the channel and sweep benches averaged every period after the third firing while the period still moved (period_spread_ns 5.2 ns at 50% of full scale).
      - medium
      - The datasheet gives the code error of a window against the time that it opens after a step, and asks for at least 2 us, which SETTLE provides after calibration. The channel and sweep benches take the mean of the settled periods only, and the model is fitted to them.
-     - ``step`` at every corner (step_window_error row, at most 0.1 LSB): 0.023, 0.021 and 0.037 LSB at typ, slow and fast in the worse direction, in the CI run at revision 877086b. ``channel`` prints period_spread_ns (0.11, 0.17 and 0.15 ns in the same run).
+     - ``step`` at every corner (step_window_error row, at most 0.1 LSB): 0.023, 0.021 and 0.037 LSB at typ, slow and fast in the worse direction, in the CI run at revision 69fe2aa. ``channel`` prints period_spread_ns (0.11, 0.17 and 0.15 ns in the same run).
    * - K6
      - The first calibration after power-up. From a 1 us supply ramp with en raised 1 us after it, the window from the 16th to the 271st firing was 0.25%, 0.60% and 1.30% short at typ, slow and fast, so a 1 uA input read 251 in the first conversion at fast.
      - high
      - Not mended in the circuit: four attempts on the loop's start-up are in the design failures (I_cal mirror and bias), and none met all three corners. The datasheet asks for en at least 500 us after the supply and ibias are up, because the I_cal loop runs from them alone and the keeper current pre-biases the cascode gate and the bitline only slowly while en is low.
-     - ``ical_powerup`` (cal_window_powerup row, at most 0.05%): +1.20%, -0.39% and +0.40% at typ, slow and fast in the CI run at revision 877086b, listed as open in ``signoff/pending``. ``ical_powerup_wait`` (cal_window_after_wait row): +0.0004%, +0.0005% and +0.0010% in the same run. ``make powerup-long`` for the whole channel, in the recorded runs: -5.57% to +0.47% with en 1 us after the ramp, -0.93% to +0.097% with 150 us (revision a094e03), +0.008% to +0.030% with 500 us (revision a499bd2).
+     - ``ical_powerup`` (cal_window_powerup row, at most 0.05%): +1.18%, -0.43% and +0.39% at typ, slow and fast in the CI run at revision 69fe2aa, listed as open in ``signoff/pending``. ``ical_powerup_wait`` (cal_window_after_wait row): +0.0004%, +0.0005% and +0.0010% in the same run. ``make powerup-long`` for the whole channel, in the recorded runs: -5.57% to +0.47% with en 1 us after the ramp, -0.93% to +0.097% with 150 us (revision a094e03), +0.008% to +0.030% with 500 us (revision a499bd2).

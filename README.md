@@ -67,7 +67,7 @@ The array must keep its column current off while column_enable is low. busy is h
 
 ## Results
 
-Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (at revision 877086b on 2026-12-24, 29 minutes and 211 CPU-minutes on 8 cores; the same work less one model deck took 23 minutes and 165 CPU-minutes at revision 8531d67 an hour earlier, when the machine ran the unchanged DRC steps about 40% faster). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined by cells/ifc_channel.spice with the wire capacitance of the drawn top. Every row of the specification is met. Of the project's own rows, cal_window_powerup (the calibration window with en 1 us after a supply ramp) is not met and stands in signoff/pending, which is why `signoff run` ends in SIGNOFF OPEN for ifcounter; it ends in SIGNOFF PASS for the five block configurations, and the five planted faults are caught. The datasheet (doc/datasheet.md) holds the same figures with the curves.
+Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (at revision 69fe2aa on 2026-12-25, 30 minutes and 220 CPU-minutes on 8 cores). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined by cells/ifc_channel.spice with the wire capacitance of the drawn top. Every row of the specification is met. Of the project's own rows, cal_window_powerup (the calibration window with en 1 us after a supply ramp) is not met and stands in signoff/pending, which is why `signoff run` ends in SIGNOFF OPEN for ifcounter; it ends in SIGNOFF PASS for the five block configurations, and the five planted faults are caught. The datasheet (doc/datasheet.md) holds the same figures with the curves.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ Every figure below comes from `signoff run` on the configurations in signoff/, r
 | Dead time, comparator delay plus reset, at full scale | at most 8 ns | 5.93 ns | 7.37 ns | 5.55 ns | extracted |
 | Dead time stretch | at most 5 ns at slow | | 7.37 ns, missed | | extracted |
 | First firing after enable, with ifc_ctrl in d_cosim | at most 20 us | 0.77 us | 0.74 us | 0.78 us | extracted, and logic |
-| Residual gain error from the I_cal mirror, 3 sigma of 30 samples | within 1% | -0.52% to +0.38% | | | extracted |
+| Residual gain error from the I_cal mirror, 3 sigma of 30 samples | within 1% | -0.47% to +0.35% | | | extracted |
 | Bitline deviation, 2% to 100% full scale | at most 5 mV | 3.80 mV | 4.42 mV | 3.51 mV | extracted |
 | Loop phase margin, 2% to 100% full scale | at least 55 degrees | 61.0 | 63.0 | 58.6 | extracted |
 | Net integrating-node leakage at zero input | at most 1 nA at fast | | | 0.30 nA (0.47 nA at 1.08 V) | extracted |
@@ -92,12 +92,12 @@ Every figure below comes from `signoff run` on the configurations in signoff/, r
 | Cascode own gain (project row) | at least 100 | 165 | 131 | 177 | extracted |
 | Bitline loop DC gain (project row) | at least 40 dB | 45.6 dB | 45.4 dB | 42.3 dB | extracted |
 | Calibration window error from start-up (project row) | within 0.02% | +0.018% | +0.004% | +0.005% | extracted, and logic |
-| I_cal diode amplifier phase margin (project row) | at least 45 degrees | 54.7 | 58.2 | 57.0 | extracted |
+| I_cal diode amplifier phase margin (project row) | at least 45 degrees | 54.8 | 58.2 | 57.0 | extracted |
 | Runs that complete and fire once a period, 2% to 100% full scale (project rows) | every run | 11 of 11 | 11 of 11 | 11 of 11 | extracted |
 | Window 2 us after a column-current step of 5% to 95% and back, worst direction (project row) | at most 0.1 LSB | 0.023 LSB | 0.021 LSB | 0.037 LSB | extracted |
-| Calibration window with en 1 us after a supply ramp, on I_cal alone (project row) | within 0.05% | +1.20%, not met | -0.39%, not met | +0.40%, not met | extracted |
+| Calibration window with en 1 us after a supply ramp, on I_cal alone (project row) | within 0.05% | +1.18%, not met | -0.43%, not met | +0.39%, not met | extracted |
 | Calibration window with en 500 us after a supply ramp, on I_cal alone (project row) | within 0.05% | +0.0004% | +0.0005% | +0.0010% | extracted |
-| First firing from a supply ramp (project row) | at most 20 us | 4.92 us | 6.52 us | 4.36 us | extracted |
+| First firing from a supply ramp (project row) | at most 20 us | 4.95 us | 6.55 us | 4.38 us | extracted |
 | Leakage, worst of 30 mismatch samples (project row) | at most 1 nA at fast | | | 0.39 nA | extracted input stage and bias, schematic integrator |
 | Leakage at 1.08 V, worst of 30 mismatch samples (project row) | at most 1 nA at fast | | | 0.52 nA | extracted input stage and bias, schematic integrator |
 

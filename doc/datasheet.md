@@ -134,7 +134,7 @@ The first table comes from the ical_powerup and ical_powerup_wait benches (ifc_i
 
 | en after the supply ramp | typ | slow | fast |
 |---|---|---|---|
-| 1 us | +1.20% | -0.39% | +0.40% |
+| 1 us | +1.18% | -0.43% | +0.39% |
 | 500 us | +0.0004% | +0.0005% | +0.0010% |
 
 `make powerup-long` runs the whole channel, every block extracted, from the same ramp through CAL, and compares the window from the 16th to the 271st firing with 255 settled periods of the same run. The recorded runs give its figures; in short:
@@ -164,7 +164,7 @@ A window that opens exactly at the step reads close to the settled train, becaus
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (at revision 877086b on 2026-12-24, 29 minutes on 8 cores). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined as in cells/ifc_channel.spice with the wire capacitance of the drawn top. The Source column says what the figure rests on:
+Every figure below comes from `signoff run` on the configurations in signoff/, run by .ci/run on a clean clone with an empty HOME (at revision 69fe2aa on 2026-12-25, 30 minutes on 8 cores). Every analog block is drawn, so every transistor figure rests on the extracted layouts of ifc_input, ifc_core, ifc_ical and ifc_bias (capacitance only), joined as in cells/ifc_channel.spice with the wire capacitance of the drawn top. The Source column says what the figure rests on:
 
 - *model*: the linearity model, fitted at that corner on runs of the extracted blocks.
 - *extracted*: transistor runs of the extracted blocks.
@@ -181,7 +181,7 @@ Every figure below comes from `signoff run` on the configurations in signoff/, r
 | Firing period | 50% of full scale | 720 to 880 ns at typ, 640 to 960 ns | 845.7 ns | 919.7 ns | 774.4 ns | extracted | channel |
 | Firing period | 50% of full scale | 720 to 880 ns at typ, 640 to 960 ns | 845.4 ns | 919.3 ns | 774.0 ns | extracted channel | channel |
 | Dead time | comparator delay plus reset, full scale | at most 8 ns (stretch 5 ns at slow) | 5.93 ns | 7.37 ns | 5.55 ns | extracted | deadtime |
-| Residual gain error | I_cal mismatch, 3 sigma of 30 samples at typ | within 1% | -0.52% to +0.38% | | | extracted | ical |
+| Residual gain error | I_cal mismatch, 3 sigma of 30 samples at typ | within 1% | -0.47% to +0.35% | | | extracted | ical |
 | Bitline deviation | from its 50% value, 2% to 100% of full scale | at most 5 mV | 3.80 mV | 4.42 mV | 3.51 mV | extracted | bitline |
 | Bitline loop phase margin | 2% to 100% of full scale | at least 55 degrees | 61.0 | 63.0 | 58.6 | extracted | loop |
 | Net node leakage | zero input, 85 C | at most 1 nA at fast | | | 0.30 nA | extracted | leak |
@@ -199,17 +199,17 @@ The project holds these further rows from its design review:
 | Cascode own gain | | at least 100 | 165 | 131 | 177 | extracted | bitline |
 | Bitline loop DC gain | | at least 40 dB | 45.6 dB | 45.4 dB | 42.3 dB | extracted | loop |
 | Calibration window error | counted window against the last ten periods of a 40 us run, which are not yet settled (see below) | within 0.02% | +0.018% | +0.004% | +0.005% | extracted with RTL | startup |
-| I_cal amplifier phase margin | | at least 45 degrees | 54.7 | 58.2 | 57.0 | extracted | ical_loop |
+| I_cal amplifier phase margin | | at least 45 degrees | 54.8 | 58.2 | 57.0 | extracted | ical_loop |
 | Net node leakage at low supply | zero input, 85 C, 1.08 V | at most 1 nA | | | 0.47 nA | extracted | leak |
 | Net node leakage under mismatch | worst of 30 samples | at most 1 nA | | | 0.39 nA | extracted, integrator schematic | leak_mc |
 | Net node leakage under mismatch at low supply | worst of 30 samples, 1.08 V | at most 1 nA | | | 0.52 nA | extracted, integrator schematic | leak_mc |
 | Channel runs that complete and fire once a period | 11 inputs from 2% to 100% of full scale | every run | 11 of 11 | 11 of 11 | 11 of 11 | extracted | sweep |
-| First firing from a supply ramp | every node at 0 V | at most 20 us | 4.92 us | 6.52 us | 4.36 us | extracted | powerup |
+| First firing from a supply ramp | every node at 0 V | at most 20 us | 4.95 us | 6.55 us | 4.38 us | extracted | powerup |
 | Dead time of ifc_core alone under mismatch | worst of 30 samples | at most 8 ns | | 7.51 ns | | extracted | core_deadtime |
 | Worst bias branch against its design current | ifc_bias alone | within 4% | +1.23% | -2.08% | +1.78% | extracted | bias_branches |
 | Drawn area of ifc_bias | bounding box | at most 5,000 um2 | 4,619.6 um2 | | | layout | area |
 | Window after a column-current step | opened 2 us after a step of 5% to 95% of full scale or back, worse direction | at most 0.1 LSB | 0.023 LSB | 0.021 LSB | 0.037 LSB | extracted | step |
-| Calibration window from a supply ramp | en 1 us after the ramp, on I_cal alone, 16th to 271st firing | within 0.05% | +1.20%, not met | -0.39%, not met | +0.40%, not met | extracted | ical_powerup |
+| Calibration window from a supply ramp | en 1 us after the ramp, on I_cal alone, 16th to 271st firing | within 0.05% | +1.18%, not met | -0.43%, not met | +0.39%, not met | extracted | ical_powerup |
 | Calibration window after the wait | en 500 us after the ramp, on I_cal alone | within 0.05% | +0.0004% | +0.0005% | +0.0010% | extracted | ical_powerup_wait |
 
 The calibration window error of the startup bench is read against the last ten periods of a 40 us run, which are not yet settled; against settled periods the whole channel reads +0.030%, +0.026% and +0.008% with en 500 us after a supply ramp (Power-up), which signoff/pending lists against that row. The row of the 1 us case stands open in signoff/pending.
@@ -288,6 +288,6 @@ The I_cal mirror takes 42% of the channel's area, because its units are sized fo
 - At fast the cascode gate's pre-bias sits about 24 mV above its settled level while ana_en is low (schematic, scratch runs of an earlier session).
 - ifc_bias puts one 4.6u/30u unit (138 um2) of gate on vbn beside the mirror's own 1,600 um2, and makes its branches from local diodes. The first firing from a supply ramp takes 6.5 us at slow (`signoff sim signoff/ifcounter.toml powerup --corner slow` at revision 51b112f, extracted), and the I_cal loop's phase margin is 56.9 degrees with slow transistors and best-case passives (`make crossings` at revision 51b112f, extracted, in the recorded runs). The local diode is fed from the PMOS diode, so i_inv, i_dly and the keeper dip for about 2 us after ana_en rises, while the 1 uA reference pulls the tails' gates down.
 - The branches of ifc_bias spread by 0.7% to 1.7% (one sigma, 30 mismatch samples of the bias_branches bench at slow, extracted), which adds an estimated 0.06 ns of dead time at one sigma.
-- en must rise at least 500 us after the supply and ibias are up (Power-up), because the keeper current pre-biases the cascode gate slowly. With en 1 us after a supply ramp the first calibration window of the whole channel is off by -5.57% to +0.47% (`make powerup-long`, revision a094e03, extracted), and by -0.39% to +1.20% on I_cal alone (ical_powerup bench, CI run named under Electrical characteristics), against the 0.05% row, which stays open.
+- en must rise at least 500 us after the supply and ibias are up (Power-up), because the keeper current pre-biases the cascode gate slowly. With en 1 us after a supply ramp the first calibration window of the whole channel is off by -5.57% to +0.47% (`make powerup-long`, revision a094e03, extracted), and by -0.43% to +1.18% on I_cal alone (ical_powerup bench, CI run named under Electrical characteristics), against the 0.05% row, which stays open.
 - The model leaves noise out of the INL, and its comparator noise is an estimate from `.noise`.
 - The first window opens 2 us after column_enable rises. The bitline is then still about 15 mV low after a step from zero to 50% of full scale, which loses about 0.04 LSB in that window only (a hand estimate from the bitline step record).
