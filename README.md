@@ -166,7 +166,7 @@ Each transistor bench is a plain ngspice deck in benches/, with its figures comp
 
 ## Layout
 
-Every analog block is drawn by a Magic Tcl script in layout/ that places the PDK's device generators and draws its own wires, with the drawing helpers of layout/draw.tcl. `make layout` writes each block's GDS and LEF abstract into build/layout and fails on any error of Magic's own DRC. layout/ifc_channel.tcl then reads the four blocks' GDS as they are, places them with the decoupling capacitors and draws the straps between them, with no router. Each drawn block and the channel have their own configuration of kind analog (signoff/ifc_core.toml, signoff/ifc_ical.toml, signoff/ifc_input.toml, signoff/ifc_bias.toml, signoff/ifc_channel.toml), which runs the KLayout DRC deck of the PDK, LVS by Magic and netgen, the LEF check and one row on that block alone. The kit's deck flags an N+ diffusion under rule LU.b (at most 20 um from any part of it to a substrate tie) only when no part of it lies within reach of a tie, so `make latchup-check` runs layout/latchup_check.py, which takes the rule on every part of the N+ diffusion of each block and the channel; it finds the worst part 14.2 um from a tie, in the bias block, and the signoff/pending row lu_b_each_part holds this check open as one that signoff does not make. A long NMOS of the small-device rows gets a tie along its top beside the tap at its left (layout/draw.tcl). The channel's LVS takes cells/ifc_channel.spice without its wire capacitances (build/cells/ifc_channel.spice, written by `make layout`). In signoff/ifcounter.toml the four blocks have their layout key, so every channel bench simulates their extracted netlists, and cells/ifc_channel.spice adds the capacitance of the top's straps from an extraction of the drawn channel.
+Every analog block is drawn by a Magic Tcl script in layout/ that places the PDK's device generators and draws its own wires, with the drawing helpers of layout/draw.tcl. `make layout` writes each block's GDS and LEF abstract into build/layout and fails on any error of Magic's own DRC. layout/ifc_channel.tcl then reads the four blocks' GDS as they are, places them with the decoupling capacitors and draws the straps between them, with no router. Each drawn block and the channel have their own configuration of kind analog (signoff/ifc_core.toml, signoff/ifc_ical.toml, signoff/ifc_input.toml, signoff/ifc_bias.toml, signoff/ifc_channel.toml), which runs the KLayout DRC deck of the PDK, LVS by Magic and netgen, the LEF check and one row on that block alone. The kit's deck flags an N+ diffusion under rule LU.b (at most 20 um from any part of it to a substrate tie) only when no part of it lies within reach of a tie, so `make latchup-check` runs layout/latchup_check.py, which takes the rule on every part of the N+ diffusion of each block and the channel; in the CI run named under Results it finds the worst part 14.2 um from a tie on the drawn layouts, in the bias block, and the signoff/pending row lu_b_each_part holds this check open as one that signoff does not make. A long NMOS of the small-device rows gets a tie along its top beside the tap at its left (layout/draw.tcl). The channel's LVS takes cells/ifc_channel.spice without its wire capacitances (build/cells/ifc_channel.spice, written by `make layout`). In signoff/ifcounter.toml the four blocks have their layout key, so every channel bench simulates their extracted netlists, and cells/ifc_channel.spice adds the capacitance of the top's straps from an extraction of the drawn channel.
 
 | Block | Size | Placement |
 |---|---|---|

@@ -254,7 +254,7 @@ The bitline's response to a step of the column current was taken at typ, slow an
 
 ## Layout
 
-Every analog block is drawn in Magic from the PDK's device generators, passes the KLayout DRC deck and matches its schematic in LVS. No part of its N+ diffusion lies more than the 20 um of the latch-up rule LU.b from a substrate tie: `make latchup-check` finds the worst part 14.2 um from one, in ifc_bias, on the drawn layouts. The channel is drawn as one block that places the four and draws the straps between them. ifc_ctrl is placed and routed by the stock OpenROAD flow on sg13g2_stdcell. The areas are the blocks' bounding boxes, as signoff reports them.
+Every analog block is drawn in Magic from the PDK's device generators, passes the KLayout DRC deck and matches its schematic in LVS. No part of its N+ diffusion lies more than the 20 um of the latch-up rule LU.b from a substrate tie: `make latchup-check` finds the worst part 14.2 um from one, in ifc_bias, on the drawn layouts (CI run named under Electrical characteristics). The channel is drawn as one block that places the four and draws the straps between them. ifc_ctrl is placed and routed by the stock OpenROAD flow on sg13g2_stdcell. The areas are the blocks' bounding boxes, as signoff reports them.
 
 | Block | Size | Area | Notes |
 |---|---|---|---|

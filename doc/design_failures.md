@@ -174,7 +174,7 @@ The block is drawn by `make layout` from layout/ifc_ical.tcl against the finishe
 | I_cal loop phase margin at fast | 54.0 degrees | schematic (the ical_loop bench) |
 | I_cal loop phase margin at fast, loop broken in the extracted block | 53.1 degrees, crossover 45.0 kHz | extracted, scratch copy of ical_loop |
 | Planted fault ical_source_off_rail | caught by LVS | layout |
-| Latch-up rule LU.b on every part of the N+ diffusion | worst part 4.8 um from a substrate tie, against 20 um | layout (`make latchup-check`) |
+| Latch-up rule LU.b on every part of the N+ diffusion | worst part 4.8 um from a substrate tie, against 20 um | layout (`make latchup-check`, CI run at revision 69fe2aa) |
 
 **Generator vias.** The kit's MOS generator with its default source, drain and gate vias drew Metal2 0.1 um from the gate bar on 4u/10u fingers (M2.b). Every device is now generated with `viasrc 0 viadrn 0 viagate 0`, and the script draws its own vias.
 
@@ -194,7 +194,7 @@ The block is drawn by `make layout` from layout/ifc_ical.tcl against the finishe
 
 **Zero resistor in two segments.** The 276 um of the 825 kOhm XRz do not fit upright beside the array (184 um did). It is two 138 um segments side by side, 2.5 um apart, joined on Metal1 at the top, and the schematic holds the same two devices. `signoff run signoff/ifc_ical.toml` passes with mirror_error at +0.018%, +0.003% and +0.016% (typ, slow, fast, extracted).
 
-**Substrate ties out of reach.** The 104 um mirror stacks had a substrate tie only under each row, and the long amplifier inputs and keeper sinks of the small-device rows only a tap at their left end, so parts of their N+ diffusion lay up to 72.7 um from a tie, against the 20 um of rule LU.b. The kit's KLayout deck let them pass, because it judges an N+ region as a whole and each had one end within reach of a tie. A 0.4 um tie now runs up every gap between units, from the row's tie to the top of the stacks, and a small NMOS longer than 10 um gets a tie along its top, joined to its tap. `make latchup-check` then finds the worst part 4.8 um from a tie, and `signoff run signoff/ifc_ical.toml` passes with mirror_error at +0.018%, +0.003% and +0.016% (typ, slow, fast, extracted), as before.
+**Substrate ties out of reach.** The 104 um mirror stacks had a substrate tie only under each row, and the long amplifier inputs and keeper sinks of the small-device rows only a tap at their left end, so parts of their N+ diffusion lay up to 72.7 um from a tie, against the 20 um of rule LU.b (`make latchup-check` on the drawn layout of revision 061c4e3). The kit's KLayout deck let them pass, because it judges an N+ region as a whole and each had one end within reach of a tie. A 0.4 um tie now runs up every gap between units, from the row's tie to the top of the stacks, and a small NMOS longer than 10 um gets a tie along its top, joined to its tap. `make latchup-check` then finds the worst part 4.8 um from a tie on the drawn layout, and `signoff run signoff/ifc_ical.toml` passes with mirror_error at +0.018%, +0.003% and +0.016% (typ, slow, fast, extracted), as before (both in the CI run at revision 69fe2aa).
 
 **Loop bench on the schematic.** The ical_loop bench first included the schematic of ifc_ical_mirror and ifc_ical_amp directly, because the loop could only be broken inside the block, so its row was judged on the schematic although ifc_ical has a layout. The amplifier's input now leaves the block on its own pin (sense), apart from nref, and the channel joins the two. The bench opens the loop between those pins around the extracted block. It reads 58.6, 60.7 and 53.0 degrees at typ, slow and fast (crossover 55.6, 39.5 and 44.9 kHz), against 60.2, 62.7 and 54.0 degrees on the schematic (`signoff sim signoff/ifcounter.toml ical_loop --corner CORNER`, extracted ifc_ical with the schematic of ifc_bias). The extracted block puts about 42 fF of wire on nref, which the schematic leaves out.
 
